@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# sim.py -- ngspice decks and runs for the Suband benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "buffer")
+
+INPUT_CM      = 1.1           # V, mixer output common mode
+SOURCE_OHM    = 150           # mixer load resistor per side
+SOURCE_CAP    = "1.6p"        # mixer output capacitance per side
+LOAD_CAP      = "2p"          # next stage per output
+TRIM_TEMP     = 27            # C, trim search condition
+TRIM_VDD      = 1.8           # V
+TARGET_HZ     = 14e6
+CODES         = range(16)
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed or left no usable result."""
+
+
+# ------------------------------------------------------------------------------
+# Operating point of a run
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    corner: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+    seed: str = ""
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env.get("SIGNOFF_RES", "typ"),
+                   env.get("SIGNOFF_CAP", "typ"), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]),
+                   env.get("SIGNOFF_SEED", ""))
+
+    @classmethod
+    def named(cls, corner, temp=None, vdd=None):
+        table = {"tt": ("tt", "typ", "typ", 27, 1.8),
+                 "ss": ("ss", "high", "high", -40, 1.62),
+                 "ff": ("ff", "low", "low", 85, 1.98)}
+        if corner not in table:
+            raise SimError(f"unknown corner {corner!r}; use one of {', '.join(table)}")
+        process, res, cap, default_temp, default_vdd = table[corner]
+        return cls(corner, process, res, cap, default_temp if temp is None else float(temp),
+                   default_vdd if vdd is None else float(vdd))
+
+
+def in_signoff():
+    return "SIGNOFF_HEADER" in os.environ
+
+
+def work_folder(name):
+    if in_signoff():
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "sch" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# Models and cells
+# ------------------------------------------------------------------------------
+
+def _kit_header(point, folder):
+    """Model cards for a run outside signoff. Passive corners ride on the process section."""
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    library = (combined / "sky130.lib.spice").read_text()
+    section = re.search(rf"(?ms)^\.lib {point.process}\s*$(.*?)^\.endl", library)
+    if section is None:
+        raise SimError(f"no section {point.process} in {combined / 'sky130.lib.spice'}")
+    body = section.group(1)
+    if point.res != "typ":
+        body = body.replace("parameters_res_nom", f"parameters_res_{point.res}")
+        body = body.replace("parameters_cap_nom", f"parameters_cap_{point.cap}")
+        body = body.replace("res_typical__cap_typical", f"res_{point.res}__cap_{point.cap}")
+    body = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {combined / match.group(1)}", body)
+    header = folder / "header.spice"
+    header.write_text(f"{body}\n.temp {point.temp:g}\n.param vdd={point.vdd:g}\n")
+    return header
+
+
+def header_file(point, folder):
+    if in_signoff():
+        return Path(os.environ["SIGNOFF_HEADER"])
+    return _kit_header(point, folder)
+
+
+def netlist_files():
+    if in_signoff():
+        return [Path(os.environ["SIGNOFF_NETLIST"])]
+    files = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in files if not path.exists()]
+    if missing:
+        raise SimError(f"netlists missing, run make netlist: {', '.join(missing)}")
+    return files
+
+
+def filter_netlist(text=None):
+    """The levels above the leaf cells; a bench may hand in a changed copy."""
+    if text is not None:
+        return text
+    parts = [(ROOT / "spice" / name).read_text() for name in ("bq1.spice", "bq2.spice", "suband.spice")]
+    return "\n".join(re.sub(r"(?m)^\.include .*$", "", part) for part in parts)
+
+
+# ------------------------------------------------------------------------------
+# Testbench around the filter
+# ------------------------------------------------------------------------------
+
+def set_code(code, vdd):
+    """Control lines that move the trim pins to a code at a given supply."""
+    return "\n".join(f"alter vt{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(code)))
+
+
+def code_bits(code):
+    if code not in CODES:
+        raise SimError(f"trim code {code} is outside 0..15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def fixture(code, narrow, source=""):
+    """Supply, static pins, the mixer's source impedance and the output loads."""
+    bits = code_bits(code)
+    pins = "\n".join(f"vt{bit} t{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(4))
+    wave_p = f" {source.format(sign='')}" if source else ""
+    wave_n = f" {source.format(sign='-')}" if source else ""
+    return f"""
+vdd  vdd 0 {{vdd}}
+vrng rng 0 {{vdd*{int(narrow)}}}
+{pins}
+vsp  sp  0 dc {INPUT_CM} ac 0.5{wave_p}
+vsn  sn  0 dc {INPUT_CM} ac -0.5{wave_n}
+rsp  sp  inp {SOURCE_OHM}
+rsn  sn  inn {SOURCE_OHM}
+cinp inp 0 {SOURCE_CAP}
+cinn inn 0 {SOURCE_CAP}
+xdut inp inn outp outn rng t3 t2 t1 t0 vdd 0 suband
+cldp outp 0 {LOAD_CAP}
+cldn outn 0 {LOAD_CAP}
+"""
+
+
+def deck(title, point, folder, body, control, netlist=None):
+    includes = [header_file(point, folder), *netlist_files()]
+    lines = [f"* {title}", *(f".include {path}" for path in includes), filter_netlist(netlist), body,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*fatal.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*)$")
+
+
+def run(folder, name, text, outputs=()):
+    """Run one deck; every file in outputs must exist afterwards."""
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log.write_text(done.stdout + done.stderr)
+    problems = FAILURE.findall(done.stdout + done.stderr)
+    if done.returncode != 0 or problems:
+        detail = "; ".join(line.strip() for line in problems[:3]) or f"exit code {done.returncode}"
+        raise SimError(f"ngspice failed on {path}: {detail}")
+    absent = [output for output in outputs if not (folder / output).exists()]
+    if absent:
+        raise SimError(f"ngspice wrote no {', '.join(absent)}; see {log}")
+    return log.read_text()
+
+
+def printed(log, name):
+    """A value that the deck printed as 'name = number'."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise SimError(f"the run printed no {name}")
+    try:
+        return float(found[-1].rstrip(","))
+    except ValueError as error:
+        raise SimError(f"{name} = {found[-1]} is not a number") from error

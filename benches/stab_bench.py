@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# stab_bench.py -- common-mode loop margins of every transconductor
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+
+import measure
+import sim
+
+LOOPS      = ("in", "fb", "damp", "int")
+NODE_A     = ("in", "fb", "damp")          # three loops share node a
+SECTIONS   = ("bq1", "bq2")
+CONDITIONS = [(0, False), (15, False), (0, True), (15, True)]
+SWEEP      = "ac dec 20 1k 1g"
+
+
+def broken_netlist():
+    """Each gm cell's pcm gate is split from its cmfb output by a probe pair."""
+    text = sim.filter_netlist()
+    for loop in LOOPS:
+        gate = re.compile(rf"(?m)^(xg{loop}\s+(?:\S+\s+){{4}})pcm_{loop}(\s)")
+        text, count = gate.subn(rf"\1pcm_{loop}_g\2", text)
+        if count != len(SECTIONS):
+            raise sim.SimError(f"found {count} gm cells driven by pcm_{loop}, expected {len(SECTIONS)}")
+        probe = (f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0\n"
+                 f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0\n")
+        text = re.sub(rf"(?m)^(xc{loop}\s.*\n)", lambda match: match.group(1) + probe, text)
+    return text
+
+
+def probe(section, loop, kind):
+    return f"@{kind}.xdut.x{section}.{kind}brk_{loop}[acmag]"
+
+
+def vectors(section, loop):
+    base = f"xdut.x{section}"
+    return f"v({base}.pcm_{loop}_g) v({base}.pcm_{loop}) i(v.{base}.vbrk_{loop})"
+
+
+def measurement(section, group, tag):
+    """Voltage then current injection into every loop of the group at once."""
+    lines = []
+    for kind, other in (("v", "i"), ("i", "v")):
+        for loop in group:
+            lines += [f"alter {probe(section, loop, kind)} = 1", f"alter {probe(section, loop, other)} = 0"]
+        lines += [SWEEP, f"wrdata {tag}_{kind}.txt " + " ".join(vectors(section, loop) for loop in group)]
+    for loop in group:
+        lines.append(f"alter {probe(section, loop, 'i')} = 0")
+    return lines
+
+
+def loop_gain(folder, section, loop, tag):
+    base = f"xdut.x{section}"
+    names = [f"v({base}.pcm_{loop}_g)", f"v({base}.pcm_{loop})", f"i(v.{base}.vbrk_{loop})"]
+    voltage = measure.read_wrdata(folder / f"{tag}_v.txt", names)
+    current = measure.read_wrdata(folder / f"{tag}_i.txt", names)
+    tv = -voltage[names[1]] / voltage[names[0]]
+    ti = current[names[2]] / (1.0 - current[names[2]])
+    return voltage["frequency"], measure.middlebrook(tv, ti)
+
+
+def plan():
+    """Every single loop with the others closed, and node a's three loops broken together."""
+    groups = []
+    for section in SECTIONS:
+        groups += [(section, (loop,), f"{section}_{loop}") for loop in LOOPS]
+        groups.append((section, NODE_A, f"{section}_nodea"))
+    return groups
+
+
+def main():
+    point = sim.Point.from_signoff()
+    folder = sim.work_folder("stab")
+    try:
+        lines, expected, reads = [], [], []
+        for code, narrow in CONDITIONS:
+            label = f"c{code:02d}_{'narrow' if narrow else 'wide'}"
+            lines += [sim.set_code(code, point.vdd), f"alter vrng dc = {point.vdd * narrow:g}"]
+            for section, group, tag in plan():
+                lines += measurement(section, group, f"{label}_{tag}")
+                expected += [f"{label}_{tag}_v.txt", f"{label}_{tag}_i.txt"]
+                reads += [(label, section, loop, f"{label}_{tag}", len(group) > 1) for loop in group]
+        text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False), "\n".join(lines),
+                        netlist=broken_netlist())
+        sim.run(folder, "stab", text, expected)
+        for label, section, loop, tag, joint in reads:
+            freq, gain = loop_gain(folder, section, loop, tag)
+            how = "node a broken together" if joint else "alone, others closed"
+            if loop in NODE_A and not joint and abs(gain).max() < 1.0:
+                # With two loops of the node closed, one loop's return peaks below unity by
+                # construction, so only the joint break gives this node's margin.
+                print(f"{label} {section} {loop:5s} {how:22s} peak gain {abs(gain).max():.2f}, no crossover")
+                continue
+            margin = measure.phase_margin(freq, gain)
+            print(f"{label} {section} {loop:5s} {how:22s} {margin:6.1f} deg")
+            print(f"cm_pm_deg = {margin:.4g}")
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"stab: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
