@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# startup_bench.py -- bias and common-mode start-up from a supply ramp
+# ------------------------------------------------------------------------------
+
+import sys
+
+import measure
+import sim
+
+CONDITIONS   = [(0, False), (15, False), (0, True), (15, True)]
+RAMPS        = (1e-6, 100e-6)
+AFTER_RAMP   = 25e-6          # s simulated past the end of the ramp
+LEAST_SUPPLY = 50e-6          # A, below this the reference point is the dead state
+CURRENT_TOL  = 0.02           # of the reference supply current
+BIAS_TOL     = 5e-3           # V, nbias and pbias
+CM_TOL       = 10e-3          # V, node and output common modes
+
+PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
+         "bq1 node b": ("xdut.mid1p", "xdut.mid1n"),
+         "bq2 node a": ("xdut.xbq2.ap", "xdut.xbq2.an"),
+         "bq2 node b": ("xdut.mid2p", "xdut.mid2n"),
+         "output":     ("outp", "outn")}
+SINGLES = ("xdut.nbias", "xdut.pbias")
+
+
+def ramped_fixture(code, narrow, ramp, vdd):
+    """The usual fixture with supply and input common mode rising together from 0 V."""
+    body = sim.fixture(code, narrow)
+    body = body.replace("vdd  vdd 0 {vdd}", f"vdd  vdd 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
+    for side, sign in (("p", ""), ("n", "-")):
+        body = body.replace(f"vs{side}  s{side}  0 dc {sim.INPUT_CM} ac {sign}0.5",
+                            f"vs{side}  s{side}  0 dc {sim.INPUT_CM} ac {sign}0.5 pwl(0 0 {ramp:g} {sim.INPUT_CM})")
+    for bit in range(4):
+        body = body.replace(f"vt{bit} t{bit} 0 {{vdd*1}}", f"vt{bit} t{bit} 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
+    body = body.replace("vrng rng 0 {vdd*1}", f"vrng rng 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
+    if "pwl" not in body.split("vdd  vdd")[1].split("\n")[0]:
+        raise sim.SimError("the supply source was not turned into a ramp")
+    return body
+
+
+def nodes():
+    return [node for pair in PAIRS.values() for node in pair] + list(SINGLES)
+
+
+def control(ramp, tag):
+    stop = ramp + AFTER_RAMP
+    probes = " ".join(f"v({node})" for node in nodes())
+    return "\n".join([
+        "op",
+        f"print i(vdd) {probes}",
+        f"save i(vdd) {probes}",
+        f"tran {stop / 20000:.4g} {stop:.4g} 0 {min(stop / 2000, 50e-9):.4g}",
+        f"wrdata {tag}.txt i(vdd) {probes}"])
+
+
+def reference(log):
+    values = {"i(vdd)": sim.printed(log, "i(vdd)")}
+    for node in nodes():
+        values[node] = sim.printed(log, f"v({node})")
+    if -values["i(vdd)"] < LEAST_SUPPLY:
+        raise sim.SimError(f"the operating point draws {-values['i(vdd)'] * 1e6:.1f} uA, the bias is not conducting")
+    return values
+
+
+def settling(folder, tag, ramp, ref):
+    names = ["i(vdd)"] + [f"v({node})" for node in nodes()]
+    data = measure.read_wrdata(folder / f"{tag}.txt", names)
+    time = data["time"]
+    worst, which = 0.0, "nothing"
+    checks = [("supply current", data["i(vdd)"], ref["i(vdd)"], CURRENT_TOL * abs(ref["i(vdd)"]))]
+    checks += [(node, data[f"v({node})"], ref[node], BIAS_TOL) for node in SINGLES]
+    for label, (positive, negative) in PAIRS.items():
+        common = 0.5 * (data[f"v({positive})"] + data[f"v({negative})"])
+        checks.append((f"{label} common mode", common, 0.5 * (ref[positive] + ref[negative]), CM_TOL))
+    for label, trace, final, tolerance in checks:
+        try:
+            seconds = measure.settle_time(time, trace, final, tolerance, ramp)
+        except measure.MeasureError as error:
+            raise sim.SimError(f"{tag}: {label} {error} (final {trace[-1]:.4g}, operating point {final:.4g})") from error
+        if seconds >= worst:
+            worst, which = seconds, label
+    return worst, which
+
+
+def main():
+    point = sim.Point.from_signoff()
+    folder = sim.work_folder("startup")
+    try:
+        for code, narrow in CONDITIONS:
+            for ramp in RAMPS:
+                tag = f"c{code:02d}_{'narrow' if narrow else 'wide'}_{ramp * 1e6:g}us"
+                text = sim.deck("suband start-up", point, folder, ramped_fixture(code, narrow, ramp, point.vdd),
+                                control(ramp, tag))
+                log = sim.run(folder, tag, text, [f"{tag}.txt"])
+                seconds, which = settling(folder, tag, ramp, reference(log))
+                print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
+                print(f"settle_us = {seconds * 1e6:.4g}")
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
