@@ -22,7 +22,7 @@ xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
 xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 0.979 pF a side in the wide range
+* Node a capacitance, 1.046 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -32,6 +32,7 @@ xbank_a1   ap an rng vss capbank
 xbank_a2   ap an rng vss capbank
 xbank_a3   ap an rng vss capbank
 xbank_a4   ap an rng vss capbank
+xbank_a5   ap an rng vss capbank
 xpad_a0    ap an rng vss cpad
 xpad_a1    ap an rng vss cpad
 xpad_a2    ap an rng vss cpad
@@ -45,14 +46,13 @@ xpad_a9    ap an rng vss cpad
 xpad_a10   ap an rng vss cpad
 xpad_a11   ap an rng vss cpad
 xpad_a12   ap an rng vss cpad
-xpad_a13   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=7.24 l=7.24
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=7.24 l=7.24
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 cwire_ap     ap vss 20f
 cwire_an     an vss 20f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 3.091 pF a side in the wide range
+* Node b capacitance, 3.301 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -83,6 +83,9 @@ xbank_b22  outp outn rng vss capbank
 xbank_b23  outp outn rng vss capbank
 xbank_b24  outp outn rng vss capbank
 xbank_b25  outp outn rng vss capbank
+xbank_b26  outp outn rng vss capbank
+xbank_b27  outp outn rng vss capbank
+xbank_b28  outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -94,11 +97,8 @@ xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
 xpad_b10   outp outn rng vss cpad
-xpad_b11   outp outn rng vss cpad
-xpad_b12   outp outn rng vss cpad
-xpad_b13   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=8.42 l=8.42
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=8.42 l=8.42
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
 cwire_bp     outp vss 20f
 cwire_bn     outn vss 20f
 

@@ -22,7 +22,7 @@ xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
 xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 2.387 pF a side in the wide range
+* Node a capacitance, 2.549 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -45,6 +45,8 @@ xbank_a14  ap an rng vss capbank
 xbank_a15  ap an rng vss capbank
 xbank_a16  ap an rng vss capbank
 xbank_a17  ap an rng vss capbank
+xbank_a18  ap an rng vss capbank
+xbank_a19  ap an rng vss capbank
 xpad_a0    ap an rng vss cpad
 xpad_a1    ap an rng vss cpad
 xpad_a2    ap an rng vss cpad
@@ -61,14 +63,13 @@ xpad_a12   ap an rng vss cpad
 xpad_a13   ap an rng vss cpad
 xpad_a14   ap an rng vss cpad
 xpad_a15   ap an rng vss cpad
-xpad_a16   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=8.28 l=8.28
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=8.28 l=8.28
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 cwire_ap     ap vss 20f
 cwire_an     an vss 20f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 1.268 pF a side in the wide range
+* Node b capacitance, 1.355 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -82,6 +83,7 @@ xbank_b5   outp outn rng vss capbank
 xbank_b6   outp outn rng vss capbank
 xbank_b7   outp outn rng vss capbank
 xbank_b8   outp outn rng vss capbank
+xbank_b9   outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -92,9 +94,8 @@ xpad_b6    outp outn rng vss cpad
 xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
-xpad_b10   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
 cwire_bp     outp vss 20f
 cwire_bn     outn vss 20f
 

@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------------
+# test_benches.py -- trim choice, loop breaks and settling of the benches
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure       # noqa: E402
+import sim           # noqa: E402
+import stab_bench    # noqa: E402
+import startup_bench  # noqa: E402
+import trim          # noqa: E402
+
+
+def write_ac(path, freq, responses):
+    """An ngspice wrdata AC file: frequency, then real and imaginary of each vector."""
+    names = list(responses)
+    header = " frequency " + " ".join(f"{name} {name}" for name in names)
+    rows = []
+    for index, f in enumerate(freq):
+        fields = [f"{f:.10e}"]
+        for name in names:
+            value = responses[name][index]
+            fields += [f"{value.real:.10e}", f"{value.imag:.10e}"]
+        rows.append(" " + " ".join(fields))
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def write_tran(path, time, traces):
+    names = list(traces)
+    lines = [" time " + " ".join(names)]
+    for index, t in enumerate(time):
+        lines.append(" " + " ".join([f"{t:.10e}"] + [f"{traces[name][index]:.10e}" for name in names]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def first_order_files(folder, corners):
+    freq = np.logspace(5, 8, 121)
+    for code, corner in corners.items():
+        h = 1.0 / (1.0 + 1j * freq / corner)
+        write_ac(folder / trim.response_files(code), freq, {"v(outp)": 0.5 * h, "v(outn)": -0.5 * h})
+
+
+def test_trim_table_and_choice(tmp_path):
+    corners = {code: 10e6 * 1.04 ** code for code in sim.CODES}
+    first_order_files(tmp_path, corners)
+    table = trim.corner_by_code(tmp_path)
+    for code in sim.CODES:
+        assert table[code] == pytest.approx(corners[code], rel=5e-3)
+    assert trim.choose(table) == 9
+
+
+def test_trim_choice_nearest_both_orders():
+    rising = {code: 10e6 + 0.5e6 * code for code in sim.CODES}
+    assert trim.choose(rising) == 8
+    falling = {code: 20e6 - 0.5e6 * code for code in sim.CODES}
+    assert trim.choose(falling) == 12
+    assert trim.choose({3: 13.9e6, 4: 14.2e6}) == 3
+    assert trim.choose({3: 14.2e6, 4: 13.9e6}) == 4
+
+
+def test_trim_missing_code_fails(tmp_path):
+    first_order_files(tmp_path, {code: 14e6 for code in sim.CODES if code != 5})
+    with pytest.raises(measure.MeasureError):
+        trim.corner_by_code(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Common-mode loop breaks
+# ------------------------------------------------------------------------------
+
+def test_broken_netlist_splits_every_pcm():
+    text = stab_bench.broken_netlist()
+    for loop in stab_bench.LOOPS:
+        assert text.count(f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0") == 2
+        assert text.count(f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0") == 2
+        assert len([line for line in text.splitlines()
+                    if line.startswith(f"xg{loop} ") and f" pcm_{loop}_g " in line]) == 2
+
+
+def test_broken_netlist_refuses_a_netlist_without_the_cells(monkeypatch):
+    monkeypatch.setattr(sim, "filter_netlist", lambda text=None: "xgin a b c d pcm_x pbias nbias vdd vss gm\n")
+    with pytest.raises(sim.SimError):
+        stab_bench.broken_netlist()
+
+
+def loop_files(folder, tag, loop, freq, loop_gain, source, load):
+    """Both injections of a loop T with driver impedance Zs and gate impedance Zl."""
+    amplification = loop_gain * (source + load) / load
+    base = "xdut.xbq1"
+    names = (f"v({base}.pcm_{loop}_g)", f"v({base}.pcm_{loop})", f"i(v.{base}.vbrk_{loop})")
+    # Series source of 1 V: v_x = v_y + 1, v_y = -A v_x - Zs v_x / Zl.
+    forward = 1.0 / (1.0 + amplification + source / load)
+    write_ac(folder / f"{tag}_v.txt", freq,
+             {names[0]: forward, names[1]: forward - 1.0, names[2]: -forward / load})
+    # Shunt current of 1 A at the gate side: node voltage v, driver current (v + A v) / Zs into it.
+    node = 1.0 / (1.0 / load + (1.0 + amplification) / source)
+    write_ac(folder / f"{tag}_i.txt", freq,
+             {names[0]: node, names[1]: node, names[2]: 1.0 - node / load})
+
+
+def test_loop_gain_recovers_a_known_margin(tmp_path):
+    freq = np.logspace(3, 9, 241)
+    s = 1j * freq
+    loop_gain = 40.0 / ((1 + s / 50e3) * (1 + s / 8e6))
+    source = np.full(freq.shape, 25e3 + 0j)
+    load = 1.0 / (s * 2 * math.pi * 0.2e-12)
+    loop_files(tmp_path, "case", "in", freq, loop_gain, source, load)
+    got_freq, got = stab_bench.loop_gain(tmp_path, "bq1", "in", "case")
+    assert np.allclose(got, loop_gain, rtol=1e-6)
+    crossing = np.sqrt(0.5 * (math.sqrt((8e6 ** 2 + 50e3 ** 2) ** 2 + 4 * (1600 - 1) * (8e6 * 50e3) ** 2)
+                              - 8e6 ** 2 - 50e3 ** 2))
+    expected = 180 - math.degrees(math.atan(crossing / 50e3) + math.atan(crossing / 8e6))
+    assert measure.phase_margin(got_freq, got) == pytest.approx(expected, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Start-up settling
+# ------------------------------------------------------------------------------
+
+def startup_case(folder, tag, ramp, tau, stuck=None):
+    time = np.linspace(0.0, ramp + 25e-6, 5001)
+    after = np.clip(time - ramp, 0.0, None)
+    rise = np.where(time < ramp, 0.0, 1.0 - np.exp(-after / tau))
+    reference = {"i(vdd)": -1e-3}
+    traces = {"i(vdd)": -1e-3 * rise}
+    for node in startup_bench.nodes():
+        reference[node] = 1.1
+        traces[f"v({node})"] = 1.1 * rise
+    if stuck:
+        traces[f"v({stuck})"] = np.zeros_like(time)
+    write_tran(folder / f"{tag}.txt", time, traces)
+    return reference
+
+
+def test_settling_counts_from_the_end_of_the_ramp(tmp_path):
+    reference = startup_case(tmp_path, "slow", 1e-6, 2e-6)
+    seconds, _ = startup_bench.settling(tmp_path, "slow", 1e-6, reference)
+    # The bias nodes, held to 5 mV of 1.1 V, arrive last, at tau ln(1.1 / 0.005).
+    assert seconds == pytest.approx(2e-6 * math.log(1.1 / 0.005), rel=0.01)
+
+
+def test_settling_fails_on_a_node_that_never_arrives(tmp_path):
+    reference = startup_case(tmp_path, "stuck", 1e-6, 1e-6, stuck="xdut.xbq2.ap")
+    with pytest.raises(sim.SimError):
+        startup_bench.settling(tmp_path, "stuck", 1e-6, reference)
+
+
+def test_reference_refuses_a_dead_bias():
+    log = "i(vdd) = -2.0e-07\n" + "".join(f"v({node}) = 0.0\n" for node in startup_bench.nodes())
+    with pytest.raises(sim.SimError):
+        startup_bench.reference(log)
+    alive = log.replace("-2.0e-07", "-1.2e-03")
+    assert startup_bench.reference(alive)["i(vdd)"] == pytest.approx(-1.2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------------
+
+def test_printed_reads_the_last_value():
+    log = "onoise_total = 1.0e-04\nonoise_total = 2.85e-04\n"
+    assert sim.printed(log, "onoise_total") == pytest.approx(2.85e-4)
+
+
+def test_printed_fails_on_missing_or_garbled():
+    with pytest.raises(sim.SimError):
+        sim.printed("nothing here\n", "onoise_total")
+    with pytest.raises(sim.SimError):
+        sim.printed("onoise_total = nan?x\n", "onoise_total")
+
+
+def test_code_bits_and_range():
+    assert sim.code_bits(9) == [1, 0, 0, 1]
+    assert sim.code_bits(6) == [0, 1, 1, 0]
+    with pytest.raises(sim.SimError):
+        sim.code_bits(16)
