@@ -22,7 +22,7 @@ xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
 xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 1.046 pF a side in the wide range
+* Node a capacitance, 1.040 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -52,7 +52,7 @@ cwire_ap     ap vss 20f
 cwire_an     an vss 20f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 3.301 pF a side in the wide range
+* Node b capacitance, 3.283 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -85,7 +85,6 @@ xbank_b24  outp outn rng vss capbank
 xbank_b25  outp outn rng vss capbank
 xbank_b26  outp outn rng vss capbank
 xbank_b27  outp outn rng vss capbank
-xbank_b28  outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -97,8 +96,10 @@ xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
 xpad_b10   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08
+xpad_b11   outp outn rng vss cpad
+xpad_b12   outp outn rng vss cpad
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 cwire_bp     outp vss 20f
 cwire_bn     outn vss 20f
 

@@ -22,7 +22,7 @@ xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
 xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 2.549 pF a side in the wide range
+* Node a capacitance, 2.535 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -62,14 +62,13 @@ xpad_a11   ap an rng vss cpad
 xpad_a12   ap an rng vss cpad
 xpad_a13   ap an rng vss cpad
 xpad_a14   ap an rng vss cpad
-xpad_a15   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 cwire_ap     ap vss 20f
 cwire_an     an vss 20f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 1.355 pF a side in the wide range
+* Node b capacitance, 1.347 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -94,8 +93,8 @@ xpad_b6    outp outn rng vss cpad
 xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.59 l=6.59
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
 cwire_bp     outp vss 20f
 cwire_bn     outn vss 20f
 

@@ -11,7 +11,7 @@
 * References
 * ------------------------------------------------------------------------------
 xcmref inp inn vcm vss cmref
-xbias  t3 t2 t1 t0 nbias pbias vdd vss bias
+xbias  t3 t2 t1 t0 vcm nbias pbias vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Filter sections, low Q first
