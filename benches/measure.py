@@ -22,34 +22,28 @@ AC_SCALE_NAME      = "frequency"
 # Input checks
 # ------------------------------------------------------------------------------
 
+def _vector(name, data, length, dtype):
+    try:
+        array = np.asarray(data, dtype=dtype)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if length is not None and array.size != length:
+        raise MeasureError(f"{name} has {array.size} points, expected {length}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a non-finite value")
+    return array
+
+
 def _real_vector(name, data, length=None):
     if np.iscomplexobj(data):
         raise MeasureError(f"{name} must be real")
-    try:
-        array = np.asarray(data, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric") from error
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional")
-    if length is not None and array.size != length:
-        raise MeasureError(f"{name} has {array.size} points, expected {length}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds a non-finite value")
-    return array
+    return _vector(name, data, length, float)
 
 
 def _complex_vector(name, data, length=None):
-    try:
-        array = np.asarray(data, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric") from error
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional")
-    if length is not None and array.size != length:
-        raise MeasureError(f"{name} has {array.size} points, expected {length}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds a non-finite value")
-    return array
+    return _vector(name, data, length, complex)
 
 
 def _increasing(name, data, minimum_points=2):

@@ -168,8 +168,15 @@ def deck(title, point, folder, body, control, netlist=None):
 FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*fatal.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*)$")
 
 
+# The PDK's models expect HSPICE-style nf and W handling; signoff sets the same
+# through its own start-up file, so runs outside it get these lines.
+SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 def run(folder, name, text, outputs=()):
     """Run one deck; every file in outputs must exist afterwards."""
+    if not in_signoff():
+        (folder / ".spiceinit").write_text(SPICE_INIT)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)

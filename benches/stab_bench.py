@@ -13,7 +13,7 @@ LOOPS      = ("in", "fb", "damp", "int")
 NODE_A     = ("in", "fb", "damp")          # three loops share node a
 SECTIONS   = ("bq1", "bq2")
 CONDITIONS = [(0, False), (15, False), (0, True), (15, True)]
-SWEEP      = "ac dec 20 1k 1g"
+SWEEP      = "ac dec 20 1 1g"
 
 
 def broken_netlist():

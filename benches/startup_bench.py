@@ -15,13 +15,14 @@ LEAST_SUPPLY = 50e-6          # A, below this the reference point is the dead st
 CURRENT_TOL  = 0.02           # of the reference supply current
 BIAS_TOL     = 5e-3           # V, nbias and pbias
 CM_TOL       = 10e-3          # V, node and output common modes
+CM_WINDOW    = 0.1            # V, largest node common-mode error at the operating point
 
 PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
          "bq1 node b": ("xdut.mid1p", "xdut.mid1n"),
          "bq2 node a": ("xdut.xbq2.ap", "xdut.xbq2.an"),
          "bq2 node b": ("xdut.mid2p", "xdut.mid2n"),
          "output":     ("outp", "outn")}
-SINGLES = ("xdut.nbias", "xdut.pbias")
+SINGLES = ("xdut.nbias", "xdut.pbias", "xdut.vcm")
 
 
 def ramped_fixture(code, narrow, ramp, vdd):
@@ -60,6 +61,13 @@ def reference(log):
         values[node] = sim.printed(log, f"v({node})")
     if -values["i(vdd)"] < LEAST_SUPPLY:
         raise sim.SimError(f"the operating point draws {-values['i(vdd)'] * 1e6:.1f} uA, the bias is not conducting")
+    # A latched common-mode loop also settles, to its own wrong point, so the
+    # integrator nodes must sit near vcm before settling means anything.
+    for label, (positive, negative) in PAIRS.items():
+        common = 0.5 * (values[positive] + values[negative])
+        if label != "output" and abs(common - values["xdut.vcm"]) > CM_WINDOW:
+            raise sim.SimError(f"the operating point has {label} at {common:.3f} V against vcm "
+                               f"{values['xdut.vcm']:.3f} V, a latched common-mode loop")
     return values
 
 

@@ -93,8 +93,10 @@ specification was eased.
      - The constant-gm bias raises the pair current when hot, so the tails
        and loads lose headroom at ss, 85 C and 1.62 V.
      - moderate
-     - PMOS loads of W/L 3 at L=8, tails of W/L 1.5, headroom checked at the
-       trimmed code of each corner hot and cold.
+     - PMOS loads of W/L 3 at L=8, tails of W/L 1.5, a cascoded bias core and
+       a replica pbias diode so that currents and common modes hold over the
+       supply. The slow corner hot at its trimmed code still has little
+       margin (doc/design_failures.md).
      - f3db_wide at 85 C, hd3_slow_hot
    * - SR4
      - Series segments cannot give even steps because the corner moves as

@@ -157,12 +157,26 @@ def test_settling_fails_on_a_node_that_never_arrives(tmp_path):
         startup_bench.settling(tmp_path, "stuck", 1e-6, reference)
 
 
+def operating_point_log(current, levels=None):
+    levels = levels or {}
+    return f"i(vdd) = {current}\n" + "".join(f"v({node}) = {levels.get(node, 1.1)}\n" for node in startup_bench.nodes())
+
+
 def test_reference_refuses_a_dead_bias():
-    log = "i(vdd) = -2.0e-07\n" + "".join(f"v({node}) = 0.0\n" for node in startup_bench.nodes())
     with pytest.raises(sim.SimError):
-        startup_bench.reference(log)
-    alive = log.replace("-2.0e-07", "-1.2e-03")
-    assert startup_bench.reference(alive)["i(vdd)"] == pytest.approx(-1.2e-3)
+        startup_bench.reference(operating_point_log(-2.0e-7))
+    assert startup_bench.reference(operating_point_log(-1.2e-3))["i(vdd)"] == pytest.approx(-1.2e-3)
+
+
+def test_reference_refuses_a_latched_node():
+    latched = {"xdut.xbq2.ap": 1.46, "xdut.xbq2.an": 1.46}
+    with pytest.raises(sim.SimError):
+        startup_bench.reference(operating_point_log(-1.2e-3, latched))
+    low = {"xdut.mid1p": 0.95, "xdut.mid1n": 0.95}
+    with pytest.raises(sim.SimError):
+        startup_bench.reference(operating_point_log(-1.2e-3, low))
+    near = {"xdut.mid1p": 1.15, "xdut.mid1n": 1.15, "outp": 0.45, "outn": 0.45}
+    assert startup_bench.reference(operating_point_log(-1.2e-3, near))["outp"] == pytest.approx(0.45)
 
 
 # ------------------------------------------------------------------------------

@@ -37,24 +37,24 @@ exist yet, so no figure comes from an extracted layout.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 22.9 dB | | | met |
-| function: the same at every corner | at least 20 dB | 22.9 dB | 22.1 dB | 24.0 dB | met |
-| f3db_wide: trimmed, -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 MHz | 13.38 to 15.06 | 12.67 to 14.70 | 13.37 to 15.07 | missed at ss, 85 C, 1.62 V |
-| range_ratio: narrow over wide | 0.240 to 0.260 | 0.2457 | 0.2448 | 0.2496 | met |
-| range_ratio_mismatch: 10 samples | 0.240 to 0.260 | 0.2455 worst | | | met |
-| atten_28mhz: below passband | at least 20 dB | 22.8 dB | 22.2 dB | 24.0 dB | met |
-| noise: 10 kHz to 14 MHz | at most 400 uVrms | 297 | 292 | 312 | met |
-| hd3: 3 MHz at 200 mVpp out | at most -40 dBc | -45.2 | -54.7 | -37.9 | missed at ff |
-| cm_phase_margin: every transconductor | at least 50 deg | 82.1 | 85.7 | 78.6 | met |
-| startup: after 1 us and 100 us ramps | at most 20 us | 10.0 | 14.2 | 8.0 | met |
-| power: tt, 1.8 V, 27 C | at most 9 mW | 1.13 mW | | | met |
+| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 24.0 dB | | | met |
+| function: the same at every corner | at least 20 dB | 24.0 dB | 20.9 dB | 24.6 dB | met |
+| f3db_wide: trimmed, -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 MHz | 13.11 to 14.27 | 13.22 to 14.90 | 13.42 to 14.51 | met |
+| range_ratio: narrow over wide | 0.240 to 0.260 | 0.2463 | 0.2456 | 0.2488 | met |
+| range_ratio_mismatch: 10 samples at tt | 0.240 to 0.260 | 0.2457 worst | | | met |
+| atten_28mhz: below passband | at least 20 dB | 24.0 dB | 21.0 dB | 24.5 dB | met |
+| noise: 10 kHz to 14 MHz | at most 400 uVrms | 297 | 296 | 314 | met |
+| hd3: 3 MHz at 200 mVpp out | at most -40 dBc | -43.3 | -57.4 | -37.1 | missed at ff |
+| cm_phase_margin: every transconductor | at least 50 deg | 82.6 | 86.3 | not measured | open at ff, code 15 |
+| startup: after 1 us and 100 us ramps | at most 20 us | 11.3 | 16.2 | 9.1 | met |
+| power: tt, 1.8 V, 27 C | at most 9 mW | 1.02 mW | | | met |
 | model_agreement | at most 3 % | | | | not built |
-| offset (stretch): sigma of 30 samples | at most 8 mV | 6.84 mV | | | met |
+| offset (stretch): sigma of 30 samples | at most 8 mV | 5.22 mV | | | met |
 
-The project's own row hd3_slow_hot (ss at 85 C and 1.62 V) gives -58.7 dBc.
+The project's own row hd3_slow_hot (ss at 85 C and 1.62 V) gives -59.5 dBc.
 
 Rows that miss a limit are listed in `signoff/pending` with their reason.
-The trim codes chosen were 8 at tt, 14 at ss and 1 at ff.
+The trim codes chosen were 8 at tt, 15 at ss and 2 at ff (`doc/trim_table.md`, written by `make trim`).
 
 ## 2. Set-up and use
 

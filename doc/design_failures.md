@@ -49,8 +49,9 @@ come from the schematic, in ngspice with the PDK's combined model library.
 - **Failed:** with a W=16 pair, HD3 was -38.2 dBc at ff, code 2.
 - **Cause:** the fast corner trims near code 1, where the pair carries little
   current and its degeneration factor is near 0.6.
-- **Fix:** W=12, which gives -40.8 dBc there. The margin is thin and is a
-  first target of the corner work.
+- **Fix:** W=12 gave -40.8 dBc at code 3, but once the trim range was
+  recentred the fast corner trims to code 1 and misses again. Entry 12 keeps
+  the attempts.
 
 ## 7. Q about 4 % low
 
@@ -72,15 +73,63 @@ come from the schematic, in ngspice with the PDK's combined model library.
 - **Cause:** that geometry falls in a model bin with a negative parameter at ss.
 - **Fix:** L=10, which every corner accepts.
 
-## 10. Slow corner hot at low supply
+## 10. Corner frequency moved with the supply
 
-- **Failed:** f3db_wide at ss, 85 C and 1.62 V is 12.67 MHz at code 14, against
-  12.88 MHz.
-- **Cause:** the slow corner trims to a high code, so the pair carries its most
-  current exactly where the loads and tails have least headroom.
-- **Fix:** not yet found. Listed in signoff/pending.
+- **Failed:** at tt and code 8 the trimmed corner rose 3.1 % from 1.62 V to
+  1.98 V, and the node common modes sat 40 mV to 100 mV above vcm.
+- **Cause:** the core's M2 and the pbias sink saw their drains move with the
+  supply, so the core current rose 5.6 % and the loads outgrew the tails.
+- **Fix:** a cascode at vcm on M2 and a replica pair device at vcm above the
+  pbias sink. The core current now moves 1.2 % over the supply range and the
+  nodes stay within 13 mV of vcm.
 
-## 11. Notes from cell checks
+## 11. Slow corner hot at low supply
+
+- **Failed:** f3db_wide at ss, 85 C and 1.62 V was 12.67 MHz at code 14,
+  against 12.88 MHz.
+- **Cause:** the slow corner trims to a high code, where the pair carries its
+  most current, and node losses lower both Q values by about 5 % when hot.
+- **Fix:** the supply fix of entry 10 brings it to 13.22 MHz. The slow corner
+  now trims to code 15, 1.6 % above 14 MHz, so trimmed exactly it would sit
+  near 13.0 MHz. It also uses the top code, so the trim range has no margin
+  left on that side.
+
+## 12. HD3 at the fast corner, attempts
+
+The limit is -40 dBc. Each attempt below was run with `signoff sim
+signoff/suband.toml hd3 --corner ff` on the schematic.
+
+| attempt | change | ff code | HD3 | what it cost |
+|---|---|---|---|---|
+| 1 | pair W=16 L=1, half the reference density | 2 | -38.2 dBc | none, baseline |
+| 2 | pair W=12 L=1 | 1 | -37.9 dBc | none; -40.8 dBc at code 3 before the trim range was recentred |
+| 3 | pair W=8 L=1, the reference density | 4 | -42.1 dBc | ss leaves the trim range, ss hot falls to 12.0 MHz |
+| 4 | pair W=16 L=2 | 4 | -40.2 dBc | range ratio 0.240, ss hot 12.6 MHz |
+| 5 | W=12 with 3 % more capacitance, so more current | 3 | -38.6 dBc | ss hot 12.8 MHz |
+
+The fast corner trims to a degeneration factor near 0.6 whatever the sizes,
+because its resistors and capacitors are both low. The pair current at that
+point sets HD3, and every change that raises it also raises the slow corner's
+current at its high code, where headroom runs out. The design keeps W=12 with
+the supply fix of entry 10 (-37.1 dBc) and lists the row as pending.
+
+## 13. Common-mode latch at the fast corner, code 15
+
+- **Failed:** at ff, 85 C, 1.98 V and code 15 the plain operating point of
+  `make sch` finds bq2 latched, node a at 1.46 V and node b at 0.87 V, and
+  the stab bench finds a negative loop gain at DC for each node b loop with
+  its own loop broken. A supply ramp still reaches the right state, and the
+  fast corner trims to code 2.
+- **Cause:** at that current the tails leave saturation, so a gm cell passes
+  its input common mode to its output. Node b of a biquad feeds node a
+  through the feedback cell and node a feeds node b through the integrator,
+  which closes a positive common-mode loop around the cmfb loops.
+- **Fix:** not found yet. Tails of W/L 3 removed the latch from the operating
+  point but not the negative loop gain. Listed in signoff/pending. The
+  startup bench now refuses an operating point whose integrator nodes sit
+  more than 100 mV from vcm.
+
+## 14. Notes from cell checks
 
 - A fingered NMOS of k fingers conducts about 8.5 % more than k single-finger
   units at one gate voltage. Every mirror in the design therefore uses the
