@@ -140,6 +140,7 @@ def main(argv=None):
         emit("trim_code", code)
         BENCHES[args.bench](point, folder, code)
     except (sim.SimError, measure.MeasureError) as error:
+        sys.stdout.flush()
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

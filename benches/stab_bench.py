@@ -97,6 +97,7 @@ def main():
             print(f"{label} {section} {loop:5s} {how:22s} {margin:6.1f} deg")
             print(f"cm_pm_deg = {margin:.4g}")
     except (sim.SimError, measure.MeasureError) as error:
+        sys.stdout.flush()
         print(f"stab: {error}", file=sys.stderr)
         return 1
     return 0

@@ -105,6 +105,7 @@ def main():
                 print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
                 print(f"settle_us = {seconds * 1e6:.4g}")
     except (sim.SimError, measure.MeasureError) as error:
+        sys.stdout.flush()
         print(f"startup: {error}", file=sys.stderr)
         return 1
     return 0

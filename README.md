@@ -85,7 +85,7 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | port | direction | level | function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | IF input from the mixer |
-| outp, outn | output | about 0.45 V common mode | filtered output, 2 pF per side |
+| outp, outn | output | about 0.5 V common mode | filtered output, 2 pF per side |
 | rng | input | 0 or vdd, static | 0 selects 14 MHz, 1 selects 3.5 MHz |
 | t3, t2, t1, t0 | input | 0 or vdd, static | trim code, t3 the MSB, a higher code gives a higher corner |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
