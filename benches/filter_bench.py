@@ -127,23 +127,20 @@ BENCHES = {"ac": bench_ac, "tran": bench_tran, "noise": bench_noise, "hd3": benc
 # Entry
 # ------------------------------------------------------------------------------
 
+def trimmed(point, folder, name):
+    code, table = trim.search(point, folder)
+    for each in sorted(table):
+        print(f"trim code {each:2d}: {table[each] / 1e6:.3f} MHz at 27 C, 1.8 V")
+    emit("trim_code", code)
+    BENCHES[name](point, folder, code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Suband whole-filter bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     point = sim.Point.from_signoff()
-    folder = sim.work_folder(args.bench)
-    try:
-        code, table = trim.search(point, folder)
-        for each in sorted(table):
-            print(f"trim code {each:2d}: {table[each] / 1e6:.3f} MHz at 27 C, 1.8 V")
-        emit("trim_code", code)
-        BENCHES[args.bench](point, folder, code)
-    except (sim.SimError, measure.MeasureError) as error:
-        sys.stdout.flush()
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return sim.exit_code(args.bench, trimmed, point, sim.work_folder(args.bench), args.bench)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,11 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "buffer")
@@ -203,3 +206,14 @@ def printed(log, name):
         return float(found[-1].rstrip(","))
     except ValueError as error:
         raise SimError(f"{name} = {found[-1]} is not a number") from error
+
+
+def exit_code(name, work, *args):
+    """Run a bench body; a failed simulation or measurement ends it with exit code 1."""
+    try:
+        work(*args)
+    except (SimError, measure.MeasureError) as error:
+        sys.stdout.flush()
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -70,37 +70,34 @@ def plan():
     return groups
 
 
+def measure_loops(point, folder):
+    lines, expected, reads = [], [], []
+    for code, narrow in CONDITIONS:
+        label = f"c{code:02d}_{'narrow' if narrow else 'wide'}"
+        lines += [sim.set_code(code, point.vdd), f"alter vrng dc = {point.vdd * narrow:g}"]
+        for section, group, tag in plan():
+            lines += measurement(section, group, f"{label}_{tag}")
+            expected += [f"{label}_{tag}_v.txt", f"{label}_{tag}_i.txt"]
+            reads += [(label, section, loop, f"{label}_{tag}", len(group) > 1) for loop in group]
+    text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False), "\n".join(lines),
+                    netlist=broken_netlist())
+    sim.run(folder, "stab", text, expected)
+    for label, section, loop, tag, joint in reads:
+        freq, gain = loop_gain(folder, section, loop, tag)
+        how = "node a broken together" if joint else "alone, others closed"
+        if loop in NODE_A and not joint and abs(gain).max() < 1.0:
+            # With two loops of the node closed, one loop's return peaks below unity by
+            # construction, so only the joint break gives this node's margin.
+            print(f"{label} {section} {loop:5s} {how:22s} peak gain {abs(gain).max():.2f}, no crossover")
+            continue
+        margin = measure.phase_margin(freq, gain)
+        print(f"{label} {section} {loop:5s} {how:22s} {margin:6.1f} deg")
+        print(f"cm_pm_deg = {margin:.4g}")
+
+
 def main():
     point = sim.Point.from_signoff()
-    folder = sim.work_folder("stab")
-    try:
-        lines, expected, reads = [], [], []
-        for code, narrow in CONDITIONS:
-            label = f"c{code:02d}_{'narrow' if narrow else 'wide'}"
-            lines += [sim.set_code(code, point.vdd), f"alter vrng dc = {point.vdd * narrow:g}"]
-            for section, group, tag in plan():
-                lines += measurement(section, group, f"{label}_{tag}")
-                expected += [f"{label}_{tag}_v.txt", f"{label}_{tag}_i.txt"]
-                reads += [(label, section, loop, f"{label}_{tag}", len(group) > 1) for loop in group]
-        text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False), "\n".join(lines),
-                        netlist=broken_netlist())
-        sim.run(folder, "stab", text, expected)
-        for label, section, loop, tag, joint in reads:
-            freq, gain = loop_gain(folder, section, loop, tag)
-            how = "node a broken together" if joint else "alone, others closed"
-            if loop in NODE_A and not joint and abs(gain).max() < 1.0:
-                # With two loops of the node closed, one loop's return peaks below unity by
-                # construction, so only the joint break gives this node's margin.
-                print(f"{label} {section} {loop:5s} {how:22s} peak gain {abs(gain).max():.2f}, no crossover")
-                continue
-            margin = measure.phase_margin(freq, gain)
-            print(f"{label} {section} {loop:5s} {how:22s} {margin:6.1f} deg")
-            print(f"cm_pm_deg = {margin:.4g}")
-    except (sim.SimError, measure.MeasureError) as error:
-        sys.stdout.flush()
-        print(f"stab: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return sim.exit_code("stab", measure_loops, point, sim.work_folder("stab"))
 
 
 if __name__ == "__main__":

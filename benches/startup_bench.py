@@ -91,24 +91,21 @@ def settling(folder, tag, ramp, ref):
     return worst, which
 
 
+def ramp_all(point, folder):
+    for code, narrow in CONDITIONS:
+        for ramp in RAMPS:
+            tag = f"c{code:02d}_{'narrow' if narrow else 'wide'}_{ramp * 1e6:g}us"
+            text = sim.deck("suband start-up", point, folder, ramped_fixture(code, narrow, ramp, point.vdd),
+                            control(ramp, tag))
+            log = sim.run(folder, tag, text, [f"{tag}.txt"])
+            seconds, which = settling(folder, tag, ramp, reference(log))
+            print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
+            print(f"settle_us = {seconds * 1e6:.4g}")
+
+
 def main():
     point = sim.Point.from_signoff()
-    folder = sim.work_folder("startup")
-    try:
-        for code, narrow in CONDITIONS:
-            for ramp in RAMPS:
-                tag = f"c{code:02d}_{'narrow' if narrow else 'wide'}_{ramp * 1e6:g}us"
-                text = sim.deck("suband start-up", point, folder, ramped_fixture(code, narrow, ramp, point.vdd),
-                                control(ramp, tag))
-                log = sim.run(folder, tag, text, [f"{tag}.txt"])
-                seconds, which = settling(folder, tag, ramp, reference(log))
-                print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
-                print(f"settle_us = {seconds * 1e6:.4g}")
-    except (sim.SimError, measure.MeasureError) as error:
-        sys.stdout.flush()
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return sim.exit_code("startup", ramp_all, point, sim.work_folder("startup"))
 
 
 if __name__ == "__main__":

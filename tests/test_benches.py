@@ -200,3 +200,12 @@ def test_code_bits_and_range():
     assert sim.code_bits(6) == [0, 1, 1, 0]
     with pytest.raises(sim.SimError):
         sim.code_bits(16)
+
+
+def test_exit_code_reports_a_failed_run(capsys):
+    def broken():
+        raise sim.SimError("ngspice wrote no ac.txt")
+
+    assert sim.exit_code("ac", broken) == 1
+    assert "ac: ngspice wrote no ac.txt" in capsys.readouterr().err
+    assert sim.exit_code("ac", lambda: None) == 0
