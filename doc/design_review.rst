@@ -103,5 +103,5 @@ specification was eased.
        1/(Rb + k Rdeg).
      - moderate
      - Each higher bit bypasses a span that also holds part of every lower
-       bit. The simulated steps at tt run from 3.6 % to 4.3 %.
+       bit. `make trim` gives steps of 3.3 % to 4.7 % at tt, ss and ff.
      - f3db_wide, make trim once built
