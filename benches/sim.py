@@ -135,15 +135,27 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def fixture(code, narrow, source=""):
-    """Supply, static pins, the mixer's source impedance and the output loads."""
+def fixture(code, narrow, source="", ramp=None):
+    """Supply, static pins, the mixer's source impedance and the output loads.
+
+    With a ramp (seconds), the supply, every pin held at vdd and the input
+    common mode rise together from 0 V; dc keeps the full levels for op.
+    """
     bits = code_bits(code)
-    pins = "\n".join(f"vt{bit} t{bit} 0 {{vdd*{bits[bit]}}}" for bit in range(4))
+    rising = f" pwl(0 0 {ramp:g} {{vdd}})" if ramp else ""
+
+    def level(high):
+        return f"dc {{vdd}}{rising}" if high and ramp else f"{{vdd*{int(high)}}}"
+
+    pins = "\n".join(f"vt{bit} t{bit} 0 {level(bits[bit])}" for bit in range(4))
     wave_p = f" {source.format(sign='')}" if source else ""
     wave_n = f" {source.format(sign='-')}" if source else ""
+    if ramp:
+        wave_p = wave_n = f"{wave_p} pwl(0 0 {ramp:g} {INPUT_CM})"
+    supply = f"dc {{vdd}}{rising}" if ramp else "{vdd}"
     return f"""
-vdd  vdd 0 {{vdd}}
-vrng rng 0 {{vdd*{int(narrow)}}}
+vdd  vdd 0 {supply}
+vrng rng 0 {level(narrow)}
 {pins}
 vsp  sp  0 dc {INPUT_CM} ac 0.5{wave_p}
 vsn  sn  0 dc {INPUT_CM} ac -0.5{wave_n}
@@ -155,6 +167,15 @@ xdut inp inn outp outn rng t3 t2 t1 t0 vdd 0 suband
 cldp outp 0 {LOAD_CAP}
 cldn outn 0 {LOAD_CAP}
 """
+
+
+# Codes 0 and 15 in both ranges bound the current and the node capacitance that a
+# common-mode loop or a start-up sees.
+EXTREMES = [(0, False), (15, False), (0, True), (15, True)]
+
+
+def condition_label(code, narrow):
+    return f"c{code:02d}_{'narrow' if narrow else 'wide'}"
 
 
 def deck(title, point, folder, body, control, netlist=None):

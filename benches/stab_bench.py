@@ -12,7 +12,6 @@ import sim
 LOOPS      = ("in", "fb", "damp", "int")
 NODE_A     = ("in", "fb", "damp")          # three loops share node a
 SECTIONS   = ("bq1", "bq2")
-CONDITIONS = [(0, False), (15, False), (0, True), (15, True)]
 SWEEP      = "ac dec 20 1 1g"
 
 
@@ -72,8 +71,8 @@ def plan():
 
 def measure_loops(point, folder):
     lines, expected, reads = [], [], []
-    for code, narrow in CONDITIONS:
-        label = f"c{code:02d}_{'narrow' if narrow else 'wide'}"
+    for code, narrow in sim.EXTREMES:
+        label = sim.condition_label(code, narrow)
         lines += [sim.set_code(code, point.vdd), f"alter vrng dc = {point.vdd * narrow:g}"]
         for section, group, tag in plan():
             lines += measurement(section, group, f"{label}_{tag}")

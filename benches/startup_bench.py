@@ -8,7 +8,6 @@ import sys
 import measure
 import sim
 
-CONDITIONS   = [(0, False), (15, False), (0, True), (15, True)]
 RAMPS        = (1e-6, 100e-6)
 AFTER_RAMP   = 25e-6          # s simulated past the end of the ramp
 LEAST_SUPPLY = 50e-6          # A, below this the reference point is the dead state
@@ -23,21 +22,6 @@ PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
          "bq2 node b": ("xdut.mid2p", "xdut.mid2n"),
          "output":     ("outp", "outn")}
 SINGLES = ("xdut.nbias", "xdut.pbias", "xdut.vcm")
-
-
-def ramped_fixture(code, narrow, ramp, vdd):
-    """The usual fixture with supply and input common mode rising together from 0 V."""
-    body = sim.fixture(code, narrow)
-    body = body.replace("vdd  vdd 0 {vdd}", f"vdd  vdd 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
-    for side, sign in (("p", ""), ("n", "-")):
-        body = body.replace(f"vs{side}  s{side}  0 dc {sim.INPUT_CM} ac {sign}0.5",
-                            f"vs{side}  s{side}  0 dc {sim.INPUT_CM} ac {sign}0.5 pwl(0 0 {ramp:g} {sim.INPUT_CM})")
-    for bit in range(4):
-        body = body.replace(f"vt{bit} t{bit} 0 {{vdd*1}}", f"vt{bit} t{bit} 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
-    body = body.replace("vrng rng 0 {vdd*1}", f"vrng rng 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})")
-    if "pwl" not in body.split("vdd  vdd")[1].split("\n")[0]:
-        raise sim.SimError("the supply source was not turned into a ramp")
-    return body
 
 
 def nodes():
@@ -92,10 +76,10 @@ def settling(folder, tag, ramp, ref):
 
 
 def ramp_all(point, folder):
-    for code, narrow in CONDITIONS:
+    for code, narrow in sim.EXTREMES:
         for ramp in RAMPS:
-            tag = f"c{code:02d}_{'narrow' if narrow else 'wide'}_{ramp * 1e6:g}us"
-            text = sim.deck("suband start-up", point, folder, ramped_fixture(code, narrow, ramp, point.vdd),
+            tag = f"{sim.condition_label(code, narrow)}_{ramp * 1e6:g}us"
+            text = sim.deck("suband start-up", point, folder, sim.fixture(code, narrow, ramp=ramp),
                             control(ramp, tag))
             log = sim.run(folder, tag, text, [f"{tag}.txt"])
             seconds, which = settling(folder, tag, ramp, reference(log))

@@ -209,3 +209,11 @@ def test_exit_code_reports_a_failed_run(capsys):
     assert sim.exit_code("ac", broken) == 1
     assert "ac: ngspice wrote no ac.txt" in capsys.readouterr().err
     assert sim.exit_code("ac", lambda: None) == 0
+
+
+def test_ramped_fixture_raises_every_high_source_together():
+    text = sim.fixture(9, True, ramp=1e-6)
+    ramped = [line.split()[0] for line in text.splitlines() if "pwl(0 0 1e-06" in line]
+    assert sorted(ramped) == ["vdd", "vrng", "vsn", "vsp", "vt0", "vt3"]
+    assert "vt1 t1 0 {vdd*0}" in text and "vt2 t2 0 {vdd*0}" in text
+    assert "pwl" not in sim.fixture(9, True)
