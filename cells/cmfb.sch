@@ -202,23 +202,3 @@ C {devices/lab_pin.sym} 1560 300 0 0 {name=l32 sig_type=std_logic lab=nbias}
 N 1620 300 1720 300 {lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l33 sig_type=std_logic lab=vss}
 T {matches Mt1} 1560 380 0 0 0.25 0.25 {}
-T {Wire loads} -40 470 0 0 0.4 0.4 {layer=8}
-C {devices/capa.sym} 0 600 0 0 {name=Cwire_sense
-m=1
-value=2f
-}
-N 0 570 0 550 {lab=sense}
-C {devices/lab_pin.sym} 0 550 0 1 {name=l34 sig_type=std_logic lab=sense}
-N 0 630 0 650 {lab=vss}
-C {devices/lab_pin.sym} 0 650 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {estimated wire load} -40 680 0 0 0.25 0.25 {}
-C {devices/capa.sym} 240 600 0 0 {name=Cwire_pcm
-m=1
-value=5f
-}
-N 240 570 240 550 {lab=pcm}
-C {devices/lab_pin.sym} 240 550 0 1 {name=l36 sig_type=std_logic lab=pcm}
-N 240 630 240 650 {lab=vss}
-C {devices/lab_pin.sym} 240 650 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {estimated wire load,
-run to the gm cell} 200 680 0 0 0.25 0.25 {}

@@ -243,22 +243,3 @@ C {devices/lab_pin.sym} 360 900 0 0 {name=l37 sig_type=std_logic lab=nbias}
 N 420 900 520 900 {lab=vss}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {matches Mt1} 360 980 0 0 0.25 0.25 {}
-T {Wire loads} 760 770 0 0 0.4 0.4 {layer=8}
-C {devices/capa.sym} 800 900 0 0 {name=Cwire_sp
-m=1
-value=2f
-}
-N 800 870 800 850 {lab=sp}
-C {devices/lab_pin.sym} 800 850 0 1 {name=l39 sig_type=std_logic lab=sp}
-N 800 930 800 950 {lab=vss}
-C {devices/lab_pin.sym} 800 950 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 760 980 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1040 900 0 0 {name=Cwire_sn
-m=1
-value=2f
-}
-N 1040 870 1040 850 {lab=sn}
-C {devices/lab_pin.sym} 1040 850 0 1 {name=l41 sig_type=std_logic lab=sn}
-N 1040 930 1040 950 {lab=vss}
-C {devices/lab_pin.sym} 1040 950 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 1000 980 0 0 0.25 0.25 {}

@@ -21,6 +21,12 @@ xcdamp an   ap   vcm  pcm_damp nbias vdd vss cmfb
 xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
 xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
+* pcm lines run from each cmfb to its gm cell
+cwire_pcm_in   pcm_in   vss 5f
+cwire_pcm_fb   pcm_fb   vss 5f
+cwire_pcm_damp pcm_damp vss 5f
+cwire_pcm_int  pcm_int  vss 5f
+
 * ------------------------------------------------------------------------------
 * Node a capacitance, 1.040 pF a side in the wide range
 * ------------------------------------------------------------------------------

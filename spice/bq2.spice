@@ -26,7 +26,7 @@ xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
-* the wire load are part of the node that the pads cover.
+* the wiring are part of the node that the pads cover.
 xbank_a0   ap an rng vss capbank
 xbank_a1   ap an rng vss capbank
 xbank_a2   ap an rng vss capbank
@@ -64,15 +64,13 @@ xpad_a13   ap an rng vss cpad
 xpad_a14   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
-cwire_ap     ap vss 20f
-cwire_an     an vss 20f
 
 * ------------------------------------------------------------------------------
 * Node b capacitance, 1.347 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
-* the wire load are part of the node that the pads cover.
+* the wiring are part of the node that the pads cover.
 xbank_b0   outp outn rng vss capbank
 xbank_b1   outp outn rng vss capbank
 xbank_b2   outp outn rng vss capbank
@@ -95,7 +93,5 @@ xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-cwire_bp     outp vss 20f
-cwire_bn     outn vss 20f
 
 .ends bq2
