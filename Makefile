@@ -16,10 +16,11 @@ TEMP     ?=
 VDD      ?=
 RANGE    ?= wide
 TRIM     ?=
+SAMPLES  ?= 10
 
 export PDK_ROOT
 
-.PHONY: all netlist sch trim test unit signoff clean mc layout drc lvs pex model
+.PHONY: all netlist sch trim mc crossings headroom test unit signoff clean layout drc lvs pex png model
 
 all: netlist
 
@@ -46,6 +47,15 @@ sch: netlist
 trim: netlist
 	$(PYTHON) benches/trim_table.py --out doc/trim_table.md
 
+headroom: netlist
+	$(PYTHON) benches/headroom.py --out doc/headroom.md
+
+mc: netlist
+	$(PYTHON) benches/mc.py --range $(RANGE) --samples $(SAMPLES) --out doc/mc.md
+
+crossings: netlist
+	$(PYTHON) benches/crossings.py --out doc/crossings.md
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -66,9 +76,38 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+# Magic writes the generated device cells beside bq2.mag in the current folder.
+layout: build/layout/bq2.gds
+
+build/layout/bq2.gds: layout/bq2.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bq2.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+drc: layout netlist
+	signoff run signoff/bq2.toml --only drc
+
+lvs: layout netlist
+	signoff run signoff/bq2.toml --only lvs
+
+pex: layout netlist
+	signoff extract signoff/bq2.toml bq2
+	signoff run signoff/bq2.toml --only spec
+
+png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/bq2.gds doc/bq2_layout.png
+
+# ------------------------------------------------------------------------------
 # Not built yet (signoff/pending)
 # ------------------------------------------------------------------------------
 
-mc layout drc lvs pex model:
+model:
 	@echo "make $@ is not built yet; see signoff/pending"
 	@exit 1

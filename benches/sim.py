@@ -53,7 +53,9 @@ class Point:
     def named(cls, corner, temp=None, vdd=None):
         table = {"tt": ("tt", "typ", "typ", 27, 1.8),
                  "ss": ("ss", "high", "high", -40, 1.62),
-                 "ff": ("ff", "low", "low", 85, 1.98)}
+                 "ff": ("ff", "low", "low", 85, 1.98),
+                 "ss_rc_low": ("ss", "low", "low", -40, 1.62),
+                 "ff_rc_high": ("ff", "high", "high", 85, 1.98)}
         if corner not in table:
             raise SimError(f"unknown corner {corner!r}; use one of {', '.join(table)}")
         process, res, cap, default_temp, default_vdd = table[corner]
@@ -116,8 +118,26 @@ def filter_netlist(text=None):
     """The levels above the leaf cells; a bench may hand in a changed copy."""
     if text is not None:
         return text
-    parts = [(ROOT / "spice" / name).read_text() for name in ("bq1.spice", "bq2.spice", "suband.spice")]
+    parts = [(ROOT / "spice" / name).read_text() for name in levels()]
     return "\n".join(re.sub(r"(?m)^\.include .*$", "", part) for part in parts)
+
+
+def levels():
+    """SPICE levels above the leaf cells that the run still needs.
+
+    Inside signoff, a drawn level comes from the extracted netlist that signoff
+    hands over, so its schematic is left out.
+    """
+    names = ["bq1.spice", "bq2.spice", "suband.spice"]
+    if in_signoff() and defines(Path(os.environ["SIGNOFF_NETLIST"]), "bq2"):
+        names.remove("bq2.spice")
+    return names
+
+
+def defines(path, subckt):
+    if not path.exists():
+        raise SimError(f"no netlist at {path}")
+    return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(subckt)}\s", path.read_text()) is not None
 
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,8 @@ import measure
 import sim
 import trim
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS       = ("tt", "ss", "ff", "ss_rc_low", "ff_rc_high")
+PARALLEL_RUNS = 2             # ngspice sessions at once
 
 
 def sweep(corner):
@@ -23,7 +24,8 @@ def sweep(corner):
 def table_text(results):
     lines = ["# Suband trim table", "",
              "Written by `make trim` (benches/trim_table.py) from the schematic, in ngspice, at 27 C and 1.8 V.",
-             "The chosen code of each corner is the one whose wide-range -3 dB frequency lies nearest 14 MHz.", "",
+             "The chosen code of each corner is the one whose wide-range -3 dB frequency lies nearest 14 MHz.",
+             "The corners ss_rc_low and ff_rc_high cross slow and fast transistors with low and high passives.", "",
              "| code | " + " | ".join(f"{corner} (MHz)" for corner in CORNERS) + " |",
              "|---:|" + "---:|" * len(CORNERS)]
     for code in sim.CODES:
@@ -46,7 +48,7 @@ def main(argv=None):
     parser.add_argument("--out", default="")
     args = parser.parse_args(argv)
     try:
-        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             results = dict(pool.map(sweep, CORNERS))
     except (sim.SimError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# margin.py -- saturation margins, gm/Id and worst-device selection
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a number") from error
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    return number
+
+
+# ------------------------------------------------------------------------------
+# Device quantities
+# ------------------------------------------------------------------------------
+
+# BSIM4 in ngspice reports vds and vdsat of a PMOS as VSD and VSDsat, so the
+# same difference serves both polarities.
+def saturation_margin(vds, vdsat):
+    """VDS above VDSsat in volts, from the simulator's own sign convention."""
+    vds = _number("vds", vds)
+    vdsat = _number("vdsat", vdsat)
+    if vdsat <= 0.0:
+        raise MeasureError(f"vdsat is {vdsat:g} V, a saturation voltage must be positive")
+    if vds < 0.0:
+        raise MeasureError(f"vds is {vds:g} V, the device runs with drain and source exchanged")
+    return vds - vdsat
+
+
+def gm_over_id(gm, current):
+    gm = _number("gm", gm)
+    current = _number("id", current)
+    if current <= 0.0:
+        raise MeasureError(f"id is {current:g} A, the device carries no forward current")
+    if gm <= 0.0:
+        raise MeasureError(f"gm is {gm:g} S, not positive")
+    return gm / current
+
+
+def final_value(time, trace, tolerance):
+    """Last value of a trace that must have stayed within tolerance over the stored window."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if time.ndim != 1 or time.size < 2 or trace.shape != time.shape:
+        raise MeasureError("a settled value needs a trace of two or more points on its time scale")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(trace))):
+        raise MeasureError("the trace holds a non-finite value")
+    tolerance = _number("tolerance", tolerance)
+    if tolerance <= 0.0:
+        raise MeasureError("tolerance must be positive")
+    spread = float(trace.max() - trace.min())
+    if spread > tolerance:
+        raise MeasureError(f"the trace moves by {spread:.4g} over {time[0]:.4g} to {time[-1]:.4g} s, "
+                           f"more than {tolerance:.4g}: not settled")
+    return float(trace[-1])
+
+
+# ------------------------------------------------------------------------------
+# Selection
+# ------------------------------------------------------------------------------
+
+def _checked(values):
+    if not values:
+        raise MeasureError("nothing to choose from")
+    return {key: _number(f"value of {key}", value) for key, value in values.items()}
+
+
+def smallest(values):
+    """Key and value of the smallest entry; the first key in order wins a tie."""
+    values = _checked(values)
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def largest(values):
+    """Key and value of the largest entry; the first key in order wins a tie."""
+    values = _checked(values)
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]

@@ -138,3 +138,66 @@ the supply fix of entry 10 (-37.1 dBc) and lists the row as pending.
   0.4 V peak per side the switch node dips below vss and the off switch
   conducts, pumping the node by 77 mV. At the 50 mV per side of normal
   operation it stays within 16 mV. This was checked at tt only.
+
+## 15. Common-mode latch at ss_rc_low, code 15
+
+- **Failed:** at ss with low passives, 27 C, 1.8 V and code 15, the plain
+  operating point finds bq1 node a at 1.24 V, bq2 node a at 1.53 V and both
+  node b at 0.82 V to 0.94 V, against vcm at 1.10 V. The trim search takes
+  its AC from that point and reads 16.3 MHz at code 15 against 23.0 MHz at
+  code 14 (`make trim`). After a 1 us supply ramp and 40 us the same nodes
+  sit within 31 mV of vcm.
+- **Cause:** not analysed. It has the signs of the latch of entry 13.
+- **Fix:** none yet. The corner trims to code 2, and the stab and startup
+  benches, which run code 15 at the corner's own -40 C and 1.62 V, passed
+  there in the faults check's clean run.
+
+## 16. Layout script broke the resistor generator
+
+- **Failed:** `make layout` drew no res_high_po, and Magic reported
+  `wrong # args: should be "snap value"` inside the generator.
+- **Cause:** the script defined a procedure named `snap`, which replaced
+  Magic's own `snap` command that the generator calls.
+- **Fix:** the grid procedure is named `on_grid`.
+
+## 17. MIM units too close to the next plate
+
+- **Failed:** 2095 Magic errors capm.11 (MIM cap spacing to unrelated metal3
+  below 1.34 um) with capacitor rows at an 8.0 um pitch.
+- **Cause:** the capm of one unit sat 0.8 um from the metal3 plate of the
+  unit above it.
+- **Fix:** row pitch 8.6 um.
+
+## 18. PMOS loads too far from their well tap
+
+- **Failed:** LU.3 (p-diffusion within 15 um of an n-tap) on every 24 um load
+  unit, and nwell.4 on the row's well.
+- **Cause:** one n-tap strip below a row of 24 um high units.
+- **Fix:** every PMOS row gets a second n-tap strip above its units.
+
+## 19. Dummies left floating
+
+- **Failed:** LVS counted 44 nfet_01v8_lvt against 16 and 32 res_high_po
+  against 16, because no dummy was dropped.
+- **Cause:** a net with buses on both sides of a row (vss, vdd) got its stubs
+  on the lower bus only, so dummy gates and the upper ends of dummy resistors
+  floated, and a floating dummy is a device.
+- **Fix:** the row procedure wires each net on each of its sides.
+
+## 20. Extracted bq2 slower than its schematic
+
+- **Failed:** the bq2 bench (`signoff sim signoff/bq2.toml q --corner tt`)
+  gave f0 = 10.24 MHz and Q = 1.247 from the extracted layout against
+  14.49 MHz and 1.289 from the schematic. In the whole filter at tt
+  (`signoff sim signoff/suband.toml ac --corner tt`) the trim moved from
+  code 8 to 13, and range_ratio fell to 0.279.
+- **Cause:** the wide-range node capacitance grows by about a third. Magic
+  adds 4.9 fF between the plates of every 7 um MIM unit and about 3 fF from
+  each floating bottom plate to the substrate, and the wiring adds about
+  0.54 pF to each side of node a and 0.25 pF to node b. The switched share
+  stays the same, so the narrow range is no longer four times slower.
+- **Fix:** partly. A narrower channel at a wider pitch, with the two sides of
+  each node never adjacent, raised f0 to 10.68 MHz and Q to 1.259. The
+  capacitor plan of bq2.spice (fixed and cpad counts) has to be derived
+  again from the extracted node capacitance, and a floorplan with the arrays
+  beside the gm outputs would shorten node a. Listed in signoff/pending.
