@@ -6,10 +6,11 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS    := gm cmfb capbank cpad bias cmref buffer
+CELLS    := gm cmfb capbank cpad bias cmref nodecm buffer
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+EXTRACTED := build/extracted/bq2.spice
 
 CORNER   ?= tt
 TEMP     ?=
@@ -41,19 +42,19 @@ build/xschem/%.spice: cells/%.sch
 # Simulation
 # ------------------------------------------------------------------------------
 
-sch: netlist
+sch: netlist $(EXTRACTED)
 	$(PYTHON) benches/sch.py --corner $(CORNER) --temp "$(TEMP)" --vdd "$(VDD)" --range $(RANGE) --trim "$(TRIM)"
 
-trim: netlist
+trim: netlist $(EXTRACTED)
 	$(PYTHON) benches/trim_table.py --out doc/trim_table.md
 
-headroom: netlist
+headroom: netlist $(EXTRACTED)
 	$(PYTHON) benches/headroom.py --out doc/headroom.md
 
-mc: netlist
+mc: netlist $(EXTRACTED)
 	$(PYTHON) benches/mc.py --range $(RANGE) --samples $(SAMPLES) --out doc/mc.md
 
-crossings: netlist
+crossings: netlist $(EXTRACTED)
 	$(PYTHON) benches/crossings.py --out doc/crossings.md
 
 # ------------------------------------------------------------------------------
@@ -97,8 +98,11 @@ drc: layout netlist
 lvs: layout netlist
 	signoff run signoff/bq2.toml --only lvs
 
-pex: layout netlist
+# Every simulation outside signoff takes the drawn bq2 from this extraction.
+$(EXTRACTED): build/layout/bq2.gds $(NETLISTS) spice/bq2.spice
 	signoff extract signoff/bq2.toml bq2
+
+pex: $(EXTRACTED)
 	signoff run signoff/bq2.toml --only spec
 
 png: layout

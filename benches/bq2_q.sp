@@ -15,13 +15,14 @@ rsp  sp  inp 150
 rsn  sn  inn 150
 cinp inp 0 1.6p
 cinn inn 0 1.6p
-xcmref inp inn vcm 0 cmref
-xbias  t3 t2 t1 t0 vcm nbias pbias vdd 0 bias
+xcmref  inp inn vcm 0 cmref
+xnodecm vdd vcmi 0 nodecm
+xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Biquad, followers and the filter's output load
 * ------------------------------------------------------------------------------
-xdut inp inn outp outn rng vcm pbias nbias vdd 0 bq2
+xdut inp inn outp outn rng vcmi pbias nbias vdd 0 bq2
 xbuf outp outn bufp bufn nbias vdd 0 buffer
 cldp bufp 0 2p
 cldn bufn 0 2p

@@ -189,8 +189,10 @@ def bias_text():
     return paths[0].read_text()
 
 
-BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "vcm": "vcm", "nbias": "nbias", "pbias": "pbias",
-             "vdd": "vdd", "vss": "vss"}
+BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "vcm": "vcm", "vcmi": "vcmi", "nbias": "nbias",
+             "pbias": "pbias", "vdd": "vdd", "vss": "vss"}
+NODECM_NETS = {"vdd": "vdd", "vcmi": "vcmi", "vss": "vss"}
+NODE_CM_RATIO = 0.75          # nodecm divides the supply to the integrator common mode
 
 
 def supply(ramp=False):
@@ -235,7 +237,8 @@ def gm_netlist():
     lines += [".ends gmcell", "",
               ".subckt gmbench inp inn t3 t2 t1 t0 vcm vdd vss",
               instance("xbias", "bias", BIAS_NETS),
-              f"x{SECTION} inp inn vcm pbias nbias vdd vss gmcell",
+              instance("xnodecm", "nodecm", NODECM_NETS),
+              f"x{SECTION} inp inn vcmi pbias nbias vdd vss gmcell",
               ".ends gmbench"]
     return "\n".join(lines) + "\n"
 
@@ -247,7 +250,7 @@ def gm_deck(point, folder, code):
             + f"vinn inn 0 dc {sim.INPUT_CM} ac 0.5 180 sin({sim.INPUT_CM} {-half:g} {TONE:g} 0 0 90)\n"
             + "xdut inp inn t3 t2 t1 t0 vcm vdd 0 gmbench\n")
     base = f"xdut.x{SECTION}"
-    lines = ["op", f"print v({base}.outp) v({base}.outn) v(vcm)",
+    lines = ["op", f"print v({base}.outp) v({base}.outn) v(xdut.vcmi)",
              GM_SWEEP, f"wrdata gm.txt i(v.{base}.vop) i(v.{base}.von) v(inp) v(inn)",
              "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0",
              *stab_bench.measurement(SECTION, (LOOP,), "loop"),
@@ -259,9 +262,9 @@ def gm_block(point, folder, code):
     log = sim.run(folder, "gm", gm_deck(point, folder, code), ["gm.txt", "loop_v.txt", "loop_i.txt", "hd3.txt"])
     base = f"xdut.x{SECTION}"
     common = 0.5 * (sim.printed(log, f"v({base}.outp)") + sim.printed(log, f"v({base}.outn)"))
-    figures = {"cm_mv": 1e3 * (common - sim.printed(log, "v(vcm)"))}
+    figures = {"cm_mv": 1e3 * (common - sim.printed(log, "v(xdut.vcmi)"))}
     misses = []
-    if abs(common - sim.printed(log, "v(vcm)")) > startup_bench.CM_WINDOW:
+    if abs(common - sim.printed(log, "v(xdut.vcmi)")) > startup_bench.CM_WINDOW:
         misses.append(("cm_mv", f"latched, output common mode {common:.3f} V"))
 
     names = [f"i(v.{base}.vop)", f"i(v.{base}.von)"]
@@ -292,14 +295,15 @@ def bias_netlist():
     if gm_count == 0 or gm_count != cmfb_count:
         raise sim.SimError(f"the filter has {gm_count} gm cells and {cmfb_count} cmfb cells")
     gate = {"pbias": "pbias", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
-    lines = [".subckt biasbench t3 t2 t1 t0 vcm vdd vss", instance("xbias", "bias", BIAS_NETS)]
+    lines = [".subckt biasbench t3 t2 t1 t0 vcm vdd vss", instance("xbias", "bias", BIAS_NETS),
+             instance("xnodecm", "nodecm", NODECM_NETS)]
     for index in range(gm_count):
-        lines.append(instance(f"xg{index}", "gm", {**gate, "inp": "vcm", "inn": "vcm", "outp": "vcm",
-                                                   "outn": "vcm", "pcm": f"pcm{index}"}))
-        lines.append(instance(f"xc{index}", "cmfb", {**gate, "outp": "vcm", "outn": "vcm", "vcm": "vcm",
+        lines.append(instance(f"xg{index}", "gm", {**gate, "inp": "vcmi", "inn": "vcmi", "outp": "vcmi",
+                                                   "outn": "vcmi", "pcm": f"pcm{index}"}))
+        lines.append(instance(f"xc{index}", "cmfb", {**gate, "outp": "vcmi", "outn": "vcmi", "vcm": "vcmi",
                                                      "pcm": f"pcm{index}"}))
     for index in range(instances_of("buffer", filter_text)):
-        lines.append(instance(f"xbuf{index}", "buffer", {**gate, "inp": "vcm", "inn": "vcm", "outp": f"bp{index}",
+        lines.append(instance(f"xbuf{index}", "buffer", {**gate, "inp": "vcmi", "inn": "vcmi", "outp": f"bp{index}",
                                                           "outn": f"bn{index}"}))
         lines += [f"cbp{index} bp{index} vss {sim.LOAD_CAP}", f"cbn{index} bn{index} vss {sim.LOAD_CAP}"]
     lines.append(".ends biasbench")
@@ -354,12 +358,13 @@ def bias_block(point, folder, code):
 def buffer_block(point, folder, code):
     netlist = "\n".join([".subckt bufbench inp inn outp outn t3 t2 t1 t0 vcm vdd vss",
                          instance("xbias", "bias", BIAS_NETS),
+                         instance("xnodecm", "nodecm", NODECM_NETS),
                          instance("xbuf", "buffer", {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
                                                      "nbias": "nbias", "vdd": "vdd", "vss": "vss"}),
                          ".ends bufbench"]) + "\n"
     body = (supply() + pins(code)
-            + f"vinp inp 0 dc {sim.INPUT_CM} ac 0.5 sin({sim.INPUT_CM} 0.05 {TONE:g})\n"
-            + f"vinn inn 0 dc {sim.INPUT_CM} ac 0.5 180 sin({sim.INPUT_CM} -0.05 {TONE:g})\n"
+            + f"vinp inp 0 dc {{{NODE_CM_RATIO}*vdd}} ac 0.5 sin({{{NODE_CM_RATIO}*vdd}} 0.05 {TONE:g})\n"
+            + f"vinn inn 0 dc {{{NODE_CM_RATIO}*vdd}} ac 0.5 180 sin({{{NODE_CM_RATIO}*vdd}} -0.05 {TONE:g})\n"
             + "xdut inp inn outp outn t3 t2 t1 t0 vcm vdd 0 bufbench\n"
             + f"cldp outp 0 {sim.LOAD_CAP}\ncldn outn 0 {sim.LOAD_CAP}\n")
     # The drive is scaled from this point's own gain at 3 MHz, so the output is 200 mVpp.

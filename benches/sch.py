@@ -20,13 +20,13 @@ NODES = [("bq1 node a", "xdut.xbq1.ap", "xdut.xbq1.an"),
 
 def operating_point(point, folder, code, narrow):
     prints = " ".join(f"v({positive})" for _, positive, _ in NODES)
-    control = f"op\nprint {prints} v(xdut.vcm) v(xdut.pbias) v(xdut.nbias) i(vdd)"
+    control = f"op\nprint {prints} v(xdut.vcm) v(xdut.vcmi) v(xdut.pbias) v(xdut.nbias) i(vdd)"
     text = sim.deck("suband operating point", point, folder, sim.fixture(code, narrow), control)
     log = sim.run(folder, "op", text)
     print(f"supply current    {-1e3 * sim.printed(log, 'i(vdd)'):8.3f} mA")
     for label, positive, _ in NODES:
         print(f"{label:17s} {sim.printed(log, f'v({positive})'):8.3f} V")
-    for net in ("vcm", "pbias", "nbias"):
+    for net in ("vcm", "vcmi", "pbias", "nbias"):
         print(f"{net:17s} {sim.printed(log, f'v(xdut.{net})'):8.3f} V")
 
 

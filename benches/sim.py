@@ -12,7 +12,7 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "buffer")
+CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "nodecm", "buffer")
 
 INPUT_CM      = 1.1           # V, mixer output common mode
 SOURCE_OHM    = 150           # mixer load resistor per side
@@ -104,6 +104,11 @@ def header_file(point, folder):
     return _kit_header(point, folder)
 
 
+# The drawn core as signoff extracts it; outside signoff every run takes bq2
+# from here, because its schematic carries none of the layout's capacitance.
+EXTRACTED_BQ2 = ROOT / "build" / "extracted" / "bq2.spice"
+
+
 def netlist_files():
     if in_signoff():
         return [Path(os.environ["SIGNOFF_NETLIST"])]
@@ -111,7 +116,9 @@ def netlist_files():
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         raise SimError(f"netlists missing, run make netlist: {', '.join(missing)}")
-    return files
+    if not EXTRACTED_BQ2.exists():
+        raise SimError(f"no extracted bq2 at {EXTRACTED_BQ2}, run make pex")
+    return files + [EXTRACTED_BQ2]
 
 
 def filter_netlist(text=None):
@@ -126,10 +133,11 @@ def levels():
     """SPICE levels above the leaf cells that the run still needs.
 
     Inside signoff, a drawn level comes from the extracted netlist that signoff
-    hands over, so its schematic is left out.
+    hands over, so its schematic is left out. Outside signoff it always comes
+    from the extraction (netlist_files).
     """
     names = ["bq1.spice", "bq2.spice", "suband.spice"]
-    if in_signoff() and defines(Path(os.environ["SIGNOFF_NETLIST"]), "bq2"):
+    if not in_signoff() or defines(Path(os.environ["SIGNOFF_NETLIST"]), "bq2"):
         names.remove("bq2.spice")
     return names
 
@@ -198,8 +206,8 @@ def condition_label(code, narrow):
     return f"c{code:02d}_{'narrow' if narrow else 'wide'}"
 
 
-def deck(title, point, folder, body, control, netlist=None):
-    includes = [header_file(point, folder), *netlist_files()]
+def deck(title, point, folder, body, control, netlist=None, files=None):
+    includes = [header_file(point, folder), *(netlist_files() if files is None else files)]
     lines = [f"* {title}", *(f".include {path}" for path in includes), filter_netlist(netlist), body,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -15,18 +15,69 @@ SECTIONS   = ("bq1", "bq2")
 SWEEP      = "ac dec 20 1 1g"
 
 
+def probe_pair(loop):
+    return (f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0\n"
+            f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0\n")
+
+
 def broken_netlist():
-    """Each gm cell's pcm gate is split from its cmfb output by a probe pair."""
+    """Each gm cell's pcm gate is split from its cmfb output by a probe pair.
+
+    Only the sections still drawn as schematics are in this text; a drawn bq2
+    is split in its extraction (broken_extraction).
+    """
     text = sim.filter_netlist()
+    sections = [section for section in SECTIONS if re.search(rf"(?mi)^\.subckt\s+{section}\s", text)]
+    if not sections:
+        raise sim.SimError("the filter netlist holds no biquad schematic to break")
     for loop in LOOPS:
         gate = re.compile(rf"(?m)^(xg{loop}\s+(?:\S+\s+){{4}})pcm_{loop}(\s)")
         text, count = gate.subn(rf"\1pcm_{loop}_g\2", text)
-        if count != len(SECTIONS):
-            raise sim.SimError(f"found {count} gm cells driven by pcm_{loop}, expected {len(SECTIONS)}")
-        probe = (f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0\n"
-                 f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0\n")
-        text = re.sub(rf"(?m)^(xc{loop}\s.*\n)", lambda match: match.group(1) + probe, text)
+        if count != len(sections):
+            raise sim.SimError(f"found {count} gm cells driven by pcm_{loop}, expected {len(sections)}")
+        text = re.sub(rf"(?m)^(xc{loop}\s.*\n)", lambda match: match.group(1) + probe_pair(loop), text)
     return text
+
+
+def broken_extraction(text, section="bq2"):
+    """Split the pcm gates of a drawn section's flat extracted netlist.
+
+    In the extraction a pcm net joins the cmfb diode (gate on its own drain or
+    source) and the gm cell's pcm-share loads (gate on pcm, channel from vdd to
+    a node); only the loads' gates move to the probe.
+    """
+    start = re.search(rf"(?mi)^\.subckt\s+{section}\s.*$", text)
+    end = re.search(rf"(?mi)^\.ends\b.*$", text[start.end():]) if start else None
+    if start is None or end is None:
+        raise sim.SimError(f"no .subckt {section} in the extracted netlist")
+    body = text[start.end():start.end() + end.start()].split("\n")
+    for loop in LOOPS:
+        net, moved = f"pcm_{loop}", 0
+        for index, line in enumerate(body):
+            words = line.split()
+            if len(words) < 6 or not words[0].lower().startswith("x") or "pfet" not in words[5]:
+                continue
+            if words[2] == net and net not in (words[1], words[3]):
+                words[2] = f"{net}_g"
+                body[index] = " ".join(words)
+                moved += 1
+        if moved < 2:
+            raise sim.SimError(f"found {moved} load gates on {net} in the extracted {section}, expected two or more")
+        body.append(probe_pair(loop).rstrip("\n"))
+    body = [line for line in body if line.strip()]
+    return text[:start.end()] + "\n" + "\n".join(body) + "\n" + text[start.end() + end.start():]
+
+
+def broken_files(folder):
+    """The run's netlist files, with a drawn section's copy split and written to the folder."""
+    files = []
+    for path in sim.netlist_files():
+        if sim.defines(path, "bq2"):
+            copy = folder / f"broken_{path.name}"
+            copy.write_text(broken_extraction(path.read_text()))
+            path = copy
+        files.append(path)
+    return files
 
 
 def probe(section, loop, kind):
@@ -79,7 +130,7 @@ def measure_loops(point, folder):
             expected += [f"{label}_{tag}_v.txt", f"{label}_{tag}_i.txt"]
             reads += [(label, section, loop, f"{label}_{tag}", len(group) > 1) for loop in group]
     text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False), "\n".join(lines),
-                    netlist=broken_netlist())
+                    netlist=broken_netlist(), files=broken_files(folder))
     sim.run(folder, "stab", text, expected)
     for label, section, loop, tag, joint in reads:
         freq, gain = loop_gain(folder, section, loop, tag)

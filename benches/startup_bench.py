@@ -21,7 +21,7 @@ PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
          "bq2 node a": ("xdut.xbq2.ap", "xdut.xbq2.an"),
          "bq2 node b": ("xdut.mid2p", "xdut.mid2n"),
          "output":     ("outp", "outn")}
-SINGLES = ("xdut.nbias", "xdut.pbias", "xdut.vcm")
+SINGLES = ("xdut.nbias", "xdut.pbias", "xdut.vcm", "xdut.vcmi")
 
 
 def nodes():
@@ -46,12 +46,12 @@ def reference(log):
     if -values["i(vdd)"] < LEAST_SUPPLY:
         raise sim.SimError(f"the operating point draws {-values['i(vdd)'] * 1e6:.1f} uA, the bias is not conducting")
     # A latched common-mode loop also settles, to its own wrong point, so the
-    # integrator nodes must sit near vcm before settling means anything.
+    # integrator nodes must sit near their reference vcmi before settling means anything.
     for label, (positive, negative) in PAIRS.items():
         common = 0.5 * (values[positive] + values[negative])
-        if label != "output" and abs(common - values["xdut.vcm"]) > CM_WINDOW:
-            raise sim.SimError(f"the operating point has {label} at {common:.3f} V against vcm "
-                               f"{values['xdut.vcm']:.3f} V, a latched common-mode loop")
+        if label != "output" and abs(common - values["xdut.vcmi"]) > CM_WINDOW:
+            raise sim.SimError(f"the operating point has {label} at {common:.3f} V against vcmi "
+                               f"{values['xdut.vcmi']:.3f} V, a latched common-mode loop")
     return values
 
 

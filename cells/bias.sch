@@ -12,10 +12,11 @@ C {devices/ipin.sym} -380 -160 0 0 {name=p2 lab=t2}
 C {devices/ipin.sym} -380 -120 0 0 {name=p3 lab=t1}
 C {devices/ipin.sym} -380 -80 0 0 {name=p4 lab=t0}
 C {devices/ipin.sym} -380 -40 0 0 {name=p5 lab=vcm}
-C {devices/opin.sym} -380 0 0 0 {name=p6 lab=nbias}
-C {devices/opin.sym} -380 40 0 0 {name=p7 lab=pbias}
-C {devices/iopin.sym} -380 80 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -380 120 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -380 0 0 0 {name=p6 lab=vcmi}
+C {devices/opin.sym} -380 40 0 0 {name=p7 lab=nbias}
+C {devices/opin.sym} -380 80 0 0 {name=p8 lab=pbias}
+C {devices/iopin.sym} -380 120 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -380 160 0 0 {name=p10 lab=vss}
 T {Core} -40 -130 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp3
 W=48
@@ -231,11 +232,11 @@ N 2020 670 2020 650 {lab=pbias}
 C {devices/lab_pin.sym} 2020 650 0 1 {name=l33 sig_type=std_logic lab=pbias}
 N 2020 730 2020 750 {lab=rep}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l34 sig_type=std_logic lab=rep}
-N 1980 700 1960 700 {lab=vcm}
-C {devices/lab_pin.sym} 1960 700 0 0 {name=l35 sig_type=std_logic lab=vcm}
+N 1980 700 1960 700 {lab=vcmi}
+C {devices/lab_pin.sym} 1960 700 0 0 {name=l35 sig_type=std_logic lab=vcmi}
 N 2020 700 2120 700 {lab=vss}
 C {devices/lab_pin.sym} 2120 700 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {a pair device at vcm, so
+T {a pair device at vcmi, so
 M6 sits at a tail voltage} 1960 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mp6
 W=192

@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 520 300 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {matches M1} 360 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=Rd
 W=0.35
-L=57
+L=28.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -152,9 +152,12 @@ N 800 330 800 350 {lab=cs1}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l24 sig_type=std_logic lab=cs1}
 N 780 300 760 300 {lab=vss}
 C {devices/lab_pin.sym} 760 300 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {57 kOhm sets the loop
-transconductance near
-1/Rd at every code} 760 380 0 0 0.25 0.25 {}
+T {27 kOhm sets the loop
+transconductance near 1/Rd;
+low enough that node a keeps
+a loop gain above 1 at code 15,
+where the node conductance is
+eight times that of code 0} 760 380 0 0 0.25 0.25 {}
 T {Tails} 1160 170 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mt1
 W=6

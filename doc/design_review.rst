@@ -105,3 +105,158 @@ specification was eased.
      - Each higher bit bypasses a span that also holds part of every lower
        bit. `make trim` gives steps of 3.3 % to 4.7 % at tt, ss and ff.
      - f3db_wide, make trim once built
+
+2. Review of the first landing
+==============================
+
+The landed schematic was simulated at its trimmed codes and at the passive
+crossings. The findings below keep their numbers. Figures in the fix column
+come from `signoff sim` on the filter with bq2 extracted unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - RV1
+     - HD3 is set by the pair's bias point: gm/Id near 15 at the trimmed code
+       of tt and ff, -43.3 dBc at tt and -37.1 dBc at ff.
+     - serious
+     - Open. The trim acts on g through the bias resistor, so a low-passive
+       die carries about 4.6 times its trimmed g at code 15, and in strong
+       inversion about 20 times the current. Narrower pairs with wider tails
+       met -40 dBc at ff but broke the top codes or raised the noise of the
+       hot high-passive crossing above 400 uVrms (doc/design_failures.md,
+       entry 21). The pair is unchanged, and ff stays at -36.9 dBc.
+     - hd3 at five corners, make crossings
+   * - RV2
+     - The passive crossings fail HD3: -31.3 dBc with slow transistors and
+       low passives at -40 C.
+     - serious
+     - Both crossings are corners of the project's configuration (ss_rc_low,
+       ff_rc_high), so every locked row runs there. HD3 at ss_rc_low is open
+       with RV1.
+     - every row at ss_rc_low and ff_rc_high
+   * - RV3
+     - The -3 dB budget fails for a die trimmed half a step off.
+     - serious
+     - The project row f3db_die applies the simulated drift of the trimmed
+       code to 14 MHz moved by half the local step. The drift beyond the
+       resistor's own coefficient is not yet under 1.5 % at every corner.
+     - f3db_die
+   * - RV4
+     - The trim range has no margin: ss trims to the top code.
+     - serious
+     - Open. A ladder with 5 % steps puts every corner and crossing two codes
+       from either end (tt on 8, ss and ff_rc_high on 13, ff and ss_rc_low on
+       2), but code 15 of a low-passive die then carries about 150 uA a pair
+       device and latches or leaves the tails in triode at 1.62 V. The
+       landed ladder is kept (doc/design_failures.md, entry 22).
+     - make trim
+   * - RV5
+     - Common-mode loops at the top code: at ff, code 15 the return ratio of
+       node b's loop starts at -180 degrees.
+     - moderate
+     - The node common mode is taken from the supply (CR rows below), so the
+       tails gain 0.3 V at 1.98 V and the positive loop between the nodes
+       falls away.
+     - cm_phase_margin, startup at five corners
+   * - RV6
+     - The output common mode is not stated.
+     - minor
+     - The README's port table gives it, with its dependence on the supply.
+     - README
+
+3. Review of the native pair plan
+=================================
+
+A plan that made the pair a native nfet_03v3_nvt at L = 0.9 um was reviewed
+by a reader given only the specification and that plan. Device-level decks
+confirmed the 0.47 V of VGS that it saves. The plan was not taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - NR1
+     - No pair width meets gm/Id 9 at the cold low-passive code and keeps VGS
+       under 1.1 V at code 13 of the hot high-passive crossing.
+     - serious
+     - Plan not taken. A prototype also showed the native pair at the edge
+       of saturation (VDS - VDSsat 0 to 0.12 V), because its drain sits at
+       its gate's common mode and its threshold is near zero.
+     - none, not built
+   * - NR2
+     - At the plan's own currents the cold crossing returns to gm/Id 14.6 and
+       a cell HD3 of -41.7 dBc.
+     - serious
+     - Plan not taken.
+     - none, not built
+   * - NR3
+     - Two spare codes at each end need every step between 4.39 % and 4.5 %.
+     - moderate
+     - Steps up to 5 % would be needed; see RV4.
+     - make trim
+   * - NR4
+     - The trimmed -3 dB budget sums to 8.65 %.
+     - moderate
+     - Covered by the f3db_die row.
+     - f3db_die
+   * - NR5
+     - The native pair's mismatch gives 13 to 18 mV of output offset.
+     - minor
+     - Plan not taken.
+     - offset (stretch)
+   * - NR6
+     - A start-up leg that senses a native reference gate cannot tell a
+       running core from a dead one.
+     - moderate
+     - Plan not taken.
+     - startup
+   * - NR7
+     - The native pair brings thick-oxide rules and a marker layer into the
+       drawn core.
+     - minor
+     - Plan not taken.
+     - drc, lvs
+
+4. Review of the node common-mode change
+========================================
+
+The change that sets the integrator common mode from the supply was reviewed
+by a reader given only the specification and the changed plan, before the
+cells changed. Its findings and what was done about each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - CR1
+     - At ff, 85 C, 1.62 V and code 15 a divider at 0.70 of the supply gains
+       the tails only 34 mV, so the positive loop keeps 0.6 of its old gain.
+     - serious
+     - The divider is four like res_high_po units in a 3 to 1 ratio, so the
+       nodes sit at 0.75 of the supply and the tails gain 0.11 V at 1.62 V.
+       The fast, hot, low-supply point is run at its trimmed code and code
+       15 by `make crossings`.
+     - make crossings, cm_phase_margin
+   * - CR2
+     - The tails' voltage now moves with the supply, which moves Gm and the
+       corner by about 1.3 %.
+     - moderate
+     - Measured: at tt, code 8, the corner moves 3.3 % from 1.62 V to 1.98 V
+       at -40 C. f3db_wide and f3db_die hold it, and the term is recorded in
+       doc/design_failures.md, entry 23.
+     - f3db_wide, f3db_die
+   * - CR3
+     - Tables and ports of the plan no longer match the circuit.
+     - minor
+     - The README gives nodecm, the bias's vcmi port and the output common
+       mode.
+     - README
+   * - CR4
+     - Supply ripple reaches every node and both outputs at 0.75 V/V up to
+       about 5 MHz.
+     - minor
+     - No row limits it. The README states it with the output common mode.
+     - README

@@ -21,19 +21,19 @@ set sizes {
   cmfb_in      sky130_fd_pr__nfet_01v8_lvt       2       2     1   1
   cmfb_tail    sky130_fd_pr__nfet_01v8           6       4     1   1
   cmfb_sense   sky130_fd_pr__res_high_po_0p35    0.35    500   1   20
-  cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    57    1   2
+  cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    28.5  1   2
   cap_unit     sky130_fd_pr__cap_mim_m3_1        7       7     1   1
-  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        5.65    5.65  1   1
-  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        6.55    6.55  1   1
+  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        6.83    6.83  1   1
+  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        3.4     3.4   1   1
   sw_bank      sky130_fd_pr__nfet_01v8           4       0.15  1   1
   sw_pad       sky130_fd_pr__nfet_01v8           1.5     0.15  1   1
 }
 
 # Instances of bq2.spice on each node
-set banks_a 20
-set pads_a  15
-set banks_b 10
-set pads_b  10
+set banks_a 12
+set pads_a  42
+set banks_b 6
+set pads_b  17
 
 # ------------------------------------------------------------------------------
 # Pitches
@@ -353,6 +353,18 @@ proc transconductor {tag x0 y0 channel inp inn outp outn} {
 
   set spine_end [spine $tag $x0 $channel]
   if {$spine_end > $rows_x} { error "$tag: spine of [expr {$spine_end - $x0}] um overlaps the rows" }
+
+  # The four cells are alike, so the extraction can name each pcm net only
+  # from a label; the stability bench breaks each loop by that name.
+  set named 0
+  foreach bus $::buses {
+    lassign $bus btag bnet y xmin xmax
+    if {$btag ne $tag || $bnet ne $pcm || $named} continue
+    box [on_grid $xmin] [on_grid [expr {$y - 0.15}]] [on_grid [expr {$xmin + 0.3}]] [on_grid [expr {$y + 0.15}]]
+    label pcm_[string range $tag 1 end] c metal3
+    set named 1
+  }
+  if {!$named} { error "$tag: no bus of $pcm to label" }
   return $box
 }
 

@@ -39,14 +39,6 @@ xbank_a8   ap an rng vss capbank
 xbank_a9   ap an rng vss capbank
 xbank_a10  ap an rng vss capbank
 xbank_a11  ap an rng vss capbank
-xbank_a12  ap an rng vss capbank
-xbank_a13  ap an rng vss capbank
-xbank_a14  ap an rng vss capbank
-xbank_a15  ap an rng vss capbank
-xbank_a16  ap an rng vss capbank
-xbank_a17  ap an rng vss capbank
-xbank_a18  ap an rng vss capbank
-xbank_a19  ap an rng vss capbank
 xpad_a0    ap an rng vss cpad
 xpad_a1    ap an rng vss cpad
 xpad_a2    ap an rng vss cpad
@@ -62,8 +54,35 @@ xpad_a11   ap an rng vss cpad
 xpad_a12   ap an rng vss cpad
 xpad_a13   ap an rng vss cpad
 xpad_a14   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
+xpad_a15   ap an rng vss cpad
+xpad_a16   ap an rng vss cpad
+xpad_a17   ap an rng vss cpad
+xpad_a18   ap an rng vss cpad
+xpad_a19   ap an rng vss cpad
+xpad_a20   ap an rng vss cpad
+xpad_a21   ap an rng vss cpad
+xpad_a22   ap an rng vss cpad
+xpad_a23   ap an rng vss cpad
+xpad_a24   ap an rng vss cpad
+xpad_a25   ap an rng vss cpad
+xpad_a26   ap an rng vss cpad
+xpad_a27   ap an rng vss cpad
+xpad_a28   ap an rng vss cpad
+xpad_a29   ap an rng vss cpad
+xpad_a30   ap an rng vss cpad
+xpad_a31   ap an rng vss cpad
+xpad_a32   ap an rng vss cpad
+xpad_a33   ap an rng vss cpad
+xpad_a34   ap an rng vss cpad
+xpad_a35   ap an rng vss cpad
+xpad_a36   ap an rng vss cpad
+xpad_a37   ap an rng vss cpad
+xpad_a38   ap an rng vss cpad
+xpad_a39   ap an rng vss cpad
+xpad_a40   ap an rng vss cpad
+xpad_a41   ap an rng vss cpad
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
 
 * ------------------------------------------------------------------------------
 * Node b capacitance, 1.347 pF a side in the wide range
@@ -77,10 +96,6 @@ xbank_b2   outp outn rng vss capbank
 xbank_b3   outp outn rng vss capbank
 xbank_b4   outp outn rng vss capbank
 xbank_b5   outp outn rng vss capbank
-xbank_b6   outp outn rng vss capbank
-xbank_b7   outp outn rng vss capbank
-xbank_b8   outp outn rng vss capbank
-xbank_b9   outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -91,7 +106,14 @@ xpad_b6    outp outn rng vss cpad
 xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xpad_b10   outp outn rng vss cpad
+xpad_b11   outp outn rng vss cpad
+xpad_b12   outp outn rng vss cpad
+xpad_b13   outp outn rng vss cpad
+xpad_b14   outp outn rng vss cpad
+xpad_b15   outp outn rng vss cpad
+xpad_b16   outp outn rng vss cpad
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 .ends bq2

@@ -10,14 +10,15 @@
 * ------------------------------------------------------------------------------
 * References
 * ------------------------------------------------------------------------------
-xcmref inp inn vcm vss cmref
-xbias  t3 t2 t1 t0 vcm nbias pbias vdd vss bias
+xcmref  inp inn vcm vss cmref
+xnodecm vdd vcmi vss nodecm
+xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Filter sections, low Q first
 * ------------------------------------------------------------------------------
-xbq1 inp  inn  mid1p mid1n rng vcm pbias nbias vdd vss bq1
-xbq2 mid1p mid1n mid2p mid2n rng vcm pbias nbias vdd vss bq2
+xbq1 inp  inn  mid1p mid1n rng vcmi pbias nbias vdd vss bq1
+xbq2 mid1p mid1n mid2p mid2n rng vcmi pbias nbias vdd vss bq2
 
 * ------------------------------------------------------------------------------
 * Output followers
@@ -28,5 +29,6 @@ xbuf mid2p mid2n outp outn nbias vdd vss buffer
 cwire_pbias pbias vss 50f
 cwire_nbias nbias vss 50f
 cwire_vcm   vcm   vss 30f
+cwire_vcmi  vcmi  vss 50f
 
 .ends suband

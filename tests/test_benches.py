@@ -82,11 +82,54 @@ def test_trim_missing_code_fails(tmp_path):
 
 def test_broken_netlist_splits_every_pcm():
     text = stab_bench.broken_netlist()
+    sections = [name for name in stab_bench.SECTIONS if f".subckt {name} " in text]
+    assert sections
     for loop in stab_bench.LOOPS:
-        assert text.count(f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0") == 2
-        assert text.count(f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0") == 2
+        assert text.count(f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0") == len(sections)
+        assert text.count(f"ibrk_{loop} 0 pcm_{loop}_g dc 0 ac 0") == len(sections)
         assert len([line for line in text.splitlines()
-                    if line.startswith(f"xg{loop} ") and f" pcm_{loop}_g " in line]) == 2
+                    if line.startswith(f"xg{loop} ") and f" pcm_{loop}_g " in line]) == len(sections)
+
+
+EXTRACTED = """* bq2, extracted by Magic
+.subckt bq2 inp inn outp outn rng vcm pbias nbias vdd vss
+X1 vdd pcm_{loop} outp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+X2 outn pcm_{loop} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+X3 vdd pcm_{loop} pcm_{loop} vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+X4 xc_cs2 vcm pcm_{loop} vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+Cw1 ap pcm_{loop} 1e-15
+.ends bq2
+"""
+
+
+def extracted(loops=stab_bench.LOOPS):
+    lines = EXTRACTED.splitlines()
+    body = [line.format(loop=loop) for loop in loops for line in lines[2:-1]]
+    return "\n".join(lines[:2] + body + lines[-1:]) + "\n"
+
+
+def test_broken_extraction_moves_only_the_load_gates():
+    text = stab_bench.broken_extraction(extracted())
+    for loop in stab_bench.LOOPS:
+        assert f"vdd pcm_{loop}_g outp vdd" in text
+        assert f"outn pcm_{loop}_g vdd vdd" in text
+        assert f"vdd pcm_{loop} pcm_{loop} vdd" in text
+        assert f"xc_cs2 vcm pcm_{loop} vss" in text
+        assert f"Cw1 ap pcm_{loop} 1e-15" in text
+        assert text.count(f"vbrk_{loop} pcm_{loop}_g pcm_{loop} dc 0 ac 0") == 1
+    lines = text.splitlines()
+    assert lines[-1] == ".ends bq2"
+    assert lines[-2] == "ibrk_int 0 pcm_int_g dc 0 ac 0"
+
+
+def test_broken_extraction_refuses_a_missing_loop():
+    with pytest.raises(sim.SimError, match="pcm_int"):
+        stab_bench.broken_extraction(extracted(("in", "fb", "damp")))
+
+
+def test_broken_extraction_refuses_a_netlist_without_the_section():
+    with pytest.raises(sim.SimError, match="no .subckt bq2"):
+        stab_bench.broken_extraction("* nothing\n.subckt gm a b\n.ends\n")
 
 
 def test_broken_netlist_refuses_a_netlist_without_the_cells(monkeypatch):

@@ -39,10 +39,23 @@ def subckts(text):
     return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
 
 
-def test_outside_signoff_every_level(monkeypatch):
+def test_outside_signoff_takes_extraction(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert sim.levels() == ["bq1.spice", "bq2.spice", "suband.spice"]
-    assert subckts(sim.filter_netlist()).count("bq2") == 1
+    extracted = tmp_path / "bq2.spice"
+    extracted.write_text(EXTRACTED)
+    monkeypatch.setattr(sim, "EXTRACTED_BQ2", extracted)
+    assert sim.levels() == ["bq1.spice", "suband.spice"]
+    assert "bq2" not in subckts(sim.filter_netlist())
+    if all((sim.ROOT / "build" / "xschem" / f"{cell}.spice").exists() for cell in sim.CELLS):
+        assert sim.netlist_files()[-1] == extracted
+
+
+def test_outside_signoff_without_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sim, "EXTRACTED_BQ2", tmp_path / "missing.spice")
+    monkeypatch.setattr(sim, "CELLS", ())
+    with pytest.raises(sim.SimError, match="make pex"):
+        sim.netlist_files()
 
 
 def test_extracted_bq2_replaces_schematic(signoff_env):

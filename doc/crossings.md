@@ -20,18 +20,18 @@ The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own c
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| Gm (uS), code 0 | 114.3 | 103.8 | 127.1 | 136.4 | 98.1 |
-| Gm (uS), code 15 | 211.4 | 193.8 | 235.9 | 255.2 | 179.7 |
-| Gm (uS), trimmed code | 158.3 | 185.8 | 137.3 | 147.9 | 172.2 |
-| HD3 of the output current (dBc), code 0 | **-32.5 miss** | **-28.7 miss** | **-35.8 miss** | **-29.8 miss** | **-34.2 miss** |
-| HD3 of the output current (dBc), code 15 | -54.5 | -61.9 | **-24.6 miss** | **-34.3 miss** | -70.7 |
-| HD3 of the output current (dBc), trimmed code | **-44.2 miss** | -58.0 | **-38.2 miss** | **-31.8 miss** | -66.1 |
-| node swing (mV peak), code 0 | 282 | 227 | 344 | 355 | 228 |
-| node swing (mV peak), code 15 | 526 | 435 | 618 | 695 | 410 |
-| node swing (mV peak), trimmed code | 395 | 418 | 373 | 390 | 394 |
-| output common mode less vcm (mV), code 0 | 5.3 | -14.8 | 7.0 | -15.4 | 25.5 |
-| output common mode less vcm (mV), code 15 | -14.7 | -43.2 | -66.7 | -54.5 | 27.4 |
-| output common mode less vcm (mV), trimmed code | 2.0 | -37.3 | 6.2 | -16.7 | 28.6 |
+| Gm (uS), code 0 | 114.2 | 103.9 | 127.3 | 136.6 | 97.9 |
+| Gm (uS), code 15 | 211.0 | 193.8 | 236.4 | 255.3 | 178.4 |
+| Gm (uS), trimmed code | 158.3 | 185.7 | 137.5 | 148.1 | 170.8 |
+| HD3 of the output current (dBc), code 0 | **-32.6 miss** | **-28.6 miss** | **-35.8 miss** | **-29.8 miss** | **-34.2 miss** |
+| HD3 of the output current (dBc), code 15 | **-39.8 miss** | -59.9 | **-23.2 miss** | **-41.1 miss** | **-38.8 miss** |
+| HD3 of the output current (dBc), trimmed code | **-44.8 miss** | -59.9 | **-38.4 miss** | **-31.7 miss** | **-38.7 miss** |
+| node swing (mV peak), code 0 | 282 | 226 | 343 | 355 | 231 |
+| node swing (mV peak), code 15 | 515 | 428 | 610 | 697 | 392 |
+| node swing (mV peak), trimmed code | 388 | 409 | 371 | 389 | 374 |
+| output common mode less vcm (mV), code 0 | 6.0 | -14.1 | 1.1 | -15.2 | 26.0 |
+| output common mode less vcm (mV), code 15 | **-110.7 miss** | **-101.3 miss** | **-144.6 miss** | **-117.5 miss** | -98.2 |
+| output common mode less vcm (mV), trimmed code | -12.9 | -90.5 | -2.4 | -17.7 | -81.5 |
 
 ## 3. Common-mode loop
 
@@ -39,12 +39,12 @@ The loop of the same gm cell is broken at its pcm gate with the probe pair of th
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 20.66 | 16.71 | 16.54 | 17.24 | 23.18 |
-| loop gain at DC, code 15 | 7.73 | 7.51 | 1.81 | 6.23 | 9.34 |
-| loop gain at DC, trimmed code | 15.72 | 8.55 | 15.04 | 16.47 | 10.96 |
-| phase margin (deg), code 0 | 89.8 | 91.1 | 90.1 | 90.4 | 89.6 |
-| phase margin (deg), code 15 | 93.0 | 94.2 | 115.6 | 93.0 | 92.7 |
-| phase margin (deg), trimmed code | 90.4 | 93.5 | 90.4 | 90.5 | 91.9 |
+| loop gain at DC, code 0 | 23.71 | 20.02 | 23.02 | 20.59 | 26.05 |
+| loop gain at DC, code 15 | 1.04 | 1.38 | **0.78 miss** | 1.18 | **0.96 miss** |
+| loop gain at DC, trimmed code | 13.74 | 1.51 | 21.38 | 19.78 | 1.08 |
+| phase margin (deg), code 0 | 90.4 | 90.8 | 90.8 | 91.0 | 90.0 |
+| phase margin (deg), code 15 | 390.0 | 393.7 | none | 391.6 | none |
+| phase margin (deg), trimmed code | 91.3 | 400.9 | 91.2 | 91.2 | 397.6 |
 
 ## 4. Bias
 
@@ -58,12 +58,12 @@ The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Curren
 | nbias current (uA), code 0 | 5.01 | 3.78 | 6.51 | 5.33 | 4.65 |
 | nbias current (uA), code 15 | 34.33 | 22.82 | 50.50 | 36.72 | 30.29 |
 | nbias current (uA), trimmed code | 10.98 | 18.72 | 7.70 | 6.28 | 24.46 |
-| pbias current (uA), code 0 | 9.93 | 7.43 | 12.97 | 10.47 | 9.29 |
-| pbias current (uA), code 15 | 67.37 | 44.70 | 98.37 | 71.70 | 59.71 |
-| pbias current (uA), trimmed code | 21.71 | 36.70 | 15.32 | 12.35 | 48.33 |
-| settling (us), code 0 | 6.95 | 9.09 | 5.89 | 6.96 | 7.07 |
-| settling (us), code 15 | 2.28 | 2.64 | 2.14 | 2.01 | 2.62 |
-| settling (us), trimmed code | 4.25 | 2.97 | 5.37 | 6.16 | 2.92 |
+| pbias current (uA), code 0 | 10.07 | 7.48 | 13.04 | 10.53 | 9.47 |
+| pbias current (uA), code 15 | 67.87 | 44.61 | 90.38 | 71.24 | 60.51 |
+| pbias current (uA), trimmed code | 21.94 | 36.68 | 15.40 | 12.41 | 48.98 |
+| settling (us), code 0 | 6.65 | 10.33 | 5.96 | 8.29 | 5.63 |
+| settling (us), code 15 | 9.62 | 13.19 | **21.38 miss** | 18.66 | 7.53 |
+| settling (us), trimmed code | 6.72 | 11.95 | 6.04 | 8.22 | 6.94 |
 
 ## 5. Buffer
 
@@ -71,14 +71,14 @@ The followers take their inputs at vcm and drive 2 pF a side. Gain is read at 10
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| gain (V/V), code 0 | 0.986 | 0.985 | 0.986 | 0.986 | 0.987 |
-| gain (V/V), code 15 | 0.981 | 0.984 | 0.964 | 0.980 | 0.983 |
-| gain (V/V), trimmed code | 0.986 | 0.985 | 0.986 | 0.986 | 0.984 |
-| output common mode (V), code 0 | 0.532 | 0.484 | 0.565 | 0.467 | 0.590 |
-| output common mode (V), code 15 | 0.381 | 0.375 | 0.365 | 0.331 | 0.436 |
-| output common mode (V), trimmed code | 0.483 | 0.390 | 0.554 | 0.458 | 0.460 |
+| gain (V/V), code 0 | 0.986 | 0.985 | 0.986 | 0.986 | 0.986 |
+| gain (V/V), code 15 | 0.984 | 0.985 | 0.977 | 0.983 | 0.985 |
+| gain (V/V), trimmed code | 0.986 | 0.985 | 0.986 | 0.986 | 0.986 |
+| output common mode (V), code 0 | 0.779 | 0.597 | 0.678 | 0.580 | 0.970 |
+| output common mode (V), code 15 | 0.627 | 0.488 | 0.477 | 0.444 | 0.815 |
+| output common mode (V), trimmed code | 0.729 | 0.503 | 0.667 | 0.572 | 0.839 |
 | HD3 (dBc), code 0 | -97.7 | -90.2 | -107.8 | -103.6 | -93.4 |
-| HD3 (dBc), code 15 | -81.7 | -90.7 | -65.4 | -79.1 | -86.7 |
+| HD3 (dBc), code 15 | -81.7 | -90.7 | -65.6 | -79.1 | -86.7 |
 | HD3 (dBc), trimmed code | -103.1 | -93.9 | -119.3 | -110.8 | -92.2 |
 
 ## 6. Capacitor bank
@@ -99,13 +99,23 @@ A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every co
 
 The following figures miss.
 
-- reference, gm cell, code 0: HD3 -32.5 dBc above -46 dBc
-- reference, gm cell, code 8 (trimmed): HD3 -44.2 dBc above -46 dBc
-- slow cold, gm cell, code 0: HD3 -28.7 dBc above -46 dBc
+- reference, gm cell, code 0: HD3 -32.6 dBc above -46 dBc
+- reference, gm cell, code 8 (trimmed): HD3 -44.8 dBc above -46 dBc
+- reference, gm cell, code 15: latched, output common mode 0.849 V
+- reference, gm cell, code 15: HD3 -39.8 dBc above -46 dBc
+- slow cold, gm cell, code 0: HD3 -28.6 dBc above -46 dBc
+- slow cold, gm cell, code 15: latched, output common mode 0.808 V
 - fast hot, low supply, gm cell, code 0: HD3 -35.8 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.2 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 15: HD3 -24.6 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.4 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 15: latched, output common mode 0.897 V
+- fast hot, low supply, gm cell, code 15: HD3 -23.2 dBc above -46 dBc
+- fast hot, low supply, common-mode loop, code 15: loop gain at DC is 0.777
+- fast hot, low supply, bias, code 15: settles 21.4 us after the ramp (pbias current), limit 20 us
 - ss, passives low, gm cell, code 0: HD3 -29.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 15: HD3 -34.3 dBc above -46 dBc
+- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.7 dBc above -46 dBc
+- ss, passives low, gm cell, code 15: latched, output common mode 0.863 V
+- ss, passives low, gm cell, code 15: HD3 -41.1 dBc above -46 dBc
 - ff, passives high, gm cell, code 0: HD3 -34.2 dBc above -46 dBc
+- ff, passives high, gm cell, code 14 (trimmed): HD3 -38.7 dBc above -46 dBc
+- ff, passives high, gm cell, code 15: HD3 -38.8 dBc above -46 dBc
+- ff, passives high, common-mode loop, code 15: loop gain at DC is 0.962

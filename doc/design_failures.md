@@ -201,3 +201,73 @@ the supply fix of entry 10 (-37.1 dBc) and lists the row as pending.
   capacitor plan of bq2.spice (fixed and cpad counts) has to be derived
   again from the extracted node capacitance, and a floorplan with the arrays
   beside the gm outputs would shorten node a. Listed in signoff/pending.
+
+## 21. HD3 at ff and at ss_rc_low, attempts with a narrower pair
+
+The limit is -40 dBc. Entry 12 holds the first five attempts. Each attempt
+below was run from the schematic with the shared trim search at 27 C and
+1.8 V and the hd3 and noise benches at the corner's own temperature and
+supply. The tails in attempts 7 to 10 are 16 units of W=6 L=1 (the landed
+tails are 8 units of W=6 L=4), with the nbias diode, the replica sink, the
+cmfb tails and the buffer sinks on the same unit.
+
+| attempt | change | ff | ss_rc_low | what it cost |
+|---|---|---|---|---|
+| 6 | native nfet_03v3_nvt pair, reviewed as a plan (doc/design_review.rst, NR1 to NR7) | | | the pair's drain sits at its gate's common mode, so with a threshold near 0 V it leaves saturation at the top codes |
+| 7 | lvt pair W=7.5, pcm share a quarter of the load | -42.6 dBc | -35.9 dBc | noise at ff_rc_high 473 uVrms; ss trims to code 15 |
+| 8 | lvt pair W=6 | | -40.3 dBc | codes 13 to 15 collapse once the ladder is recentred |
+| 9 | lvt pair W=4.5 | | -46.1 dBc | ss and ff_rc_high leave the trim range; recentred, every corner loses codes 12 to 15 |
+| 10 | W=9, recentred ladder, pcm share a quarter or a half | -39.8 dBc | -33.3 dBc | noise at ff_rc_high 486 uVrms; code 15 latches at tt and ss |
+
+The three limits meet at the same devices. HD3 at the coldest low code wants
+the pair's current raised for the same g, which is a narrower pair. The top
+code of a low-passive die then needs a wide, short tail to stay saturated,
+because the trim acts on g through the bias resistor and a low-passive die's
+code 15 carries about 4.6 times its trimmed g. A wide short tail has a large
+gm, and the split tails put their noise current straight into the output:
+at ff_rc_high the tails already give about half of the output noise. The
+pair stays at W=12 L=1 with the landed tails, and hd3 stays on
+signoff/pending at ff (-36.9 dBc) and ss_rc_low (-31.1 dBc).
+
+## 22. Two spare trim codes at each end
+
+- **Failed:** ss and ff_rc_high trim to code 14, ff and ss_rc_low to code 1
+  or 2, so a die slower than the ss model has one code left.
+- **Cause:** the passive spread is 1.69 between the ss and ff families, so
+  codes 2 to 13 need steps of at least 4.4 %, and the ladder steps 4.2 %.
+- **Attempt:** a ladder refitted for 5 % steps (Rf 46.1 um, Rx3 89.1 um,
+  Rx2 39.2 um, Rx1 19.1 um, Rx0 9.6 um) trims tt to 8, ss and ff_rc_high to
+  13 and ff and ss_rc_low to 2. Code 15 at ss, 27 C, 1.8 V then reads
+  9.93 MHz against 14.55 MHz at code 14: the bias gives about 150 uA a pair
+  device and bq2 latches with its tails in triode. A pcm share of half the
+  load removed the latch at 27 C but took the joint margin of bq1 node a to
+  25.6 degrees at tt, and ff at 85 C, 1.98 V still latched.
+- **Fix:** none yet. The landed ladder is kept, and the spare codes stay
+  open with RV1, since both ask for current that the top code cannot carry.
+
+## 23. Corner frequency moves with the supply
+
+- **Failed:** with the nodes at three quarters of the supply, the trimmed
+  corner at tt, code 8, -40 C rises 3.3 % from 1.62 V to 1.98 V (14.38 MHz
+  to 14.85 MHz), where the nodes at 1.1 V moved it under 1 %.
+- **Cause:** the tail, pair and load voltages now follow the supply, and
+  their output conductance moves Gm and the node losses.
+- **Fix:** none needed for the rows: f3db_wide holds 13.27 to 14.85 MHz at tt
+  and f3db_die carries the term. It is recorded here because it uses about
+  half of the margin that the half step leaves.
+
+## 24. Capacitor plan of the drawn core
+
+- **Failed:** entry 20, the extracted bq2 at 10.68 MHz and a range ratio of
+  0.279.
+- **Cause:** the layout's capacitance, as entry 20 gives.
+- **Fix:** the counts of bq2.spice and the layout script were derived again
+  from three extractions, each read through the bq2 bench in both ranges
+  (pole frequency and Q): node a now has 12 capbanks, 42 cpads and a
+  6.83 um trim unit, node b 6 capbanks, 17 cpads and a 3.4 um trim unit. The
+  extracted bq2 gives 14.58 MHz and Q 1.316 in the wide range and 3.646 MHz
+  and Q 1.310 in the narrow one, a ratio of 0.2500. bq1's pads were
+  re-counted the same way from its schematic (19 on node a, 11 on node b),
+  because the cells inside it lost their estimated wire loads. A trim unit
+  larger than a 7 um unit shorts to its neighbours in the array, so node b's
+  extra capacitance is a sixth capbank with a small trim unit.
