@@ -192,7 +192,7 @@ def bias_text():
 BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "vcm": "vcm", "vcmi": "vcmi", "nbias": "nbias",
              "pbias": "pbias", "vdd": "vdd", "vss": "vss"}
 NODECM_NETS = {"vdd": "vdd", "vcmi": "vcmi", "vss": "vss"}
-NODE_CM_RATIO = 0.75          # nodecm divides the supply to the integrator common mode
+NODE_CM_RATIO = 2 / 3         # nodecm divides the supply to the integrator common mode
 
 
 def supply(ramp=False):
@@ -484,7 +484,7 @@ TABLES = (
      "read at 14 MHz from AC, and HD3 is that of the output current for a 3 MHz input of 122 mV peak, "
      "differential. The node swing is the differential output at that input.",
      (("Gm (uS)", "gm_us", ".1f"), ("HD3 of the output current (dBc)", "hd3_dbc", ".1f"),
-      ("node swing (mV peak)", "swing_mv", ".0f"), ("output common mode less vcm (mV)", "cm_mv", ".1f"))),
+      ("node swing (mV peak)", "swing_mv", ".0f"), ("output common mode less vcmi (mV)", "cm_mv", ".1f"))),
     ("cmfb", "Common-mode loop", "The loop of the same gm cell is broken at its pcm gate with the probe pair "
      "of the stability bench. The loop gain is taken at 1 Hz.",
      (("loop gain at DC", "loop_dc", ".2f"), ("phase margin (deg)", "pm_deg", ".1f"))),
@@ -492,7 +492,7 @@ TABLES = (
      "from the operating point, and settling is counted from the end of a 1 us supply ramp from 0 V.",
      (("core current (uA)", "core_ua", ".2f"), ("nbias current (uA)", "nbias_ua", ".2f"),
       ("pbias current (uA)", "pbias_ua", ".2f"), ("settling (us)", "settle_us", ".2f"))),
-    ("buffer", "Buffer", "The followers take their inputs at vcm and drive 2 pF a side. Gain is read at 100 kHz, "
+    ("buffer", "Buffer", "The followers take their inputs at the node common mode, two thirds of the supply, and drive 2 pF a side. Gain is read at 100 kHz, "
      "and HD3 at 200 mVpp differential output for a 3 MHz tone.",
      (("gain (V/V)", "gain", ".3f"), ("output common mode (V)", "out_cm_v", ".3f"),
       ("HD3 (dBc)", "hd3_dbc", ".1f"))),
@@ -588,7 +588,7 @@ def document(trims, outcomes):
               f"A bold figure above is marked. The gm cell is held to {HD3_LIMIT:g} dBc of HD3 at every code, since "
               f"that is the budget at the trimmed code of every corner and crossing. Every common-mode loop is held "
               f"to a loop gain of at least {LOOP_LEAST:g} and {PM_LIMIT:g} degrees of margin, a gm cell's output "
-              f"common mode to {startup_bench.CM_WINDOW * 1e3:g} mV of vcm, and the bias to settling within "
+              f"common mode to {startup_bench.CM_WINDOW * 1e3:g} mV of vcmi, and the bias to settling within "
               f"{SETTLE_LIMIT * 1e6:g} us. A bench that could not run or be measured shows **fail**.", ""]
     if failures:
         lines += ["The following benches could not run or be measured.", "", *[f"- {entry}" for entry in failures], ""]

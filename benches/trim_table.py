@@ -23,7 +23,7 @@ def sweep(corner):
 
 def table_text(results):
     lines = ["# Suband trim table", "",
-             "Written by `make trim` (benches/trim_table.py) from the schematic, in ngspice, at 27 C and 1.8 V.",
+             "Written by `make trim` (benches/trim_table.py) from the schematic with bq2 extracted from its layout, in ngspice, at 27 C and 1.8 V.",
              "The chosen code of each corner is the one whose wide-range -3 dB frequency lies nearest 14 MHz.",
              "The corners ss_rc_low and ff_rc_high cross slow and fast transistors with low and high passives.", "",
              "| code | " + " | ".join(f"{corner} (MHz)" for corner in CORNERS) + " |",

@@ -158,8 +158,9 @@ otherwise.
        node b's loop starts at -180 degrees.
      - moderate
      - The node common mode is taken from the supply (CR rows below), so the
-       tails gain 0.3 V at 1.98 V and the positive loop between the nodes
-       falls away.
+       tails gain 0.22 V at 1.98 V and the positive loop between the nodes
+       falls away, and the cmfb's Rd is halved so that the top code keeps a
+       loop gain above 1 (doc/design_failures.md, entry 25).
      - cm_phase_margin, startup at five corners
    * - RV6
      - The output common mode is not stated.
@@ -235,18 +236,21 @@ cells changed. Its findings and what was done about each follow.
      - At ff, 85 C, 1.62 V and code 15 a divider at 0.70 of the supply gains
        the tails only 34 mV, so the positive loop keeps 0.6 of its old gain.
      - serious
-     - The divider is four like res_high_po units in a 3 to 1 ratio, so the
-       nodes sit at 0.75 of the supply and the tails gain 0.11 V at 1.62 V.
-       The fast, hot, low-supply point is run at its trimmed code and code
-       15 by `make crossings`.
+     - The divider was first set to 3/4 of the supply, as proposed. That
+       took 0.1 V from the loads at 1.62 V, and f3db_wide at ff_rc_high,
+       85 C, 1.62 V fell to 12.57 MHz. It is now three like res_high_po
+       units at 2/3 of the supply (1.08 V at 1.62 V, 1.32 V at 1.98 V), so
+       the fast, hot, low-supply point keeps the first landing's 1.1 V. It
+       is run at its trimmed code and code 15 by `make crossings`, where its
+       figures are listed.
      - make crossings, cm_phase_margin
    * - CR2
      - The tails' voltage now moves with the supply, which moves Gm and the
        corner by about 1.3 %.
      - moderate
-     - Measured: at tt, code 8, the corner moves 3.3 % from 1.62 V to 1.98 V
-       at -40 C. f3db_wide and f3db_die hold it, and the term is recorded in
-       doc/design_failures.md, entry 23.
+     - Measured: at tt, code 8, -40 C the corner moves 2.9 % from 1.62 V to
+       1.98 V. f3db_wide holds it, f3db_die carries it, and the term is
+       recorded in doc/design_failures.md, entry 23.
      - f3db_wide, f3db_die
    * - CR3
      - Tables and ports of the plan no longer match the circuit.
@@ -255,8 +259,8 @@ cells changed. Its findings and what was done about each follow.
        mode.
      - README
    * - CR4
-     - Supply ripple reaches every node and both outputs at 0.75 V/V up to
-       about 5 MHz.
+     - Supply ripple reaches every node and both outputs at the divider's
+       ratio up to about 5 MHz.
      - minor
      - No row limits it. The README states it with the output common mode.
      - README

@@ -31,9 +31,9 @@ set sizes {
 
 # Instances of bq2.spice on each node
 set banks_a 12
-set pads_a  42
+set pads_a  45
 set banks_b 6
-set pads_b  17
+set pads_b  18
 
 # ------------------------------------------------------------------------------
 # Pitches

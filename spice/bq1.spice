@@ -58,6 +58,7 @@ xpad_a15   ap an rng vss cpad
 xpad_a16   ap an rng vss cpad
 xpad_a17   ap an rng vss cpad
 xpad_a18   ap an rng vss cpad
+xpad_a19   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 cwire_ap     ap vss 20f
@@ -108,6 +109,9 @@ xpad_b7    outp outn rng vss cpad
 xpad_b8    outp outn rng vss cpad
 xpad_b9    outp outn rng vss cpad
 xpad_b10   outp outn rng vss cpad
+xpad_b11   outp outn rng vss cpad
+xpad_b12   outp outn rng vss cpad
+xpad_b13   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 cwire_bp     outp vss 20f

@@ -81,6 +81,9 @@ xpad_a38   ap an rng vss cpad
 xpad_a39   ap an rng vss cpad
 xpad_a40   ap an rng vss cpad
 xpad_a41   ap an rng vss cpad
+xpad_a42   ap an rng vss cpad
+xpad_a43   ap an rng vss cpad
+xpad_a44   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
 
@@ -113,6 +116,7 @@ xpad_b13   outp outn rng vss cpad
 xpad_b14   outp outn rng vss cpad
 xpad_b15   outp outn rng vss cpad
 xpad_b16   outp outn rng vss cpad
+xpad_b17   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 

@@ -248,13 +248,18 @@ signoff/pending at ff (-36.9 dBc) and ss_rc_low (-31.1 dBc).
 ## 23. Corner frequency moves with the supply
 
 - **Failed:** with the nodes at three quarters of the supply, the trimmed
-  corner at tt, code 8, -40 C rises 3.3 % from 1.62 V to 1.98 V (14.38 MHz
-  to 14.85 MHz), where the nodes at 1.1 V moved it under 1 %.
+  corner at tt, code 8, -40 C rose 3.3 % from 1.62 V to 1.98 V (14.38 MHz
+  to 14.85 MHz), where the nodes at 1.1 V moved it under 1 %. At
+  ff_rc_high, code 14, 85 C it fell 6.4 % from 1.98 V to 1.62 V, and
+  f3db_wide there read 12.57 MHz against 12.88 MHz.
 - **Cause:** the tail, pair and load voltages now follow the supply, and
   their output conductance moves Gm and the node losses.
-- **Fix:** none needed for the rows: f3db_wide holds 13.27 to 14.85 MHz at tt
-  and f3db_die carries the term. It is recorded here because it uses about
-  half of the margin that the half step leaves.
+- **Fix:** the divider is three like units at 2/3 of the supply, which gives
+  the loads back their 0.52 V at 1.62 V. At tt the corner then moves 2.9 %
+  over the supply at -40 C, and ff_rc_high holds 13.21 to 14.93 MHz over
+  its four points (`signoff sim signoff/suband.toml ac`). The term still
+  uses about half of the margin that the half step leaves, which f3db_die
+  shows.
 
 ## 24. Capacitor plan of the drawn core
 
@@ -263,11 +268,28 @@ signoff/pending at ff (-36.9 dBc) and ss_rc_low (-31.1 dBc).
 - **Cause:** the layout's capacitance, as entry 20 gives.
 - **Fix:** the counts of bq2.spice and the layout script were derived again
   from three extractions, each read through the bq2 bench in both ranges
-  (pole frequency and Q): node a now has 12 capbanks, 42 cpads and a
-  6.83 um trim unit, node b 6 capbanks, 17 cpads and a 3.4 um trim unit. The
-  extracted bq2 gives 14.58 MHz and Q 1.316 in the wide range and 3.646 MHz
+  (pole frequency and Q). With 12 capbanks and 42 cpads on node a and 6
+  capbanks and 17 cpads on node b, and trim units of 6.83 um and 3.4 um, the
+  extracted bq2 gave 14.58 MHz and Q 1.316 in the wide range and 3.646 MHz
   and Q 1.310 in the narrow one, a ratio of 0.2500. bq1's pads were
-  re-counted the same way from its schematic (19 on node a, 11 on node b),
-  because the cells inside it lost their estimated wire loads. A trim unit
-  larger than a 7 um unit shorts to its neighbours in the array, so node b's
-  extra capacitance is a sixth capbank with a small trim unit.
+  re-counted the same way from its schematic, because the cells inside it
+  lost their estimated wire loads. The whole filter's ratio then ran from
+  0.2516 at ff_rc_high to 0.2639 at ss_rc_low, so three more pads went onto
+  node a of bq2 and one onto node b, and bq1 has 20 pads on node a and 14 on
+  node b: the ratio now runs from 0.2452 (ff_rc_high) through 0.2501 (tt) to
+  0.2578 (ss_rc_low). A trim unit larger than a 7 um unit shorts to its
+  neighbours in the array, so node b's extra capacitance is a sixth capbank
+  with a small trim unit.
+
+## 25. Common-mode loop gain under 1 at the top code
+
+- **Failed:** with the nodes taken from the supply, the stab bench at ff
+  (85 C, 1.98 V) stopped at code 15: the joint return ratio of bq1
+  node a was 0.92 at DC and never crossed unity, against 10.9 at code 0.
+- **Cause:** each cmfb's transconductance is held near 1/Rd, while the
+  conductance that the node offers its common mode grows with the bias
+  current, about eight times from code 0 to code 15.
+- **Fix:** Rd of 27 kOhm instead of 57 kOhm. With the nodes at 2/3 of the
+  supply the worst margin over every transconductor, codes 0 and 15 and
+  both ranges is 73.5 degrees at ff (`signoff sim signoff/suband.toml stab
+  --corner ff`, bq2 extracted); the README gives every corner.
