@@ -7,16 +7,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
-
-
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a number") from error
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is not finite")
-    return number
+from measure import _finite as _number
 
 
 # ------------------------------------------------------------------------------

@@ -20,18 +20,18 @@ The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own c
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| Gm (uS), code 0 | 114.2 | 103.9 | 127.3 | 136.6 | 97.9 |
-| Gm (uS), code 15 | 211.0 | 193.8 | 236.4 | 255.3 | 178.4 |
-| Gm (uS), trimmed code | 158.3 | 185.7 | 137.5 | 148.1 | 170.8 |
-| HD3 of the output current (dBc), code 0 | **-32.6 miss** | **-28.6 miss** | **-35.8 miss** | **-29.8 miss** | **-34.2 miss** |
-| HD3 of the output current (dBc), code 15 | **-39.8 miss** | -59.9 | **-23.2 miss** | **-41.1 miss** | **-38.8 miss** |
-| HD3 of the output current (dBc), trimmed code | **-44.8 miss** | -59.9 | **-38.4 miss** | **-31.7 miss** | **-38.7 miss** |
-| node swing (mV peak), code 0 | 282 | 226 | 343 | 355 | 231 |
-| node swing (mV peak), code 15 | 515 | 428 | 610 | 697 | 392 |
-| node swing (mV peak), trimmed code | 388 | 409 | 371 | 389 | 374 |
-| output common mode less vcm (mV), code 0 | 6.0 | -14.1 | 1.1 | -15.2 | 26.0 |
-| output common mode less vcm (mV), code 15 | **-110.7 miss** | **-101.3 miss** | **-144.6 miss** | **-117.5 miss** | -98.2 |
-| output common mode less vcm (mV), trimmed code | -12.9 | -90.5 | -2.4 | -17.7 | -81.5 |
+| Gm (uS), code 0 | 114.4 | 104.2 | 127.0 | 137.0 | 98.2 |
+| Gm (uS), code 15 | 210.9 | 193.7 | 236.4 | 255.3 | 178.2 |
+| Gm (uS), trimmed code | 157.8 | 185.7 | 136.5 | 148.5 | 170.4 |
+| HD3 of the output current (dBc), code 0 | **-32.5 miss** | **-28.5 miss** | **-40.7 miss** | **-29.3 miss** | **-34.2 miss** |
+| HD3 of the output current (dBc), code 15 | **-34.4 miss** | -63.3 | **-21.7 miss** | **-15.7 miss** | **-34.0 miss** |
+| HD3 of the output current (dBc), trimmed code | **-34.0 miss** | -61.5 | **-26.2 miss** | **-30.8 miss** | **-33.8 miss** |
+| node swing (mV peak), code 0 | 276 | 220 | 330 | 351 | 224 |
+| node swing (mV peak), code 15 | 511 | 427 | 600 | 424 | 388 |
+| node swing (mV peak), trimmed code | 374 | 408 | 341 | 384 | 370 |
+| output common mode less vcmi (mV), code 0 | -1.4 | -22.1 | -10.5 | -24.6 | 19.1 |
+| output common mode less vcmi (mV), code 15 | **-118.4 miss** | **-107.4 miss** | **-150.0 miss** | **-123.1 miss** | **-108.5 miss** |
+| output common mode less vcmi (mV), trimmed code | -45.9 | -98.0 | -20.6 | -30.1 | -94.5 |
 
 ## 3. Common-mode loop
 
@@ -39,12 +39,12 @@ The loop of the same gm cell is broken at its pcm gate with the probe pair of th
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 23.71 | 20.02 | 23.02 | 20.59 | 26.05 |
-| loop gain at DC, code 15 | 1.04 | 1.38 | **0.78 miss** | 1.18 | **0.96 miss** |
-| loop gain at DC, trimmed code | 13.74 | 1.51 | 21.38 | 19.78 | 1.08 |
-| phase margin (deg), code 0 | 90.4 | 90.8 | 90.8 | 91.0 | 90.0 |
-| phase margin (deg), code 15 | 390.0 | 393.7 | none | 391.6 | none |
-| phase margin (deg), trimmed code | 91.3 | 400.9 | 91.2 | 91.2 | 397.6 |
+| loop gain at DC, code 0 | 23.43 | 18.64 | 18.14 | 17.92 | 26.50 |
+| loop gain at DC, code 15 | 1.01 | 1.30 | **0.76 miss** | 1.14 | **0.92 miss** |
+| loop gain at DC, trimmed code | 2.31 | 1.39 | 9.24 | 13.56 | 1.00 |
+| phase margin (deg), code 0 | 90.6 | 91.3 | 94.2 | 93.2 | 90.0 |
+| phase margin (deg), code 15 | 384.6 | 386.2 | none | 386.2 | none |
+| phase margin (deg), trimmed code | 77.1 | 390.7 | 99.7 | 96.6 | 388.9 |
 
 ## 4. Bias
 
@@ -58,27 +58,27 @@ The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Curren
 | nbias current (uA), code 0 | 5.01 | 3.78 | 6.51 | 5.33 | 4.65 |
 | nbias current (uA), code 15 | 34.33 | 22.82 | 50.50 | 36.72 | 30.29 |
 | nbias current (uA), trimmed code | 10.98 | 18.72 | 7.70 | 6.28 | 24.46 |
-| pbias current (uA), code 0 | 10.07 | 7.48 | 13.04 | 10.53 | 9.47 |
-| pbias current (uA), code 15 | 67.87 | 44.61 | 90.38 | 71.24 | 60.51 |
-| pbias current (uA), trimmed code | 21.94 | 36.68 | 15.40 | 12.41 | 48.98 |
-| settling (us), code 0 | 6.65 | 10.33 | 5.96 | 8.29 | 5.63 |
-| settling (us), code 15 | 9.62 | 13.19 | **21.38 miss** | 18.66 | 7.53 |
-| settling (us), trimmed code | 6.72 | 11.95 | 6.04 | 8.22 | 6.94 |
+| pbias current (uA), code 0 | 9.99 | 7.41 | 12.97 | 10.43 | 9.41 |
+| pbias current (uA), code 15 | 67.49 | 44.08 | 76.00 | 48.54 | 60.32 |
+| pbias current (uA), trimmed code | 21.81 | 36.34 | 15.32 | 12.30 | 48.81 |
+| settling (us), code 0 | 8.30 | 13.40 | 7.48 | 10.87 | 6.78 |
+| settling (us), code 15 | 13.60 | **21.64 miss** | **21.54 miss** | **20.82 miss** | 9.48 |
+| settling (us), trimmed code | 8.67 | 17.22 | 7.64 | 10.88 | 8.72 |
 
 ## 5. Buffer
 
-The followers take their inputs at vcm and drive 2 pF a side. Gain is read at 100 kHz, and HD3 at 200 mVpp differential output for a 3 MHz tone.
+The followers take their inputs at the node common mode, two thirds of the supply, and drive 2 pF a side. Gain is read at 100 kHz, and HD3 at 200 mVpp differential output for a 3 MHz tone.
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| gain (V/V), code 0 | 0.986 | 0.985 | 0.986 | 0.986 | 0.986 |
-| gain (V/V), code 15 | 0.984 | 0.985 | 0.977 | 0.983 | 0.985 |
-| gain (V/V), trimmed code | 0.986 | 0.985 | 0.986 | 0.986 | 0.986 |
-| output common mode (V), code 0 | 0.779 | 0.597 | 0.678 | 0.580 | 0.970 |
-| output common mode (V), code 15 | 0.627 | 0.488 | 0.477 | 0.444 | 0.815 |
-| output common mode (V), trimmed code | 0.729 | 0.503 | 0.667 | 0.572 | 0.839 |
+| gain (V/V), code 0 | 0.986 | 0.985 | 0.986 | 0.986 | 0.987 |
+| gain (V/V), code 15 | 0.983 | 0.983 | 0.958 | 0.979 | 0.985 |
+| gain (V/V), trimmed code | 0.986 | 0.984 | 0.986 | 0.986 | 0.986 |
+| output common mode (V), code 0 | 0.631 | 0.464 | 0.545 | 0.447 | 0.807 |
+| output common mode (V), code 15 | 0.479 | 0.355 | 0.346 | 0.311 | 0.653 |
+| output common mode (V), trimmed code | 0.581 | 0.370 | 0.534 | 0.439 | 0.676 |
 | HD3 (dBc), code 0 | -97.7 | -90.2 | -107.8 | -103.6 | -93.4 |
-| HD3 (dBc), code 15 | -81.7 | -90.7 | -65.6 | -79.1 | -86.7 |
+| HD3 (dBc), code 15 | -81.7 | -90.7 | -65.2 | -79.1 | -86.7 |
 | HD3 (dBc), trimmed code | -103.1 | -93.9 | -119.3 | -110.8 | -92.2 |
 
 ## 6. Capacitor bank
@@ -95,27 +95,30 @@ One capbank cell is driven on each side at vcm from AC. The capacitance is that 
 
 ## 7. Marked results
 
-A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every code, since that is the budget at the trimmed code of every corner and crossing. Every common-mode loop is held to a loop gain of at least 1 and 50 degrees of margin, a gm cell's output common mode to 100 mV of vcm, and the bias to settling within 20 us. A bench that could not run or be measured shows **fail**.
+A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every code, since that is the budget at the trimmed code of every corner and crossing. Every common-mode loop is held to a loop gain of at least 1 and 50 degrees of margin, a gm cell's output common mode to 100 mV of vcmi, and the bias to settling within 20 us. A bench that could not run or be measured shows **fail**.
 
 The following figures miss.
 
-- reference, gm cell, code 0: HD3 -32.6 dBc above -46 dBc
-- reference, gm cell, code 8 (trimmed): HD3 -44.8 dBc above -46 dBc
-- reference, gm cell, code 15: latched, output common mode 0.849 V
-- reference, gm cell, code 15: HD3 -39.8 dBc above -46 dBc
-- slow cold, gm cell, code 0: HD3 -28.6 dBc above -46 dBc
-- slow cold, gm cell, code 15: latched, output common mode 0.808 V
-- fast hot, low supply, gm cell, code 0: HD3 -35.8 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.4 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 15: latched, output common mode 0.897 V
-- fast hot, low supply, gm cell, code 15: HD3 -23.2 dBc above -46 dBc
-- fast hot, low supply, common-mode loop, code 15: loop gain at DC is 0.777
-- fast hot, low supply, bias, code 15: settles 21.4 us after the ramp (pbias current), limit 20 us
-- ss, passives low, gm cell, code 0: HD3 -29.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.7 dBc above -46 dBc
-- ss, passives low, gm cell, code 15: latched, output common mode 0.863 V
-- ss, passives low, gm cell, code 15: HD3 -41.1 dBc above -46 dBc
+- reference, gm cell, code 0: HD3 -32.5 dBc above -46 dBc
+- reference, gm cell, code 8 (trimmed): HD3 -34.0 dBc above -46 dBc
+- reference, gm cell, code 15: latched, output common mode 0.838 V
+- reference, gm cell, code 15: HD3 -34.4 dBc above -46 dBc
+- slow cold, gm cell, code 0: HD3 -28.5 dBc above -46 dBc
+- slow cold, gm cell, code 15: latched, output common mode 0.798 V
+- slow cold, bias, code 15: settles 21.6 us after the ramp (pbias current), limit 20 us
+- fast hot, low supply, gm cell, code 0: HD3 -40.7 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -26.2 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 15: latched, output common mode 0.890 V
+- fast hot, low supply, gm cell, code 15: HD3 -21.7 dBc above -46 dBc
+- fast hot, low supply, common-mode loop, code 15: loop gain at DC is 0.765
+- fast hot, low supply, bias, code 15: settles 21.5 us after the ramp (pbias current), limit 20 us
+- ss, passives low, gm cell, code 0: HD3 -29.3 dBc above -46 dBc
+- ss, passives low, gm cell, code 2 (trimmed): HD3 -30.8 dBc above -46 dBc
+- ss, passives low, gm cell, code 15: latched, output common mode 0.854 V
+- ss, passives low, gm cell, code 15: HD3 -15.7 dBc above -46 dBc
+- ss, passives low, bias, code 15: settles 20.8 us after the ramp (pbias current), limit 20 us
 - ff, passives high, gm cell, code 0: HD3 -34.2 dBc above -46 dBc
-- ff, passives high, gm cell, code 14 (trimmed): HD3 -38.7 dBc above -46 dBc
-- ff, passives high, gm cell, code 15: HD3 -38.8 dBc above -46 dBc
-- ff, passives high, common-mode loop, code 15: loop gain at DC is 0.962
+- ff, passives high, gm cell, code 14 (trimmed): HD3 -33.8 dBc above -46 dBc
+- ff, passives high, gm cell, code 15: latched, output common mode 0.810 V
+- ff, passives high, gm cell, code 15: HD3 -34.0 dBc above -46 dBc
+- ff, passives high, common-mode loop, code 15: loop gain at DC is 0.922
