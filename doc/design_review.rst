@@ -127,7 +127,7 @@ otherwise.
        inversion about 20 times the current. Narrower pairs with wider tails
        met -40 dBc at ff but broke the top codes or raised the noise of the
        hot high-passive crossing above 400 uVrms (doc/design_failures.md,
-       entry 21). The pair is unchanged, and ff stays at -36.9 dBc.
+       entry 21). The pair is unchanged, and ff stays at -37.0 dBc.
      - hd3 at five corners, make crossings
    * - RV2
      - The passive crossings fail HD3: -31.3 dBc with slow transistors and

@@ -10,59 +10,74 @@ output (150 Ohm and 1.6 pF per side, 1.1 V common mode) directly and drives
 A constant-gm bias sets every transconductor's gm against a trimmed
 res_high_po ladder of the same kind as the source degeneration, so Gm tracks
 1/R and the corner tracks R·C. A 4-bit resistor code is the only trim, and the
-range bank switches capacitance alone.
+range bank switches capacitance alone. The integrator nodes sit at two
+thirds of the supply (nodecm), which gives the tail sinks the supply's
+headroom above 1.62 V. The second biquad, bq2, is drawn with its capacitor
+banks and simulated from its extracted layout in every run of the filter.
 
 ```
  inp ──┬──►┌──────────┐    ┌──────────┐    ┌────────┐──► outp
        │   │ bq1      │───►│ bq2      │───►│ buffer │        2 pF each side
  inn ──┼──►│ Q 0.541  │    │ Q 1.307  │    │ 2 x SF │──► outn
-       │   └──────────┘    └──────────┘    └────────┘
-   ┌───┴──┐   ▲  ▲            ▲  ▲              ▲
-   │cmref │vcm│  │nbias,pbias │  │              │nbias
-   └──────┘   │  └────────────┴──┴──────────────┤
-              │           ┌──────────────────────┴┐
-             rng          │ bias: constant-gm,    │◄── t3 t2 t1 t0
-                          │ trimmed R, start-up   │
-                          └───────────────────────┘
+       │   └──────────┘    │ drawn    │    └────────┘
+   ┌───┴──┐   ▲  ▲         └──────────┘         ▲
+   │cmref │   │  │nbias,pbias ▲  ▲              │nbias
+   └──┬───┘   │  └────────────┴──┴──────────────┤
+      │vcm  vcmi          ┌──────────────────────┴┐
+      │  ┌────┴───┐       │ bias: constant-gm,    │◄── t3 t2 t1 t0
+      │  │ nodecm │       │ trimmed R, start-up   │
+      │  │ 2/3 vdd│       └───────────────────────┘
+      │  └────────┘                 ▲
+      └─────────────────────────────┘   rng: range bank in bq1 and bq2
 ```
 
 ## 1. Results
 
-The table below gives the worst value of each row of the specification over
-the corners run so far. Every figure comes from the schematic (xschem
-netlists with junction areas and estimated wire loads), simulated by
-`signoff sim signoff/suband.toml BENCH --corner C` for C in tt, ss and ff, at
-the trim code that each bench chose at 27 C and 1.8 V. The drawn core does not
-exist yet, so no figure comes from an extracted layout.
+The table below gives the worst value of each row of the specification at
+each corner, from the run of `.ci/run` on a clean clone of this version
+(`signoff run signoff/suband.toml`), which `make test` also makes. bq2 is
+simulated from its extracted layout (capacitance only); bq1, the bias, the
+references and the buffer are simulated from their schematics with junction
+areas and estimated wire loads. Each bench trims the code at 27 C and 1.8 V
+first (codes 8 at tt, 14 at ss and ff_rc_high, 2 at ff and ss_rc_low). The
+margin is the worst value's distance to its limit.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 24.0 dB | | | met |
-| function: the same at every corner | at least 20 dB | 24.0 dB | 20.9 dB | 24.6 dB | met |
-| f3db_wide: trimmed, -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 MHz | 13.11 to 14.27 | 13.22 to 14.90 | 13.42 to 14.51 | met |
-| range_ratio: narrow over wide | 0.240 to 0.260 | 0.2463 | 0.2456 | 0.2488 | met |
-| range_ratio_mismatch: 10 samples at tt | 0.240 to 0.260 | 0.2457 worst | | | met |
-| atten_28mhz: below passband | at least 20 dB | 24.0 dB | 21.0 dB | 24.5 dB | met |
-| noise: 10 kHz to 14 MHz | at most 400 uVrms | 297 | 296 | 314 | met |
-| hd3: 3 MHz at 200 mVpp out | at most -40 dBc | -43.3 | -57.4 | -37.1 | missed at ff |
-| cm_phase_margin: every transconductor | at least 50 deg | 82.6 | 86.3 | not measured | open at ff, code 15 |
-| startup: after 1 us and 100 us ramps | at most 20 us | 11.3 | 16.2 | 9.1 | met |
-| power: tt, 1.8 V, 27 C | at most 9 mW | 1.02 mW | | | met |
-| model_agreement | at most 3 % | | | | not built |
-| offset (stretch): sigma of 30 samples | at most 8 mV | 5.22 mV | | | met |
+| row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin |
+|---|---|---|---|---|---|---|---|
+| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 23.7 | | | | | 3.7 dB |
+| function | at least 20 dB | 23.7 | 21.5 | 25.2 | 24.2 | 23.2 | 1.5 dB |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.36 to 14.71 | 13.13 to 14.87 | 13.43 to 14.68 | 13.37 to 14.69 | 13.23 to 14.93 | 0.19 MHz |
+| range_ratio | 0.240 to 0.260 | 0.2491 | 0.2476 | 0.2559 | 0.2578 | 0.2452 | 0.0022 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2491 to 0.2494 | | | | | 0.0106 |
+| atten_28mhz | at least 20 dB | 23.7 | 21.5 | 25.1 | 23.9 | 23.4 | 1.5 dB |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 300 | 289 | 320 | 241 | 380 | 20 uV |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.3 | -53.8 | -37.0 | -31.0 | -61.1 | missed at ff and ss_rc_low |
+| cm_phase_margin (deg) | at least 50 | 77.3 | 81.5 | 73.5 | 79.5 | 76.2 | 23.5 deg |
+| startup (us), 1 us and 100 us ramps | at most 20 | 10.9 | 14.7 | 8.9 | 10.8 | 19.8 | 0.2 us |
+| power (mW) | at most 9 | 1.04 | | | | | 7.96 mW |
+| model_agreement | at most 3 % | | | | | | not built |
+| offset (stretch), sigma of 30 samples | at most 8 mV | 6.23 | | | | | 1.77 mV |
 
-The project's own row hd3_slow_hot (ss at 85 C and 1.62 V) gives -59.5 dBc.
-
-Rows that miss a limit are listed in `signoff/pending` with their reason.
-The trim codes chosen were 8 at tt, 15 at ss and 2 at ff (`doc/trim_table.md`, written by `make trim`).
+The project's own rows give the following. hd3_slow_hot (ss at 85 C and
+1.62 V) is -59.8 dBc. f3db_die, the worst die trimmed half a local step
+away from 14 MHz, runs from 13.02 to 14.97 MHz at tt, 12.83 to 15.05 MHz at
+ss, 13.07 to 14.92 MHz at ff, 13.04 to 14.96 MHz at ss_rc_low and 12.86 to
+15.05 MHz at ff_rc_high, so it misses by 50 kHz at ss and 20 kHz at
+ff_rc_high. The drawn core's own configuration (`signoff run
+signoff/bq2.toml`) passes DRC, LVS and its row, the extracted bq2's pole Q
+at code 8 (1.317 at tt, 1.305 at ss, 1.328 at ff, against 1.241 to 1.372),
+and ends in `SIGNOFF PASS`. Its layout is 241,000 um^2 (doc/bq2_layout.png).
+Rows and parts that miss or are not built are listed in `signoff/pending`
+with their reasons.
 
 ## 2. Set-up and use
 
-The project needs the `chip` machine's tools: ngspice 45, xschem with the
-sky130A PDK under `$PDK_ROOT`, python3 with numpy and pytest, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from
-`signoff` is signed off; `SIGNOFF OPEN` means that every failure is on the
-pending list.
+The project needs these tools, which are installed on the machine that runs
+it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321 and KLayout
+0.30.8 with the sky130A PDK under `$PDK_ROOT`, python3 with numpy and pytest,
+and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list, `signoff/pending`, which CI prints.
 
 Two commands do all the set-up on a fresh machine.
 
@@ -71,12 +86,23 @@ make sch CORNER=ss TEMP=-40 RANGE=wide TRIM=9   # AC, .noise and a transient of 
 make test                                      # measurement tests, then signoff run
 ```
 
-`make sch` netlists the leaf cells and prints the operating point, the -3 dB
-frequency, gain, attenuation at 28 MHz, integrated noise from 10 kHz to
-14 MHz and HD3 of a 3 MHz tone at 200 mVpp. Without `TRIM` it searches the
-code at 27 C and 1.8 V first. `make trim` writes the code of each process
-corner to `doc/trim_table.md`. The targets mc, layout, drc, lvs, pex and
-model are not built yet.
+`make sch` netlists the leaf cells, draws and extracts bq2, and prints the
+operating point, the -3 dB frequency, gain, attenuation at 28 MHz,
+integrated noise from 10 kHz to 14 MHz and HD3 of a 3 MHz tone at 200 mVpp.
+Without `TRIM` it searches the code at 27 C and 1.8 V first. CORNER takes
+tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
+
+| target | what it does | record |
+|---|---|---|
+| make trim | sweeps the 16 codes at 27 C and 1.8 V at each corner | doc/trim_table.md |
+| make mc RANGE=narrow | fixed-seed mismatch run of the whole filter, 10 samples (SAMPLES=) | doc/mc.md |
+| make crossings | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
+| make headroom | saturation margins at code 15 at four extreme points | doc/headroom.md |
+| make layout | draws bq2 with Magic (layout/bq2.tcl) | build/layout/bq2.gds |
+| make drc, make lvs | signoff's DRC (Magic and the KLayout deck) and LVS of bq2 | |
+| make pex | extracts bq2 (capacitance only) and runs its own row | build/extracted/bq2.spice |
+| make png | picture of the layout | doc/bq2_layout.png |
+| make model | not built yet | |
 
 ## 3. Ports
 
@@ -85,20 +111,36 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | port | direction | level | function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | IF input from the mixer |
-| outp, outn | output | about 0.5 V common mode | filtered output, 2 pF per side |
+| outp, outn | output | 0.44 V to 0.97 V common mode | filtered output, 2 pF per side |
 | rng | input | 0 or vdd, static | 0 selects 14 MHz, 1 selects 3.5 MHz |
 | t3, t2, t1, t0 | input | 0 or vdd, static | trim code, t3 the MSB, a higher code gives a higher corner |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
 
-## 4. Files
+The output common mode is one follower VGS below two thirds of the
+supply, so the next stage must accept 0.44 V to 0.97 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
+both outputs as common mode at about 0.67 V/V below the nodecm filter's
+4.5 MHz pole, and no row limits it.
 
-The repository is laid out by view.
+## 4. Blocks and files
+
+The repository is laid out by view. The leaf cells are xschem schematics, the
+levels above them hand-written SPICE.
+
+| cell | view | contents |
+|---|---|---|
+| gm | cells/gm.sch | nfet_01v8_lvt pair W=12 L=1 with split tails and res_high_po degeneration, PMOS loads shared between pbias and the cell's own pcm |
+| cmfb | cells/cmfb.sch | resistive-sense common-mode amplifier, one for each gm cell |
+| capbank, cpad | cells/capbank.sch, cells/cpad.sch | range bank units of cap_mim_m3_1 with NMOS switches |
+| bias | cells/bias.sch | constant-gm core, nested res_high_po trim ladder, start-up leg, nbias and pbias |
+| cmref | cells/cmref.sch | input common mode, held for the bias core's cascode |
+| nodecm | cells/nodecm.sch | three like res_high_po units that set the integrator nodes to 2/3 vdd |
+| buffer | cells/buffer.sch | two NMOS source followers in deep n-well with their sinks |
+| bq1, bq2, suband | spice/ | Tow-Thomas biquads and the top level |
+| bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
 
 | folder | contents |
 |---|---|
-| cells/ | leaf xschem schematics: gm, cmfb, capbank, cpad, bias, cmref, buffer |
-| spice/ | bq1, bq2 and suband in SPICE |
 | benches/ | ngspice benches, the trim search and the measurement code |
-| signoff/ | suband.toml, the locked suband.limits.toml and the pending list |
-| doc/ | design review, design failures, trim table |
-| tests/ | tests of the measurement code, with their inputs in tests/cases |
+| signoff/ | suband.toml, the locked suband.limits.toml, bq2.toml and the pending list |
+| doc/ | design review, design failures, generated tables and the layout picture |
+| tests/ | tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |

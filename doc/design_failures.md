@@ -227,7 +227,7 @@ code 15 carries about 4.6 times its trimmed g. A wide short tail has a large
 gm, and the split tails put their noise current straight into the output:
 at ff_rc_high the tails already give about half of the output noise. The
 pair stays at W=12 L=1 with the landed tails, and hd3 stays on
-signoff/pending at ff (-36.9 dBc) and ss_rc_low (-31.1 dBc).
+signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
 
 ## 22. Two spare trim codes at each end
 
