@@ -58,7 +58,8 @@ def main():
 
     box = top.dbbox()
     height = max(200, int(args.width * box.height() / box.width()))
-    view.save_image(args.png, args.width, height)
+    # The whole cell as target, so the picture is not cut to the default viewport
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
