@@ -362,9 +362,10 @@ def buffer_block(point, folder, code):
                          instance("xbuf", "buffer", {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
                                                      "nbias": "nbias", "vdd": "vdd", "vss": "vss"}),
                          ".ends bufbench"]) + "\n"
+    common = NODE_CM_RATIO * point.vdd
     body = (supply() + pins(code)
-            + f"vinp inp 0 dc {{{NODE_CM_RATIO}*vdd}} ac 0.5 sin({{{NODE_CM_RATIO}*vdd}} 0.05 {TONE:g})\n"
-            + f"vinn inn 0 dc {{{NODE_CM_RATIO}*vdd}} ac 0.5 180 sin({{{NODE_CM_RATIO}*vdd}} -0.05 {TONE:g})\n"
+            + f"vinp inp 0 dc {common:g} ac 0.5 sin({common:g} 0.05 {TONE:g})\n"
+            + f"vinn inn 0 dc {common:g} ac 0.5 180 sin({common:g} -0.05 {TONE:g})\n"
             + "xdut inp inn outp outn t3 t2 t1 t0 vcm vdd 0 bufbench\n"
             + f"cldp outp 0 {sim.LOAD_CAP}\ncldn outn 0 {sim.LOAD_CAP}\n")
     # The drive is scaled from this point's own gain at 3 MHz, so the output is 200 mVpp.
@@ -373,12 +374,7 @@ op
 print v(outp) v(outn)
 ac dec 10 {GAIN_FREQ:g} 100meg
 wrdata buffer_ac.txt v(outp) v(outn) v(inp) v(inn)
-ac lin 1 {TONE:g} {TONE:g}
-let gain3 = mag(v(outp)-v(outn))
-let drive = {BUFFER_OUT_PK / 2:g}/gain3
-alter @vinp[sin] = [ {sim.INPUT_CM} $&drive {TONE:g} ]
-let drive = -drive
-alter @vinn[sin] = [ {sim.INPUT_CM} $&drive {TONE:g} ]
+{filter_bench.scaled_drive(BUFFER_OUT_PK, common, TONE, ("vinp", "vinn"))}
 {filter_bench.TRAN}
 wrdata buffer_tran.txt v(outp) v(outn)
 """

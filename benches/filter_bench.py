@@ -77,16 +77,22 @@ def bench_noise(point, folder, code, narrow=False):
     emit("vn_uvrms", 1e6 * sim.printed(log, "onoise_total"))
 
 
+def scaled_drive(out_pk, common, tone, sources=("vsp", "vsn")):
+    """Control lines that scale a sine pair from the run's own gain at the tone to out_pk at the output."""
+    positive, negative = sources
+    return f"""ac lin 1 {tone:g} {tone:g}
+let gain3 = mag(v(outp)-v(outn))
+let drive = {out_pk / 2:g}/gain3
+alter @{positive}[sin] = [ {common:g} $&drive {tone:g} ]
+let drive = -drive
+alter @{negative}[sin] = [ {common:g} $&drive {tone:g} ]"""
+
+
 def bench_hd3(point, folder, code, narrow=False, tone=TONE_LOW):
     body = sim.fixture(code, narrow, f"sin({sim.INPUT_CM} {{sign}}0.05 {tone:g})")
     # The drive is scaled from this corner's own gain at 3 MHz, so the output is 200 mVpp.
     control = f"""
-ac lin 1 {tone:g} {tone:g}
-let gain3 = mag(v(outp)-v(outn))
-let drive = {HD3_OUT_PK / 2:g}/gain3
-alter @vsp[sin] = [ {sim.INPUT_CM} $&drive {tone:g} ]
-let drive = -drive
-alter @vsn[sin] = [ {sim.INPUT_CM} $&drive {tone:g} ]
+{scaled_drive(HD3_OUT_PK, sim.INPUT_CM, tone)}
 {TRAN}
 wrdata hd3.txt v(outp) v(outn)
 """

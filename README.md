@@ -111,13 +111,13 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | port | direction | level | function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | IF input from the mixer |
-| outp, outn | output | 0.44 V to 0.97 V common mode | filtered output, 2 pF per side |
+| outp, outn | output | 0.31 V to 0.81 V common mode | filtered output, 2 pF per side |
 | rng | input | 0 or vdd, static | 0 selects 14 MHz, 1 selects 3.5 MHz |
 | t3, t2, t1, t0 | input | 0 or vdd, static | trim code, t3 the MSB, a higher code gives a higher corner |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
 
 The output common mode is one follower VGS below two thirds of the
-supply, so the next stage must accept 0.44 V to 0.97 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
+supply, so the next stage must accept 0.31 V to 0.81 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
 both outputs as common mode at about 0.67 V/V below the nodecm filter's
 4.5 MHz pole, and no row limits it.
 

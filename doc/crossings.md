@@ -77,9 +77,9 @@ The followers take their inputs at the node common mode, two thirds of the suppl
 | output common mode (V), code 0 | 0.631 | 0.464 | 0.545 | 0.447 | 0.807 |
 | output common mode (V), code 15 | 0.479 | 0.355 | 0.346 | 0.311 | 0.653 |
 | output common mode (V), trimmed code | 0.581 | 0.370 | 0.534 | 0.439 | 0.676 |
-| HD3 (dBc), code 0 | -97.7 | -90.2 | -107.8 | -103.6 | -93.4 |
-| HD3 (dBc), code 15 | -81.7 | -90.7 | -65.2 | -79.1 | -86.7 |
-| HD3 (dBc), trimmed code | -103.1 | -93.9 | -119.3 | -110.8 | -92.2 |
+| HD3 (dBc), code 0 | -95.8 | -90.7 | -110.0 | -105.4 | -92.2 |
+| HD3 (dBc), code 15 | -95.0 | -87.9 | -62.2 | -75.5 | -107.9 |
+| HD3 (dBc), trimmed code | -117.0 | -91.2 | -113.2 | -107.3 | -111.4 |
 
 ## 6. Capacitor bank
 
