@@ -18,10 +18,11 @@ VDD      ?=
 RANGE    ?= wide
 TRIM     ?=
 SAMPLES  ?= 10
+PLOTS    ?= 1
 
 export PDK_ROOT
 
-.PHONY: all netlist sch trim mc crossings headroom test unit signoff clean layout drc lvs pex png model
+.PHONY: all netlist sch trim mc crossings curves headroom test unit signoff clean layout drc lvs pex png model
 
 all: netlist
 
@@ -56,6 +57,13 @@ mc: netlist $(EXTRACTED)
 
 crossings: netlist $(EXTRACTED)
 	$(PYTHON) benches/crossings.py --out doc/crossings.md
+
+curves: netlist $(EXTRACTED)
+	$(PYTHON) benches/curves.py --out doc/curves.md
+
+# Fits every code in both ranges, so it runs well beyond CI's bench.
+model: netlist $(EXTRACTED)
+	$(PYTHON) benches/model_records.py --corner $(CORNER) --plots $(PLOTS) --out doc/model_$(CORNER).md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -107,11 +115,3 @@ pex: $(EXTRACTED)
 
 png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/bq2.gds doc/bq2_layout.png
-
-# ------------------------------------------------------------------------------
-# Not built yet (signoff/pending)
-# ------------------------------------------------------------------------------
-
-model:
-	@echo "make $@ is not built yet; see signoff/pending"
-	@exit 1

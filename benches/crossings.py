@@ -217,6 +217,15 @@ def node_cap(name, node):
 # Block decks
 # ------------------------------------------------------------------------------
 
+def held(net):
+    """A stiff copy of a common-mode net, vcm_held, for drains that the bench holds there.
+
+    Tied to vcmi itself, the drains' unbalanced current would pull the divider
+    down and move the replica and every cmfb reference with it.
+    """
+    return f"eheld vcm_held vss {net} vss 1"
+
+
 def gm_netlist():
     """One gm cell, its cmfb with the pcm break of stab_bench, and its node load."""
     gate = {"pbias": "pbias", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
@@ -229,11 +238,12 @@ def gm_netlist():
              f"vbrk_{LOOP} pcm_{LOOP}_g pcm_{LOOP} dc 0 ac 0",
              f"ibrk_{LOOP} 0 pcm_{LOOP}_g dc 0 ac 0",
              node_cap("xnode_p", "outp"),
-             node_cap("xnode_n", "outn")]
-    # The node drives the pairs of two cells; their drains sit at vcm.
+             node_cap("xnode_n", "outn"),
+             held("vcm")]
+    # The node drives the pairs of two cells, whose drains sit on the held copy of vcm.
     for index in range(2):
-        lines.append(instance(f"xload{index}", "gm", {**gate, "inp": "outp", "inn": "outn", "outp": "vcm",
-                                                     "outn": "vcm", "pcm": "vdd"}))
+        lines.append(instance(f"xload{index}", "gm", {**gate, "inp": "outp", "inn": "outn", "outp": "vcm_held",
+                                                     "outn": "vcm_held", "pcm": "vdd"}))
     lines += [".ends gmcell", "",
               ".subckt gmbench inp inn t3 t2 t1 t0 vcm vdd vss",
               instance("xbias", "bias", BIAS_NETS),
@@ -244,10 +254,12 @@ def gm_netlist():
 
 
 def gm_deck(point, folder, code):
+    # The cell stands for one that a node of the filter feeds, so its input sits at the node common mode.
     half = TONE_IN_PK / 2
+    common = NODE_CM_RATIO * point.vdd
     body = (supply() + pins(code)
-            + f"vinp inp 0 dc {sim.INPUT_CM} ac 0.5 sin({sim.INPUT_CM} {half:g} {TONE:g} 0 0 90)\n"
-            + f"vinn inn 0 dc {sim.INPUT_CM} ac 0.5 180 sin({sim.INPUT_CM} {-half:g} {TONE:g} 0 0 90)\n"
+            + f"vinp inp 0 dc {common:.6g} ac 0.5 sin({common:.6g} {half:g} {TONE:g} 0 0 90)\n"
+            + f"vinn inn 0 dc {common:.6g} ac 0.5 180 sin({common:.6g} {-half:g} {TONE:g} 0 0 90)\n"
             + "xdut inp inn t3 t2 t1 t0 vcm vdd 0 gmbench\n")
     base = f"xdut.x{SECTION}"
     lines = ["op", f"print v({base}.outp) v({base}.outn) v(xdut.vcmi)",
@@ -288,18 +300,27 @@ def gm_block(point, folder, code):
     return {"gm": (figures, misses), "cmfb": ({"loop_dc": dc, "pm_deg": margin}, loop_misses)}
 
 
+def schematic_levels():
+    """Every level above the leaf cells, bq2 too, to count the cells that the bias feeds.
+
+    sim.filter_netlist leaves bq2 out where its extraction stands in, and the
+    extraction names no cells.
+    """
+    return "\n".join((sim.ROOT / "spice" / name).read_text() for name in ("bq1.spice", "bq2.spice", "suband.spice"))
+
+
 def bias_netlist():
     """The bias with every gate that it feeds in the filter: all gm and cmfb cells and the buffer."""
-    filter_text = sim.filter_netlist()
+    filter_text = schematic_levels()
     gm_count, cmfb_count = instances_of("gm", filter_text), instances_of("cmfb", filter_text)
     if gm_count == 0 or gm_count != cmfb_count:
         raise sim.SimError(f"the filter has {gm_count} gm cells and {cmfb_count} cmfb cells")
     gate = {"pbias": "pbias", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
     lines = [".subckt biasbench t3 t2 t1 t0 vcm vdd vss", instance("xbias", "bias", BIAS_NETS),
-             instance("xnodecm", "nodecm", NODECM_NETS)]
+             instance("xnodecm", "nodecm", NODECM_NETS), held("vcmi")]
     for index in range(gm_count):
-        lines.append(instance(f"xg{index}", "gm", {**gate, "inp": "vcmi", "inn": "vcmi", "outp": "vcmi",
-                                                   "outn": "vcmi", "pcm": f"pcm{index}"}))
+        lines.append(instance(f"xg{index}", "gm", {**gate, "inp": "vcmi", "inn": "vcmi", "outp": "vcm_held",
+                                                   "outn": "vcm_held", "pcm": f"pcm{index}"}))
         lines.append(instance(f"xc{index}", "cmfb", {**gate, "outp": "vcmi", "outn": "vcmi", "vcm": "vcmi",
                                                      "pcm": f"pcm{index}"}))
     for index in range(instances_of("buffer", filter_text)):

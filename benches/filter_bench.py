@@ -10,13 +10,15 @@ import measure
 import sim
 import trim
 
-AC_SWEEP   = "ac dec 40 100k 100meg"
-TONE_LOW   = 3e6
-TONE_HIGH  = 28e6
-WINDOW     = (1e-6, 2e-6)         # whole periods of 3 MHz and 28 MHz
-TRAN       = "tran 0.25n 2u 0 0.25n"
-HD3_OUT_PK = 0.1                  # V differential, 200 mVpp
-TONE_IN_PK = 0.05                 # V differential, each tone of the two-tone test
+AC_SWEEP    = "ac dec 40 100k 100meg"
+TONE_LOW    = 3e6
+TONE_HIGH   = 28e6
+WINDOW      = (1e-6, 2e-6)        # whole periods of 3 MHz and 28 MHz
+TRAN        = "tran 0.25n 2u 0 0.25n"
+HD3_OUT_PK  = 0.1                 # V differential, 200 mVpp
+TONE_IN_PK  = 0.05                # V differential, each tone of the two-tone test
+NOISE_SWEEP = "dec 20 10k 20meg"
+NOISE_BAND  = (10e3, 14e6)        # Hz
 
 
 def emit(name, value):
@@ -71,10 +73,13 @@ def bench_tran(point, folder, code):
 
 
 def bench_noise(point, folder, code, narrow=False):
-    control = "noise v(outp,outn) vsp dec 20 10k 14meg\nsetplot noise2\nprint onoise_total"
+    # A dec sweep ends on its last grid point below the stop frequency (12.59 MHz
+    # for 14 MHz), so the sweep runs past the band and the density is integrated here.
+    control = f"noise v(outp,outn) vsp {NOISE_SWEEP}\nsetplot noise1\nwrdata noise.txt onoise_spectrum"
     text = sim.deck("suband output noise", point, folder, sim.fixture(code, narrow), control)
-    log = sim.run(folder, "noise", text)
-    emit("vn_uvrms", 1e6 * sim.printed(log, "onoise_total"))
+    sim.run(folder, "noise", text, ["noise.txt"])
+    data = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+    emit("vn_uvrms", 1e6 * measure.integrated_rms(data["frequency"], data["onoise_spectrum"], *NOISE_BAND))
 
 
 def scaled_drive(out_pk, common, tone, sources=("vsp", "vsn")):

@@ -273,6 +273,69 @@ def attenuation_db(freq, h, f):
 
 
 # ------------------------------------------------------------------------------
+# Group delay and spectra
+# ------------------------------------------------------------------------------
+
+PHASE_STEP_MAX = math.pi / 2.0              # rad between adjacent points
+
+
+def group_delay(freq, h):
+    """Group delay in seconds at every point of an AC response, -d(phase)/d(omega)."""
+    freq, _ = _response(freq, h)
+    if freq.size < 3:
+        raise MeasureError("freq needs at least 3 points for a group delay")
+    phase = np.unwrap(np.angle(_complex_vector("h", h, freq.size)))
+
+    # Unwrapping cannot tell a fast phase from an aliased one, so a sweep this coarse is refused.
+    step = np.max(np.abs(np.diff(phase)))
+    if step > PHASE_STEP_MAX:
+        raise MeasureError(f"phase moves {step:.2f} rad between points, the sweep is too coarse")
+    return -np.gradient(phase, 2.0 * np.pi * freq, edge_order=2)
+
+
+def value_at(freq, values, f):
+    """A real curve at f, interpolated in log frequency."""
+    freq = _increasing("freq", freq)
+    if freq[0] <= 0.0:
+        raise MeasureError("freq must be positive for log interpolation")
+    values = _real_vector("values", values, freq.size)
+    f = _finite("f", f)
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log(f), np.log(freq), values))
+
+
+def peak(freq, values):
+    """Frequency and value of the largest point of a real curve."""
+    freq = _increasing("freq", freq, minimum_points=1)
+    values = _real_vector("values", values, freq.size)
+    index = int(np.argmax(values))
+    return float(freq[index]), float(values[index])
+
+
+def integrated_rms(freq, density, f_low, f_high):
+    """RMS of a density in units per root hertz over f_low to f_high, trapezoidal in power."""
+    freq = _increasing("freq", freq)
+    if freq[0] <= 0.0:
+        raise MeasureError("freq must be positive for log interpolation")
+    density = _real_vector("density", density, freq.size)
+    if np.any(density < 0.0):
+        raise MeasureError("density holds a negative value")
+    f_low = _positive("f_low", f_low)
+    f_high = _positive("f_high", f_high)
+    if f_high <= f_low:
+        raise MeasureError("f_high must be above f_low")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise MeasureError(f"band {f_low:g} to {f_high:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+
+    inside = (freq > f_low) & (freq < f_high)
+    band = np.concatenate(([f_low], freq[inside], [f_high]))
+    power = np.concatenate(([value_at(freq, density, f_low)], density[inside],
+                            [value_at(freq, density, f_high)])) ** 2
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
+
+
+# ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 

@@ -162,6 +162,32 @@ def test_instances_of_counts_the_filter_cells():
     assert crossings.instances_of("cmfb", text) == 1
 
 
+PORTS = {"gm": "inp inn outp outn pcm pbias nbias vdd vss", "cmfb": "outp outn vcm pcm nbias vdd vss",
+         "bias": "t3 t2 t1 t0 vcm vcmi nbias pbias vdd vss", "nodecm": "vdd vcmi vss",
+         "buffer": "inp inn outp outn nbias vdd vss"}
+
+
+def test_held_drains_leave_the_divider_alone(monkeypatch):
+    monkeypatch.setattr(crossings, "ports", lambda cell: PORTS[cell].split())
+    cells = "xg a b c d p pb nb vdd vss gm\nxc c d vcm p nb vdd vss cmfb\n"
+    monkeypatch.setattr(sim, "filter_netlist", lambda text=None: cells)
+    monkeypatch.setattr(crossings, "schematic_levels", lambda: cells)
+    for text, reference in ((crossings.gm_netlist(), "vcm"), (crossings.bias_netlist(), "vcmi")):
+        assert f"eheld vcm_held vss {reference} vss 1" in text.splitlines()
+        cells = [line.split() for line in text.splitlines() if line.endswith(" gm")]
+        assert any("vcm_held" in words[3:5] for words in cells)
+        for words in cells:
+            assert not {"vcm", "vcmi"} & set(words[3:5])
+
+
+def test_bias_counts_both_biquads():
+    # bq2 is extracted outside signoff, so its cells are counted from its schematic level
+    text = crossings.schematic_levels()
+    assert crossings.instances_of("gm", text) == 8
+    assert crossings.instances_of("cmfb", text) == 8
+    assert crossings.instances_of("buffer", text) == 1
+
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------

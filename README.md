@@ -73,9 +73,10 @@ with their reasons.
 ## 2. Set-up and use
 
 The project needs these tools, which are installed on the machine that runs
-it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321 and KLayout
-0.30.8 with the sky130A PDK under `$PDK_ROOT`, python3 with numpy and pytest,
-and `signoff`, the project's sign-off command. Only a last line of
+it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8
+and Icarus Verilog 13.0, with the sky130A PDK under `$PDK_ROOT`, python3 with
+numpy and pytest (matplotlib too for the plots of `make model` and `make
+curves`), and `signoff`, the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
@@ -102,7 +103,7 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 | make drc, make lvs | signoff's DRC (Magic and the KLayout deck) and LVS of bq2 | |
 | make pex | extracts bq2 (capacitance only) and runs its own row | build/extracted/bq2.spice |
 | make png | picture of the layout | doc/bq2_layout.png |
-| make model | not built yet | |
+| make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response | doc/model_CORNER.md |
 
 ## 3. Ports
 
@@ -137,10 +138,11 @@ levels above them hand-written SPICE.
 | buffer | cells/buffer.sch | two NMOS source followers in deep n-well with their sinks |
 | bq1, bq2, suband | spice/ | Tow-Thomas biquads and the top level |
 | bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
+| model | model/ | real-number SystemVerilog model (biquad.sv, suband_model.sv) and its testbench |
 
 | folder | contents |
 |---|---|
-| benches/ | ngspice benches, the trim search and the measurement code |
+| benches/ | ngspice benches, the trim search, the model's fits and runs, and the measurement code |
 | signoff/ | suband.toml, the locked suband.limits.toml, bq2.toml and the pending list |
-| doc/ | design review, design failures, generated tables and the layout picture |
+| doc/ | datasheet, design review, design failures, generated records and plots |
 | tests/ | tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |

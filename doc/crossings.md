@@ -20,18 +20,18 @@ The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own c
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| Gm (uS), code 0 | 114.4 | 104.2 | 127.0 | 137.0 | 98.2 |
-| Gm (uS), code 15 | 210.9 | 193.7 | 236.4 | 255.3 | 178.2 |
-| Gm (uS), trimmed code | 157.8 | 185.7 | 136.5 | 148.5 | 170.4 |
-| HD3 of the output current (dBc), code 0 | **-32.5 miss** | **-28.5 miss** | **-40.7 miss** | **-29.3 miss** | **-34.2 miss** |
-| HD3 of the output current (dBc), code 15 | **-34.4 miss** | -63.3 | **-21.7 miss** | **-15.7 miss** | **-34.0 miss** |
-| HD3 of the output current (dBc), trimmed code | **-34.0 miss** | -61.5 | **-26.2 miss** | **-30.8 miss** | **-33.8 miss** |
-| node swing (mV peak), code 0 | 276 | 220 | 330 | 351 | 224 |
-| node swing (mV peak), code 15 | 511 | 427 | 600 | 424 | 388 |
-| node swing (mV peak), trimmed code | 374 | 408 | 341 | 384 | 370 |
-| output common mode less vcmi (mV), code 0 | -1.4 | -22.1 | -10.5 | -24.6 | 19.1 |
-| output common mode less vcmi (mV), code 15 | **-118.4 miss** | **-107.4 miss** | **-150.0 miss** | **-123.1 miss** | **-108.5 miss** |
-| output common mode less vcmi (mV), trimmed code | -45.9 | -98.0 | -20.6 | -30.1 | -94.5 |
+| Gm (uS), code 0 | 115.0 | 103.6 | 127.0 | 136.2 | 99.4 |
+| Gm (uS), code 15 | 211.7 | 193.7 | 237.2 | 255.2 | 180.6 |
+| Gm (uS), trimmed code | 159.2 | 185.6 | 137.2 | 147.6 | 173.5 |
+| HD3 of the output current (dBc), code 0 | **-32.5 miss** | **-28.7 miss** | **-35.7 miss** | **-29.8 miss** | **-34.1 miss** |
+| HD3 of the output current (dBc), code 15 | **-43.6 miss** | -62.7 | **-24.3 miss** | **-33.9 miss** | -53.8 |
+| HD3 of the output current (dBc), trimmed code | **-44.5 miss** | -58.0 | **-38.1 miss** | **-31.8 miss** | -61.3 |
+| node swing (mV peak), code 0 | 282 | 227 | 344 | 355 | 228 |
+| node swing (mV peak), code 15 | 523 | 435 | 619 | 695 | 407 |
+| node swing (mV peak), trimmed code | 396 | 418 | 374 | 390 | 393 |
+| output common mode less vcmi (mV), code 0 | 0.4 | -11.1 | 6.6 | -11.7 | 12.7 |
+| output common mode less vcmi (mV), code 15 | -18.2 | -28.5 | -48.5 | -36.9 | 2.3 |
+| output common mode less vcmi (mV), trimmed code | -3.2 | -24.8 | 5.9 | -12.5 | 5.4 |
 
 ## 3. Common-mode loop
 
@@ -39,12 +39,12 @@ The loop of the same gm cell is broken at its pcm gate with the probe pair of th
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 23.43 | 18.64 | 18.14 | 17.92 | 26.50 |
-| loop gain at DC, code 15 | 1.01 | 1.30 | **0.76 miss** | 1.14 | **0.92 miss** |
-| loop gain at DC, trimmed code | 2.31 | 1.39 | 9.24 | 13.56 | 1.00 |
-| phase margin (deg), code 0 | 90.6 | 91.3 | 94.2 | 93.2 | 90.0 |
-| phase margin (deg), code 15 | 384.6 | 386.2 | none | 386.2 | none |
-| phase margin (deg), trimmed code | 77.1 | 390.7 | 99.7 | 96.6 | 388.9 |
+| loop gain at DC, code 0 | 24.21 | 21.05 | 21.71 | 21.66 | 26.48 |
+| loop gain at DC, code 15 | 9.15 | 11.37 | 2.70 | 9.27 | 9.43 |
+| loop gain at DC, trimmed code | 19.20 | 12.77 | 20.20 | 21.08 | 11.58 |
+| phase margin (deg), code 0 | 89.0 | 89.8 | 88.8 | 89.2 | 88.8 |
+| phase margin (deg), code 15 | 91.6 | 90.1 | 101.6 | 88.4 | 92.0 |
+| phase margin (deg), trimmed code | 89.0 | 90.0 | 88.8 | 89.1 | 90.9 |
 
 ## 4. Bias
 
@@ -58,12 +58,12 @@ The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Curren
 | nbias current (uA), code 0 | 5.01 | 3.78 | 6.51 | 5.33 | 4.65 |
 | nbias current (uA), code 15 | 34.33 | 22.82 | 50.50 | 36.72 | 30.29 |
 | nbias current (uA), trimmed code | 10.98 | 18.72 | 7.70 | 6.28 | 24.46 |
-| pbias current (uA), code 0 | 9.99 | 7.41 | 12.97 | 10.43 | 9.41 |
-| pbias current (uA), code 15 | 67.49 | 44.08 | 76.00 | 48.54 | 60.32 |
-| pbias current (uA), trimmed code | 21.81 | 36.34 | 15.32 | 12.30 | 48.81 |
-| settling (us), code 0 | 8.30 | 13.40 | 7.48 | 10.87 | 6.78 |
-| settling (us), code 15 | 13.60 | **21.64 miss** | **21.54 miss** | **20.82 miss** | 9.48 |
-| settling (us), trimmed code | 8.67 | 17.22 | 7.64 | 10.88 | 8.72 |
+| pbias current (uA), code 0 | 9.99 | 7.42 | 12.96 | 10.46 | 9.39 |
+| pbias current (uA), code 15 | 67.77 | 44.64 | 98.02 | 71.57 | 60.30 |
+| pbias current (uA), trimmed code | 21.82 | 36.65 | 15.31 | 12.33 | 48.77 |
+| settling (us), code 0 | 6.93 | 9.10 | 5.89 | 6.97 | 6.93 |
+| settling (us), code 15 | 2.27 | 2.64 | 2.14 | 2.02 | 2.58 |
+| settling (us), trimmed code | 4.24 | 2.97 | 5.38 | 6.16 | 2.87 |
 
 ## 5. Buffer
 
@@ -100,25 +100,13 @@ A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every co
 The following figures miss.
 
 - reference, gm cell, code 0: HD3 -32.5 dBc above -46 dBc
-- reference, gm cell, code 8 (trimmed): HD3 -34.0 dBc above -46 dBc
-- reference, gm cell, code 15: latched, output common mode 0.838 V
-- reference, gm cell, code 15: HD3 -34.4 dBc above -46 dBc
-- slow cold, gm cell, code 0: HD3 -28.5 dBc above -46 dBc
-- slow cold, gm cell, code 15: latched, output common mode 0.798 V
-- slow cold, bias, code 15: settles 21.6 us after the ramp (pbias current), limit 20 us
-- fast hot, low supply, gm cell, code 0: HD3 -40.7 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -26.2 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 15: latched, output common mode 0.890 V
-- fast hot, low supply, gm cell, code 15: HD3 -21.7 dBc above -46 dBc
-- fast hot, low supply, common-mode loop, code 15: loop gain at DC is 0.765
-- fast hot, low supply, bias, code 15: settles 21.5 us after the ramp (pbias current), limit 20 us
-- ss, passives low, gm cell, code 0: HD3 -29.3 dBc above -46 dBc
-- ss, passives low, gm cell, code 2 (trimmed): HD3 -30.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 15: latched, output common mode 0.854 V
-- ss, passives low, gm cell, code 15: HD3 -15.7 dBc above -46 dBc
-- ss, passives low, bias, code 15: settles 20.8 us after the ramp (pbias current), limit 20 us
-- ff, passives high, gm cell, code 0: HD3 -34.2 dBc above -46 dBc
-- ff, passives high, gm cell, code 14 (trimmed): HD3 -33.8 dBc above -46 dBc
-- ff, passives high, gm cell, code 15: latched, output common mode 0.810 V
-- ff, passives high, gm cell, code 15: HD3 -34.0 dBc above -46 dBc
-- ff, passives high, common-mode loop, code 15: loop gain at DC is 0.922
+- reference, gm cell, code 8 (trimmed): HD3 -44.5 dBc above -46 dBc
+- reference, gm cell, code 15: HD3 -43.6 dBc above -46 dBc
+- slow cold, gm cell, code 0: HD3 -28.7 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 0: HD3 -35.7 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.1 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 15: HD3 -24.3 dBc above -46 dBc
+- ss, passives low, gm cell, code 0: HD3 -29.8 dBc above -46 dBc
+- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.8 dBc above -46 dBc
+- ss, passives low, gm cell, code 15: HD3 -33.9 dBc above -46 dBc
+- ff, passives high, gm cell, code 0: HD3 -34.1 dBc above -46 dBc

@@ -293,3 +293,64 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   supply the worst margin over every transconductor, codes 0 and 15 and
   both ranges is 73.5 degrees at ff (`signoff sim signoff/suband.toml stab
   --corner ff`, bq2 extracted); the README gives every corner.
+
+## 26. Model read the -3 dB frequency high
+
+- **Failed:** the first model took the output followers as a plain gain read
+  at 100 kHz. Its wide-range -3 dB frequency lay 0.5 % to 1.4 % above the
+  transistors' at tt over the 16 codes (`make model`) and 1.45 % above at ff
+  (`signoff sim signoff/suband.toml model --corner ff`), inside the 3 %
+  limit but biased one way.
+- **Cause:** the followers drive 2 pF from a transconductance that scales
+  with the bias, so their pole sits at 40 MHz at code 0 and 134 MHz at
+  code 15, and takes up to 7 % of the gain at 14 MHz at the lowest code.
+- **Fix:** the followers are one real pole in the model (model/follower.sv),
+  fitted from the block simulation up to 50 MHz. The same tt data then give
+  differences of -0.45 % to -0.03 % in the wide range and -0.06 % to 0.22 %
+  in the narrow range.
+
+## 27. Noise band ended at 12.59 MHz
+
+- **Failed:** the noise bench asked ngspice for `noise ... dec 20 10k 14meg`
+  and took `onoise_total`. A decade sweep stops on its last grid point below
+  the stop frequency, here 12.59 MHz, so the band from 12.59 MHz to 14 MHz,
+  where the density of the Q 1.3 section is highest, was left out. Read up to
+  14 MHz, the same spectrum at ff_rc_high (code 14) gives 406.6 uVrms against
+  400 uVrms, where the bench had printed 380.4 uVrms.
+- **Cause:** the bench trusted the sweep's stop frequency as the end of the
+  band.
+- **Fix of the bench:** the sweep runs to 20 MHz and the bench integrates the
+  density from 10 kHz to 14 MHz itself (measure.integrated_rms, with tests).
+  `signoff sim signoff/suband.toml noise --corner C` now gives 320.7 uVrms at
+  tt, 308.9 at ss, 341.8 at ff, 257.8 at ss_rc_low and 406.6 at ff_rc_high
+  (schematic with bq2 extracted), so the noise row misses at ff_rc_high.
+- **Where the noise comes from:** per-device contributions of `.noise` at
+  ff_rc_high, code 14, give 47.5 % of the output noise power to bq2's
+  transistors, about 7 % to bq2's resistors, 13.6 % to bq1's tail sinks,
+  7.7 % to bq1's PMOS loads, 4.1 % to bq1's input pairs, about 4 % to bq1's
+  degeneration and about 3 % to flicker noise. The split tails feed their
+  channel noise to each side on its own, so it is differential.
+
+## 28. Crossing bench of the gm cell pulled its own reference
+
+- **Failed:** `make crossings` showed the gm cell alone latched at code 15 at
+  every crossing (output common mode 107 mV to 150 mV below vcmi), a
+  common-mode loop gain of 0.76 to 1.30 at code 15, and the bias settling in
+  20.8 us to 21.6 us at code 15, while the whole filter held node b within
+  17 mV of vcmi at code 15 (operating point, bq2 extracted).
+- **Cause:** the bench, not the circuit. The drains of the two load cells of
+  the gm block, and of every gm cell of the bias block, were tied to vcmi,
+  the output of the nodecm divider (about 44 kOhm), which in the filter
+  drives gates only. At code 15 their unbalanced current pulled vcmi from
+  1.200 V to 0.957 V at the reference point, which put the tails in triode
+  and moved the replica and every cmfb reference with it. The bias block
+  also counted only bq1's cells (bq2 is extracted and names no cells), and
+  the cell under test took its input at the mixer's 1.1 V instead of the
+  node common mode.
+- **Fix of the bench:** those drains sit on a held copy of the reference,
+  the bias block counts the cells of both biquads, and the cell's input sits
+  at two thirds of the supply. `make crossings` then gives a loop gain of at
+  least 2.70 (fast, hot, low supply, code 15) with at least 88 degrees of
+  margin, output common modes within 48.5 mV of vcmi, and bias settling
+  within 9.1 us (doc/crossings.md). The gm cell's HD3 still misses its
+  -46 dBc budget at code 0 and at some trimmed codes, as the hd3 row does.
