@@ -70,21 +70,8 @@ def run_trim(corner):
 
 def run_ac(corner, code):
     point = sim.Point.named(corner)
-    folder = folder_of(f"ac_{corner}")
-    control = f"""
-{AC_SWEEP}
-wrdata ac_wide.txt v(outp) v(outn)
-alter vrng dc = {point.vdd:g}
-{AC_SWEEP}
-wrdata ac_narrow.txt v(outp) v(outn)
-"""
-    text = sim.deck("suband ac, typical curves", point, folder, sim.fixture(code, False), control)
-    sim.run(folder, "ac", text, ["ac_wide.txt", "ac_narrow.txt"])
-    responses = {}
-    for range_name in ("wide", "narrow"):
-        data = measure.read_wrdata(folder / f"ac_{range_name}.txt", ["v(outp)", "v(outn)"])
-        responses[range_name] = (data["frequency"], data["v(outp)"] - data["v(outn)"])
-    return responses
+    tables = filter_bench.ac_both_ranges(point, folder_of(f"ac_{corner}"), code, "suband ac, typical curves")
+    return {name: (data["frequency"], data["v(outp)"] - data["v(outn)"]) for name, data in tables.items()}
 
 
 def run_noise(corner, code):

@@ -33,7 +33,8 @@ def differential(data):
 # Benches
 # ------------------------------------------------------------------------------
 
-def bench_ac(point, folder, code):
+def ac_both_ranges(point, folder, code, title="suband ac"):
+    """Wide and narrow AC of the filter at one code, as wrdata tables by range."""
     control = f"""
 {AC_SWEEP}
 wrdata ac_wide.txt v(outp) v(outn)
@@ -41,10 +42,14 @@ alter vrng dc = {point.vdd:g}
 {AC_SWEEP}
 wrdata ac_narrow.txt v(outp) v(outn)
 """
-    text = sim.deck("suband ac", point, folder, sim.fixture(code, False), control)
+    text = sim.deck(title, point, folder, sim.fixture(code, False), control)
     sim.run(folder, "ac", text, ["ac_wide.txt", "ac_narrow.txt"])
-    wide = measure.read_wrdata(folder / "ac_wide.txt", ["v(outp)", "v(outn)"])
-    narrow = measure.read_wrdata(folder / "ac_narrow.txt", ["v(outp)", "v(outn)"])
+    return {name: measure.read_wrdata(folder / f"ac_{name}.txt", ["v(outp)", "v(outn)"]) for name in ("wide", "narrow")}
+
+
+def bench_ac(point, folder, code):
+    responses = ac_both_ranges(point, folder, code)
+    wide, narrow = responses["wide"], responses["narrow"]
     f_wide = measure.f3db(wide["frequency"], differential(wide))
     f_narrow = measure.f3db(narrow["frequency"], differential(narrow))
     emit("f3db_mhz", f_wide / 1e6)

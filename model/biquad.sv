@@ -12,7 +12,7 @@
 // Each step solves the trapezoidal rule
 //   (I - A*h) x[n+1] = (I + A*h) x[n] + B*h * (u[n] + u[n+1]),   h = T/2,
 // which maps s to (2/T)(z-1)/(z+1): no gain error and a frequency warp of
-// (w*T)^2/12, 4e-6 at 14 MHz with T = 100 ps.
+// (w*T)^2/12, 6e-6 at 14 MHz with T = 100 ps.
 
 `timescale 1ns / 1fs
 

@@ -50,12 +50,12 @@ margin is the worst value's distance to its limit.
 | range_ratio | 0.240 to 0.260 | 0.2491 | 0.2476 | 0.2559 | 0.2578 | 0.2452 | 0.0022 |
 | range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2491 to 0.2494 | | | | | 0.0106 |
 | atten_28mhz | at least 20 dB | 23.7 | 21.5 | 25.1 | 23.9 | 23.4 | 1.5 dB |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 300 | 289 | 320 | 241 | 380 | 20 uV |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 320.7 | 308.9 | 341.8 | 257.8 | 406.6 | missed at ff_rc_high |
 | hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.3 | -53.8 | -37.0 | -31.0 | -61.1 | missed at ff and ss_rc_low |
 | cm_phase_margin (deg) | at least 50 | 77.3 | 81.5 | 73.5 | 79.5 | 76.2 | 23.5 deg |
 | startup (us), 1 us and 100 us ramps | at most 20 | 10.9 | 14.7 | 8.9 | 10.8 | 19.8 | 0.2 us |
 | power (mW) | at most 9 | 1.04 | | | | | 7.96 mW |
-| model_agreement | at most 3 % | | | | | | not built |
+| model_agreement (%), model against transistors | at most 3 | 0.35 | 0.12 | 0.36 | 0.47 | 0.16 | 2.53 % |
 | offset (stretch), sigma of 30 samples | at most 8 mV | 6.23 | | | | | 1.77 mV |
 
 The project's own rows give the following. hd3_slow_hot (ss at 85 C and
@@ -67,6 +67,21 @@ ff_rc_high. The drawn core's own configuration (`signoff run
 signoff/bq2.toml`) passes DRC, LVS and its row, the extracted bq2's pole Q
 at code 8 (1.317 at tt, 1.305 at ss, 1.328 at ff, against 1.241 to 1.372),
 and ends in `SIGNOFF PASS`. Its layout is 241,000 um^2 (doc/bq2_layout.png).
+The noise row integrates the output noise density from 10 kHz up to
+14 MHz itself. An earlier bench stopped at ngspice's last sweep point below
+14 MHz (12.59 MHz) and read 380 uVrms at ff_rc_high, so the row now misses
+there (doc/design_failures.md, entry 27).
+
+The model (model/suband_model.sv) is real-number SystemVerilog run in Icarus
+Verilog. The model bench fits each section's pole frequency and Q and the
+followers' pole and gain from block simulations at the corner, runs the
+model, and compares its wide-range -3 dB frequency with the whole transistor
+filter's at the same code (doc/datasheet.md, section 8). Three planted
+faults stand in the configurations, and the run above caught each one:
+bq1's range pin on vss fails range_ratio, bq1's damping cell placed twice
+fails f3db_wide (and moves the model's bq1 Q from 0.54 to 0.30), and bq2's
+n-side range switches drawn unmirrored fail bq2's LVS.
+
 Rows and parts that miss or are not built are listed in `signoff/pending`
 with their reasons.
 
@@ -103,7 +118,8 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 | make drc, make lvs | signoff's DRC (Magic and the KLayout deck) and LVS of bq2 | |
 | make pex | extracts bq2 (capacitance only) and runs its own row | build/extracted/bq2.spice |
 | make png | picture of the layout | doc/bq2_layout.png |
-| make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response | doc/model_CORNER.md |
+| make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response (PLOTS=0 leaves out the plots) | doc/model_CORNER.md |
+| make curves | typical curves of the datasheet: responses, group delay, noise density, HD3 against amplitude, -3 dB frequency against code | doc/curves.md |
 
 ## 3. Ports
 
@@ -144,5 +160,5 @@ levels above them hand-written SPICE.
 |---|---|
 | benches/ | ngspice benches, the trim search, the model's fits and runs, and the measurement code |
 | signoff/ | suband.toml, the locked suband.limits.toml, bq2.toml and the pending list |
-| doc/ | datasheet, design review, design failures, generated records and plots |
-| tests/ | tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | datasheet (datasheet.md), design review, design failures, generated records and plots |
+| tests/ | tests of the measurement code and the model, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -354,3 +354,39 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   margin, output common modes within 48.5 mV of vcmi, and bias settling
   within 9.1 us (doc/crossings.md). The gm cell's HD3 still misses its
   -46 dBc budget at code 0 and at some trimmed codes, as the hd3 row does.
+- **Attempts:** four resizes at equal currents, screened on the schematic
+  with bq2's extracted netlist resized to match (its layout was not
+  redrawn). Figures are at ff_rc_high unless named.
+
+  | attempt | noise (uVrms) | tail margin at code 15, ff, 85 C, 1.62 V (mV) | start-up (us) | other rows |
+  |---|---:|---:|---:|---|
+  | landed circuit | 406.6 | 35 | 19.8 | |
+  | A: every nbias sink W halved | 376.4 | -92 | 19.41 | tails in triode at three of four extreme points |
+  | B: gm loads and Mp6 W x2/3 | 396.7 | 27 | not run | atten_28mhz at ss 20.8 dB |
+  | C: nbias sinks x5/6, loads x2/3 | 387.8 | 3 | 20.13 | f3db_wide upper margin 0.06 MHz |
+  | C2: nbias sinks and loads x5/6 | 392.9 | not run | 20.16 | |
+
+  At a fixed current a sink's noise power goes as 2I/Vov, so every step
+  down in noise is paid from the code-15 headroom of the tails (35 mV
+  left) or the loads, and each resize of the loads slows the common mode
+  of bq1's node b in the narrow range at code 0 after a 1 us ramp, the
+  start-up row's worst case, past 20 us. hd3 moved by less than 0.2 dB in
+  every attempt. None is landed; the noise row stays open at 406.6 uVrms.
+
+## 29. Worst die at code 14
+
+- **Failed:** f3db_die reads 12.83 MHz at ss and 12.86 MHz at ff_rc_high
+  against 12.88 MHz (`.ci/run`, drift bench). Both trim to code 14.
+- **Cause, as far as it is found:** the model bench's section fits, run at
+  ff_rc_high, code 14, 85 C on the schematic with bq2 extracted, give from
+  1.98 V to 1.62 V a fall of 2.1 % in bq1's pole frequency (13.663 to
+  13.375 MHz), 1.3 % in bq2's (15.069 to 14.868 MHz) and 1.8 % in bq2's Q
+  (1.2725 to 1.2498), for 3.2 % in the -3 dB frequency. A single gm cell's
+  Gm moves 0.6 % and a capbank's capacitance does not move over the same
+  supply, so the term is the node losses of the cells at low supply, which
+  lower both the pole frequencies and bq2's Q. The common-mode loop is not
+  the cause: at code 14 its loop gain is 7 to 11 (entry 28).
+- **Attempts so far:** the node common mode at 3/4 and then 2/3 of the
+  supply (entry 23). The resizes of entry 27 moved the corner up but were
+  not run on the drift bench. No attempt aimed at the node losses has been
+  made, so the row is open and not shown out of reach.
