@@ -376,17 +376,41 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
 ## 29. Worst die at code 14
 
 - **Failed:** f3db_die reads 12.83 MHz at ss and 12.86 MHz at ff_rc_high
-  against 12.88 MHz (`.ci/run`, drift bench). Both trim to code 14.
-- **Cause, as far as it is found:** the model bench's section fits, run at
-  ff_rc_high, code 14, 85 C on the schematic with bq2 extracted, give from
-  1.98 V to 1.62 V a fall of 2.1 % in bq1's pole frequency (13.663 to
-  13.375 MHz), 1.3 % in bq2's (15.069 to 14.868 MHz) and 1.8 % in bq2's Q
-  (1.2725 to 1.2498), for 3.2 % in the -3 dB frequency. A single gm cell's
-  Gm moves 0.6 % and a capbank's capacitance does not move over the same
-  supply, so the term is the node losses of the cells at low supply, which
-  lower both the pole frequencies and bq2's Q. The common-mode loop is not
-  the cause: at code 14 its loop gain is 7 to 11 (entry 28).
-- **Attempts so far:** the node common mode at 3/4 and then 2/3 of the
-  supply (entry 23). The resizes of entry 27 moved the corner up but were
-  not run on the drift bench. No attempt aimed at the node losses has been
-  made, so the row is open and not shown out of reach.
+  against 12.88 MHz (`.ci/run`, drift bench). Both trim to code 14. At ss
+  the ratio at 85 C and 1.62 V would have to reach about 0.9374 and is
+  0.9334.
+- **Cause:** at 85 C and 1.62 V the tail sinks of the gm cells sit 0.140 V
+  from triode (0.369 V at 1.98 V, ss, code 14, operating point of bq1).
+  Their current falls 2.5 % through channel-length modulation, their
+  intrinsic drain capacitance grows from 3.8 fF to 37.2 fF, and the pair's
+  body effect grows. Section fits of the drift deck give, from 1.98 V to
+  1.62 V at ss, 85 C, bq1's pole -1.75 % and Q -0.6 %, bq2's pole -1.41 %
+  and Q -2.53 %, and -3.54 % for the -3 dB frequency. Added 33 fF from
+  every pair source to vss moves the corner -1.17 % at 1.98 V, so the tail
+  capacitance takes about 1.2 % of the term and the falling Gm of the
+  degenerated pair about 1.1 %; node losses are a minor term. The
+  common-mode loop is not the cause: at code 14 its loop gain is 7 to 11
+  (entry 28).
+- **Attempts:** besides the node common mode at 3/4 and 2/3 of the supply
+  (entry 23), four changes were screened with `signoff sim
+  signoff/suband.toml drift` on the schematic, bq2's extracted netlist
+  edited to match where a cell changed (its layout was not redrawn).
+
+  | attempt | ss low / high (MHz) | ff_rc_high low / high (MHz) |
+  |---|---:|---:|
+  | landed circuit, nodes at 2/3 | 12.827 / 15.055 | 12.861 / 15.048 |
+  | nodes at 0.70 of vdd | 12.728 / 15.086 | 12.749 / 15.095 |
+  | nodes at 0.625 of vdd | 12.835 / 15.023 | 12.907 / 15.008 |
+  | pcm devices W=12 L=4 in gm and cmfb | 12.825 / 15.049 | 12.850 / 15.047 |
+  | cascode on the nbias diode (Mcas, gate on vcmi) | 12.815 / 15.048 | 12.874 / 15.046 |
+
+  At 0.625 of vdd, ff_rc_high passes and ss gains only through a smaller
+  trim step (its supply term grows from 3.64 % to 3.74 %); its ac bench
+  at ss, start-up at ff_rc_high (18.9 us) and noise at ff_rc_high
+  (407.7 uVrms) were run as well. The cascode cut the tail current's
+  supply change from 2.5 % to 1.46 % and barely moved the corner.
+- **Left:** a node common mode that follows the supply less (for example
+  0.4 vdd + 0.44 V from a buffered reference, estimated to cut the supply
+  term by about 40 %) costs tail headroom at 1.98 V and code 15, and
+  shorter nbias units cost noise, which already misses. Neither was run.
+  The row stays open at 12.83 MHz (ss) and 12.86 MHz (ff_rc_high).
