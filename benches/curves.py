@@ -30,7 +30,7 @@ NOISE_CORNERS = TRIM_CORNERS
 
 AC_SWEEP      = "ac dec 40 10k 100meg"
 NOISE_SWEEP   = "dec 20 10k 100meg"
-NOISE_BAND    = (10e3, 14e6)          # Hz, the noise row's band
+NOISE_BAND    = filter_bench.NOISE_BAND
 NOISE_LIMIT   = 400e-6                # Vrms
 HD3_MVPP      = (50, 100, 200, 300, 400)
 TONE          = filter_bench.TONE_LOW
@@ -70,18 +70,13 @@ def run_trim(corner):
 
 def run_ac(corner, code):
     point = sim.Point.named(corner)
-    tables = filter_bench.ac_both_ranges(point, folder_of(f"ac_{corner}"), code, "suband ac, typical curves")
+    tables = filter_bench.ac_both_ranges(point, folder_of(f"ac_{corner}"), code, "suband ac, typical curves", AC_SWEEP)
     return {name: (data["frequency"], data["v(outp)"] - data["v(outn)"]) for name, data in tables.items()}
 
 
 def run_noise(corner, code):
-    point = sim.Point.named(corner)
-    folder = folder_of(f"noise_{corner}")
-    control = f"noise v(outp,outn) vsp {NOISE_SWEEP}\nsetplot noise1\nwrdata noise.txt onoise_spectrum"
-    text = sim.deck("suband output noise, typical curves", point, folder, sim.fixture(code, False), control)
-    sim.run(folder, "noise", text, ["noise.txt"])
-    data = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
-    return data["frequency"], data["onoise_spectrum"]
+    return filter_bench.noise_spectrum(sim.Point.named(corner), folder_of(f"noise_{corner}"), code,
+                                       title="suband output noise, typical curves", sweep=NOISE_SWEEP)
 
 
 def run_hd3(corner, code, mvpp):

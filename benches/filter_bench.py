@@ -33,13 +33,13 @@ def differential(data):
 # Benches
 # ------------------------------------------------------------------------------
 
-def ac_both_ranges(point, folder, code, title="suband ac"):
+def ac_both_ranges(point, folder, code, title="suband ac", sweep=AC_SWEEP):
     """Wide and narrow AC of the filter at one code, as wrdata tables by range."""
     control = f"""
-{AC_SWEEP}
+{sweep}
 wrdata ac_wide.txt v(outp) v(outn)
 alter vrng dc = {point.vdd:g}
-{AC_SWEEP}
+{sweep}
 wrdata ac_narrow.txt v(outp) v(outn)
 """
     text = sim.deck(title, point, folder, sim.fixture(code, False), control)
@@ -77,14 +77,20 @@ def bench_tran(point, folder, code):
     emit("tone3_mv", 1e3 * measure.tone_amplitude(data["time"], output, TONE_LOW, *WINDOW))
 
 
+def noise_spectrum(point, folder, code, narrow=False, title="suband output noise", sweep=NOISE_SWEEP):
+    """Differential output noise density of the filter, as frequency and V/rtHz."""
+    control = f"noise v(outp,outn) vsp {sweep}\nsetplot noise1\nwrdata noise.txt onoise_spectrum"
+    text = sim.deck(title, point, folder, sim.fixture(code, narrow), control)
+    sim.run(folder, "noise", text, ["noise.txt"])
+    data = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+    return data["frequency"], data["onoise_spectrum"]
+
+
 def bench_noise(point, folder, code, narrow=False):
     # A dec sweep ends on its last grid point below the stop frequency (12.59 MHz
     # for 14 MHz), so the sweep runs past the band and the density is integrated here.
-    control = f"noise v(outp,outn) vsp {NOISE_SWEEP}\nsetplot noise1\nwrdata noise.txt onoise_spectrum"
-    text = sim.deck("suband output noise", point, folder, sim.fixture(code, narrow), control)
-    sim.run(folder, "noise", text, ["noise.txt"])
-    data = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
-    emit("vn_uvrms", 1e6 * measure.integrated_rms(data["frequency"], data["onoise_spectrum"], *NOISE_BAND))
+    freq, density = noise_spectrum(point, folder, code, narrow)
+    emit("vn_uvrms", 1e6 * measure.integrated_rms(freq, density, *NOISE_BAND))
 
 
 def scaled_drive(out_pk, common, tone, sources=("vsp", "vsn")):

@@ -10,14 +10,11 @@ import measure
 import model
 import sim
 import trim
+from filter_bench import emit
 
-AC_SWEEP = "ac dec 40 100k 100meg"
+AC_SWEEP = trim.AC_SWEEP
 BLOCK_NODES = ["v(sp)", "v(sn)", "v(mid1p)", "v(mid1n)", "v(mid2p)", "v(mid2n)", "v(outp)", "v(outn)"]
 FILTER_NODES = ["v(outp)", "v(outn)"]
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def block_file(range_name, code):
