@@ -31,11 +31,18 @@ def broken_netlist():
     if not sections:
         raise sim.SimError("the filter netlist holds no biquad schematic to break")
     for loop in LOOPS:
-        gate = re.compile(rf"(?m)^(xg{loop}\s+(?:\S+\s+){{4}})pcm_{loop}(\s)")
+        # A section may place a cell and its cmfb more than once in parallel
+        # (xgin, xgin2, ...); every copy's gate moves to the probe, which sits
+        # once in each section, after its first cmfb of the loop.
+        gate = re.compile(rf"(?m)^(xg{loop}\d*\s+(?:\S+\s+){{4}})pcm_{loop}(\s)")
         text, count = gate.subn(rf"\1pcm_{loop}_g\2", text)
-        if count != len(sections):
-            raise sim.SimError(f"found {count} gm cells driven by pcm_{loop}, expected {len(sections)}")
-        text = re.sub(rf"(?m)^(xc{loop}\s.*\n)", lambda match: match.group(1) + probe_pair(loop), text)
+        drivers = len(re.findall(rf"(?m)^xc{loop}\d*\s+(?:\S+\s+){{3}}pcm_{loop}\s", text))
+        if count < len(sections) or count != drivers:
+            raise sim.SimError(f"found {count} gm cells and {drivers} cmfb cells on pcm_{loop} "
+                               f"in {len(sections)} sections")
+        text, probes = re.subn(rf"(?m)^(xc{loop}\s.*\n)", lambda match: match.group(1) + probe_pair(loop), text)
+        if probes != len(sections):
+            raise sim.SimError(f"found {probes} first cmfb cells of loop {loop}, expected {len(sections)}")
     return text
 
 

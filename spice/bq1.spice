@@ -8,27 +8,39 @@
 * Node a: input, feedback and damping cells
 * ------------------------------------------------------------------------------
 * Feedback and damping outputs are crossed, so both subtract.
-xgin   inp  inn  ap   an   pcm_in   pbias nbias vdd vss gm
-xcin   ap   an   vcm  pcm_in   nbias vdd vss cmfb
-xgfb   outp outn an   ap   pcm_fb   pbias nbias vdd vss gm
-xcfb   an   ap   vcm  pcm_fb   nbias vdd vss cmfb
-xgdamp ap   an   an   ap   pcm_damp pbias nbias vdd vss gm
-xcdamp an   ap   vcm  pcm_damp nbias vdd vss cmfb
+* Every cell of bq1 is placed twice in parallel, and every capacitor of its
+* nodes is doubled: bq1 runs at half the impedance of bq2, which halves the
+* noise power that bq1 gives the output at the same corner frequency and Q.
+* Each twin has its own cmfb; both drive the cell pair's one pcm line.
+xgin    inp  inn  ap   an   pcm_in   pbias nbias vdd vss gm
+xgin2   inp  inn  ap   an   pcm_in   pbias nbias vdd vss gm
+xcin    ap   an   vcm  pcm_in   nbias vdd vss cmfb
+xcin2   ap   an   vcm  pcm_in   nbias vdd vss cmfb
+xgfb    outp outn an   ap   pcm_fb   pbias nbias vdd vss gm
+xgfb2   outp outn an   ap   pcm_fb   pbias nbias vdd vss gm
+xcfb    an   ap   vcm  pcm_fb   nbias vdd vss cmfb
+xcfb2   an   ap   vcm  pcm_fb   nbias vdd vss cmfb
+xgdamp  ap   an   an   ap   pcm_damp pbias nbias vdd vss gm
+xgdamp2 ap   an   an   ap   pcm_damp pbias nbias vdd vss gm
+xcdamp  an   ap   vcm  pcm_damp nbias vdd vss cmfb
+xcdamp2 an   ap   vcm  pcm_damp nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
 * Node b: integrator
 * ------------------------------------------------------------------------------
-xgint  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
-xcint  outp outn vcm  pcm_int  nbias vdd vss cmfb
+xgint   ap   an   outp outn pcm_int  pbias nbias vdd vss gm
+xgint2  ap   an   outp outn pcm_int  pbias nbias vdd vss gm
+xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
+xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
-* pcm lines run from each cmfb to its gm cell
-cwire_pcm_in   pcm_in   vss 5f
-cwire_pcm_fb   pcm_fb   vss 5f
-cwire_pcm_damp pcm_damp vss 5f
-cwire_pcm_int  pcm_int  vss 5f
+* pcm lines run from each cmfb pair to its gm cell pair
+cwire_pcm_in   pcm_in   vss 10f
+cwire_pcm_fb   pcm_fb   vss 10f
+cwire_pcm_damp pcm_damp vss 10f
+cwire_pcm_int  pcm_int  vss 10f
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 1.040 pF a side in the wide range
+* Node a capacitance, 2.080 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -39,6 +51,12 @@ xbank_a2   ap an rng vss capbank
 xbank_a3   ap an rng vss capbank
 xbank_a4   ap an rng vss capbank
 xbank_a5   ap an rng vss capbank
+xbank_a6   ap an rng vss capbank
+xbank_a7   ap an rng vss capbank
+xbank_a8   ap an rng vss capbank
+xbank_a9   ap an rng vss capbank
+xbank_a10  ap an rng vss capbank
+xbank_a11  ap an rng vss capbank
 xpad_a0    ap an rng vss cpad
 xpad_a1    ap an rng vss cpad
 xpad_a2    ap an rng vss cpad
@@ -59,13 +77,35 @@ xpad_a16   ap an rng vss cpad
 xpad_a17   ap an rng vss cpad
 xpad_a18   ap an rng vss cpad
 xpad_a19   ap an rng vss cpad
+xpad_a20   ap an rng vss cpad
+xpad_a21   ap an rng vss cpad
+xpad_a22   ap an rng vss cpad
+xpad_a23   ap an rng vss cpad
+xpad_a24   ap an rng vss cpad
+xpad_a25   ap an rng vss cpad
+xpad_a26   ap an rng vss cpad
+xpad_a27   ap an rng vss cpad
+xpad_a28   ap an rng vss cpad
+xpad_a29   ap an rng vss cpad
+xpad_a30   ap an rng vss cpad
+xpad_a31   ap an rng vss cpad
+xpad_a32   ap an rng vss cpad
+xpad_a33   ap an rng vss cpad
+xpad_a34   ap an rng vss cpad
+xpad_a35   ap an rng vss cpad
+xpad_a36   ap an rng vss cpad
+xpad_a37   ap an rng vss cpad
+xpad_a38   ap an rng vss cpad
+xpad_a39   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-cwire_ap     ap vss 20f
-cwire_an     an vss 20f
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+cwire_ap     ap vss 40f
+cwire_an     an vss 40f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 3.283 pF a side in the wide range
+* Node b capacitance, 6.566 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -98,6 +138,34 @@ xbank_b24  outp outn rng vss capbank
 xbank_b25  outp outn rng vss capbank
 xbank_b26  outp outn rng vss capbank
 xbank_b27  outp outn rng vss capbank
+xbank_b28  outp outn rng vss capbank
+xbank_b29  outp outn rng vss capbank
+xbank_b30  outp outn rng vss capbank
+xbank_b31  outp outn rng vss capbank
+xbank_b32  outp outn rng vss capbank
+xbank_b33  outp outn rng vss capbank
+xbank_b34  outp outn rng vss capbank
+xbank_b35  outp outn rng vss capbank
+xbank_b36  outp outn rng vss capbank
+xbank_b37  outp outn rng vss capbank
+xbank_b38  outp outn rng vss capbank
+xbank_b39  outp outn rng vss capbank
+xbank_b40  outp outn rng vss capbank
+xbank_b41  outp outn rng vss capbank
+xbank_b42  outp outn rng vss capbank
+xbank_b43  outp outn rng vss capbank
+xbank_b44  outp outn rng vss capbank
+xbank_b45  outp outn rng vss capbank
+xbank_b46  outp outn rng vss capbank
+xbank_b47  outp outn rng vss capbank
+xbank_b48  outp outn rng vss capbank
+xbank_b49  outp outn rng vss capbank
+xbank_b50  outp outn rng vss capbank
+xbank_b51  outp outn rng vss capbank
+xbank_b52  outp outn rng vss capbank
+xbank_b53  outp outn rng vss capbank
+xbank_b54  outp outn rng vss capbank
+xbank_b55  outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -112,9 +180,25 @@ xpad_b10   outp outn rng vss cpad
 xpad_b11   outp outn rng vss cpad
 xpad_b12   outp outn rng vss cpad
 xpad_b13   outp outn rng vss cpad
+xpad_b14   outp outn rng vss cpad
+xpad_b15   outp outn rng vss cpad
+xpad_b16   outp outn rng vss cpad
+xpad_b17   outp outn rng vss cpad
+xpad_b18   outp outn rng vss cpad
+xpad_b19   outp outn rng vss cpad
+xpad_b20   outp outn rng vss cpad
+xpad_b21   outp outn rng vss cpad
+xpad_b22   outp outn rng vss cpad
+xpad_b23   outp outn rng vss cpad
+xpad_b24   outp outn rng vss cpad
+xpad_b25   outp outn rng vss cpad
+xpad_b26   outp outn rng vss cpad
+xpad_b27   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
+xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-cwire_bp     outp vss 20f
-cwire_bn     outn vss 20f
+xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
+cwire_bp     outp vss 40f
+cwire_bn     outn vss 40f
 
 .ends bq1

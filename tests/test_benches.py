@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -135,6 +136,37 @@ def test_broken_extraction_refuses_a_netlist_without_the_section():
 def test_broken_netlist_refuses_a_netlist_without_the_cells(monkeypatch):
     monkeypatch.setattr(sim, "filter_netlist", lambda text=None: "xgin a b c d pcm_x pbias nbias vdd vss gm\n")
     with pytest.raises(sim.SimError):
+        stab_bench.broken_netlist()
+
+
+def section_text(copies, loops=stab_bench.LOOPS, drivers=None):
+    """A bq1 with every gm cell and its cmfb placed copies times."""
+    lines = [".subckt bq1 inp inn outp outn rng vcm pbias nbias vdd vss"]
+    for loop in loops:
+        for index in range(copies):
+            suffix = "" if index == 0 else str(index + 1)
+            lines.append(f"xg{loop}{suffix} a b c d pcm_{loop} pbias nbias vdd vss gm")
+        for index in range(copies if drivers is None else drivers):
+            suffix = "" if index == 0 else str(index + 1)
+            lines.append(f"xc{loop}{suffix} c d vcm pcm_{loop} nbias vdd vss cmfb")
+    return "\n".join(lines + [".ends bq1", ""])
+
+
+@pytest.mark.parametrize("copies", [1, 2])
+def test_broken_netlist_moves_every_parallel_gate_and_probes_once(monkeypatch, copies):
+    monkeypatch.setattr(sim, "filter_netlist", lambda text=None: section_text(copies))
+    text = stab_bench.broken_netlist()
+    for loop in stab_bench.LOOPS:
+        assert len(re.findall(rf"(?m)^xg{loop}\d*\s.*\spcm_{loop}_g\s", text)) == copies
+        assert len(re.findall(rf"(?m)^xc{loop}\d*\s.*\spcm_{loop}\s", text)) == copies
+        assert len(re.findall(rf"(?m)^vbrk_{loop}\s", text)) == 1
+        assert len(re.findall(rf"(?m)^ibrk_{loop}\s", text)) == 1
+    assert "xgint" in text and "pcm_int_g" in text
+
+
+def test_broken_netlist_refuses_a_twin_without_its_cmfb(monkeypatch):
+    monkeypatch.setattr(sim, "filter_netlist", lambda text=None: section_text(2, drivers=1))
+    with pytest.raises(sim.SimError, match="2 gm cells and 1 cmfb"):
         stab_bench.broken_netlist()
 
 

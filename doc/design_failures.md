@@ -235,15 +235,39 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   or 2, so a die slower than the ss model has one code left.
 - **Cause:** the passive spread is 1.69 between the ss and ff families, so
   codes 2 to 13 need steps of at least 4.4 %, and the ladder steps 4.2 %.
-- **Attempt:** a ladder refitted for 5 % steps (Rf 46.1 um, Rx3 89.1 um,
+- **Attempt 1:** a ladder refitted for 5 % steps (Rf 46.1 um, Rx3 89.1 um,
   Rx2 39.2 um, Rx1 19.1 um, Rx0 9.6 um) trims tt to 8, ss and ff_rc_high to
   13 and ff and ss_rc_low to 2. Code 15 at ss, 27 C, 1.8 V then reads
   9.93 MHz against 14.55 MHz at code 14: the bias gives about 150 uA a pair
   device and bq2 latches with its tails in triode. A pcm share of half the
   load removed the latch at 27 C but took the joint margin of bq1 node a to
   25.6 degrees at tt, and ff at 85 C, 1.98 V still latched.
-- **Fix:** none yet. The landed ladder is kept, and the spare codes stay
-  open with RV1, since both ask for current that the top code cannot carry.
+- **Attempt 2:** with bq1 at half impedance (entry 27), the ladder was
+  refitted for 4.5 % steps from the law that the trim table follows within
+  1.2 %, f = K / (Rb + 144 um) with Rb the ladder's length at W 2.85 um:
+  Rf 52.69, Rx3 87.18, R32 13.94, R31 6.73, R30 2.80, Rx2 40.12, R21 2.35,
+  R20 0.53, Rx1 19.10 and Rx0 9.03 um. `make trim` in a copy then trimmed
+  tt to code 8, ss to 13 (13.988 MHz), ff_rc_high to 13 (14.074 MHz), ff
+  and ss_rc_low to 2, so two codes were left at each end, and code 15 at
+  ss read 15.150 MHz with no latch. The local step at code 13 is 4.11 %
+  at ss and 4.21 % at ff_rc_high, against 3.8 % and 3.9 % at code 14 of
+  the landed ladder, and `signoff sim signoff/suband.toml drift` gave
+  f3db_die 12.822 MHz at ss and 12.830 MHz at ff_rc_high, where the landed
+  ladder gives 12.838 MHz and 12.887 MHz. The spare codes would cost the
+  worst die at ff_rc_high its pass, so the ladder was not landed.
+- **Attempt 3:** a graded ladder, 3.9 % steps over codes 0 to 4 and 11 to
+  15 and 4.8 % between, keeps the worst die's local step while widening the
+  span. Fitted by least squares to the same law, the binary ladder with its
+  t3 and t2 corrections cannot hold it: the fit wants R20 below zero, and
+  with R20 at zero its steps run from 3.7 % to 5.8 % (5.8 % at code 7 to
+  8) and 4.3 % to 4.4 % over codes 12 to 15. It was fitted, not simulated.
+- **Left:** the spare codes and the worst die ask for opposite steps: two
+  spare codes need 4.4 % or more on average over codes 2 to 13, and
+  f3db_die at ff_rc_high keeps its pass only with a local step of about
+  3.9 % or less
+  at the trimmed code. The landed ladder is kept. One code is left above
+  ss; at ss it reaches 3.2 % above the trimmed corner, against a
+  mismatch sigma of the untrimmed corner of 2.4 % (doc/mc.md).
 
 ## 23. Corner frequency moves with the supply
 
@@ -330,6 +354,40 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   7.7 % to bq1's PMOS loads, 4.1 % to bq1's input pairs, about 4 % to bq1's
   degeneration and about 3 % to flicker noise. The split tails feed their
   channel noise to each side on its own, so it is differential.
+- **Attempts:** four resizes at equal currents, screened on the schematic
+  with bq2's extracted netlist resized to match (its layout was not
+  redrawn). Figures are at ff_rc_high unless named.
+
+  | attempt | noise (uVrms) | tail margin at code 15, ff, 85 C, 1.62 V (mV) | start-up (us) | other rows |
+  |---|---:|---:|---:|---|
+  | landed circuit | 406.6 | 35 | 19.8 | |
+  | A: every nbias sink W halved | 376.4 | -92 | 19.41 | tails in triode at three of four extreme points |
+  | B: gm loads and Mp6 W x2/3 | 396.7 | 27 | not run | atten_28mhz at ss 20.8 dB |
+  | C: nbias sinks x5/6, loads x2/3 | 387.8 | 3 | 20.13 | f3db_wide upper margin 0.06 MHz |
+  | C2: nbias sinks and loads x5/6 | 392.9 | not run | 20.16 | |
+
+  At a fixed current a sink's noise power goes as 2I/Vov, so every step
+  down in noise is paid from the code-15 headroom of the tails (35 mV
+  left) or the loads, and each resize of the loads slows the common mode
+  of bq1's node b in the narrow range at code 0 after a 1 us ramp, the
+  start-up row's worst case, past 20 us. hd3 moved by less than 0.2 dB in
+  every attempt. None is landed; the noise row stays open at 406.6 uVrms.
+- **Fix:** bq1 runs at half the impedance of bq2. Each of its four gm cells
+  and their cmfb cells is placed twice in parallel, the twins' cmfbs driving
+  one pcm line, and every capacitor of its two nodes is doubled (12 capbanks
+  and 40 pads on node a, 56 capbanks and 28 pads on node b, two trim units
+  and twice the wire load on each side). The circuit is two copies of the
+  old bq1 in parallel, so its pole frequency, Q, swings, current densities
+  and headroom are unchanged, while each noise source's power doubles and
+  the impedance that it sees halves: bq1's share of the output noise power
+  halves. The gm cells and the drawn bq2 are unchanged. `signoff run
+  signoff/suband.toml` on the schematic with bq2 extracted gives 293.6 uVrms
+  at tt, 281.5 at ss, 313.5 at ff, 235.9 at ss_rc_low and 372.3 at
+  ff_rc_high. It costs supply power, 1.39 mW at tt instead of 1.04 mW, and
+  moves no other row out of its limit: start-up 18.96 us at worst (ss),
+  common-mode margin 74.95 degrees at worst (ff), model agreement 0.44 % at
+  worst, hd3 within 0.1 dB of its figures. f3db_die at ff_rc_high rose from
+  12.86 MHz to 12.887 MHz and at ss from 12.827 MHz to 12.838 MHz.
 
 ## 28. Crossing bench of the gm cell pulled its own reference
 
@@ -354,24 +412,6 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   margin, output common modes within 48.5 mV of vcmi, and bias settling
   within 9.1 us (doc/crossings.md). The gm cell's HD3 still misses its
   -46 dBc budget at code 0 and at some trimmed codes, as the hd3 row does.
-- **Attempts:** four resizes at equal currents, screened on the schematic
-  with bq2's extracted netlist resized to match (its layout was not
-  redrawn). Figures are at ff_rc_high unless named.
-
-  | attempt | noise (uVrms) | tail margin at code 15, ff, 85 C, 1.62 V (mV) | start-up (us) | other rows |
-  |---|---:|---:|---:|---|
-  | landed circuit | 406.6 | 35 | 19.8 | |
-  | A: every nbias sink W halved | 376.4 | -92 | 19.41 | tails in triode at three of four extreme points |
-  | B: gm loads and Mp6 W x2/3 | 396.7 | 27 | not run | atten_28mhz at ss 20.8 dB |
-  | C: nbias sinks x5/6, loads x2/3 | 387.8 | 3 | 20.13 | f3db_wide upper margin 0.06 MHz |
-  | C2: nbias sinks and loads x5/6 | 392.9 | not run | 20.16 | |
-
-  At a fixed current a sink's noise power goes as 2I/Vov, so every step
-  down in noise is paid from the code-15 headroom of the tails (35 mV
-  left) or the loads, and each resize of the loads slows the common mode
-  of bq1's node b in the narrow range at code 0 after a 1 us ramp, the
-  start-up row's worst case, past 20 us. hd3 moved by less than 0.2 dB in
-  every attempt. None is landed; the noise row stays open at 406.6 uVrms.
 
 ## 29. Worst die at code 14
 
