@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 120 300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {twice the core current} -40 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M5
 W=24
-L=4
+L=2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,12 +187,12 @@ N 380 300 360 300 {lab=nbias}
 C {devices/lab_pin.sym} 360 300 0 0 {name=l27 sig_type=std_logic lab=nbias}
 N 420 300 520 300 {lab=vss}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {4 NMOS units, same finger
-width as every sink} 360 380 0 0 0.25 0.25 {}
+T {4 NMOS units of W=6 L=2,
+the unit of every nbias sink} 360 380 0 0 0.25 0.25 {}
 T {pbias diode} 760 170 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M6
 W=48
-L=4
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,7 +357,7 @@ T {estimated wire load} 3000 380 0 0 0.25 0.25 {}
 T {Trim ladder} -40 470 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rf
 W=2.85
-L=61.26
+L=58.93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -371,7 +371,7 @@ T {fixed part,
 7.13 kOhm} -40 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=Rx3
 W=2.85
-L=79.05
+L=81.13
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -385,7 +385,7 @@ T {t3 span,
 9.16 kOhm} 260 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R32
 W=2.85
-L=15.99
+L=14.42
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -399,7 +399,7 @@ T {t2 part of t3 span,
 1.97 kOhm} 560 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R31
 W=2.85
-L=7.43
+L=6.95
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -413,7 +413,7 @@ T {t1 part of t3 span,
 991 Ohm} 860 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R30
 W=2.85
-L=3.11
+L=2.58
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -427,7 +427,7 @@ T {t0 part of t3 span,
 498 Ohm} 1160 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rx2
 W=2.85
-L=34.74
+L=36.82
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -441,7 +441,7 @@ T {t2 span,
 4.11 kOhm} -40 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=R21
 W=2.85
-L=3.12
+L=2.64
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -455,7 +455,7 @@ T {t1 part of t2 span,
 499 Ohm} 260 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=R20
 W=2.85
-L=1.03
+L=0.50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -469,7 +469,7 @@ T {t0 part of t2 span,
 261 Ohm} 560 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=Rx1
 W=2.85
-L=16.14
+L=16.87
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -483,7 +483,7 @@ T {t1 span,
 1.99 kOhm} 860 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rx0
 W=2.85
-L=7.36
+L=8.15
 model=res_high_po
 spiceprefix=X
 mult=1}

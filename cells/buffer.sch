@@ -41,7 +41,7 @@ T {LVT W/L=32 for gm 1.3 mS,
 body on own source (DNW)} -40 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Msp
 W=144
-L=4
+L=2
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ T {LVT W/L=32 for gm 1.3 mS,
 body on own source (DNW)} 380 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=Msn
 W=144
-L=4
+L=2
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

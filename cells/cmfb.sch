@@ -161,7 +161,7 @@ eight times that of code 0} 760 380 0 0 0.25 0.25 {}
 T {Tails} 1160 170 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mt1
 W=6
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,10 +181,11 @@ N 1180 300 1160 300 {lab=nbias}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l28 sig_type=std_logic lab=nbias}
 N 1220 300 1320 300 {lab=vss}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {1 NMOS unit} 1160 380 0 0 0.25 0.25 {}
+T {1 NMOS unit, W=6 L=2
+like every nbias sink} 1160 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mt2
 W=6
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -198,7 +198,7 @@ through it} 260 680 0 0 0.25 0.25 {}
 T {Tail sinks} -40 770 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mt1
 W=48
-L=4
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,11 +218,12 @@ N -20 900 -40 900 {lab=nbias}
 C {devices/lab_pin.sym} -40 900 0 0 {name=l33 sig_type=std_logic lab=nbias}
 N 20 900 120 900 {lab=vss}
 C {devices/lab_pin.sym} 120 900 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {8 units of W=6 L=4,
-192 um^2 for offset} -40 980 0 0 0.25 0.25 {}
+T {8 units of W=6 L=2: low VDSsat
+keeps them saturated at code 14,
+85 C, 1.62 V (worst die)} -40 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mt2
 W=48
-L=4
+L=2
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,11 +15,11 @@ set sizes {
   gm_load      sky130_fd_pr__pfet_01v8_lvt       168     8     7   7
   gm_cm        sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   gm_pair      sky130_fd_pr__nfet_01v8_lvt       12      1     3   3
-  gm_tail      sky130_fd_pr__nfet_01v8           48      4     8   8
+  gm_tail      sky130_fd_pr__nfet_01v8           48      2     8   8
   gm_deg       sky130_fd_pr__res_high_po_2p85    2.85    22    1   1
   cmfb_load    sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   cmfb_in      sky130_fd_pr__nfet_01v8_lvt       2       2     1   1
-  cmfb_tail    sky130_fd_pr__nfet_01v8           6       4     1   1
+  cmfb_tail    sky130_fd_pr__nfet_01v8           6       2     1   1
   cmfb_sense   sky130_fd_pr__res_high_po_0p35    0.35    500   1   20
   cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    28.5  1   2
   cap_unit     sky130_fd_pr__cap_mim_m3_1        7       7     1   1

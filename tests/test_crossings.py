@@ -181,10 +181,11 @@ def test_held_drains_leave_the_divider_alone(monkeypatch):
 
 
 def test_bias_counts_both_biquads():
-    # bq2 is extracted outside signoff, so its cells are counted from its schematic level
+    # bq2 is extracted outside signoff, so its cells are counted from its schematic level;
+    # bq1 places each of its four cells twice, bq2 once
     text = crossings.schematic_levels()
-    assert crossings.instances_of("gm", text) == 8
-    assert crossings.instances_of("cmfb", text) == 8
+    assert crossings.instances_of("gm", text) == 12
+    assert crossings.instances_of("cmfb", text) == 12
     assert crossings.instances_of("buffer", text) == 1
 
 

@@ -44,33 +44,38 @@ margin is the worst value's distance to its limit.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin |
 |---|---|---|---|---|---|---|---|
-| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 23.7 | | | | | 3.7 dB |
-| function | at least 20 dB | 23.7 | 21.5 | 25.2 | 24.2 | 23.2 | 1.5 dB |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.36 to 14.71 | 13.13 to 14.87 | 13.43 to 14.68 | 13.37 to 14.69 | 13.23 to 14.93 | 0.19 MHz |
-| range_ratio | 0.240 to 0.260 | 0.2491 | 0.2476 | 0.2559 | 0.2578 | 0.2452 | 0.0022 |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2491 to 0.2494 | | | | | 0.0106 |
-| atten_28mhz | at least 20 dB | 23.7 | 21.5 | 25.1 | 23.9 | 23.4 | 1.5 dB |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 320.7 | 308.9 | 341.8 | 257.8 | 406.6 | missed at ff_rc_high |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.3 | -53.8 | -37.0 | -31.0 | -61.1 | missed at ff and ss_rc_low |
-| cm_phase_margin (deg) | at least 50 | 77.3 | 81.5 | 73.5 | 79.5 | 76.2 | 23.5 deg |
-| startup (us), 1 us and 100 us ramps | at most 20 | 10.9 | 14.7 | 8.9 | 10.8 | 19.8 | 0.2 us |
-| power (mW) | at most 9 | 1.04 | | | | | 7.96 mW |
-| model_agreement (%), model against transistors | at most 3 | 0.35 | 0.12 | 0.36 | 0.47 | 0.16 | 2.53 % |
-| offset (stretch), sigma of 30 samples | at most 8 mV | 6.23 | | | | | 1.77 mV |
+| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 23.6 | | | | | 3.6 dB |
+| function | at least 20 dB | 23.6 | 21.4 | 25.0 | 24.1 | 23.2 | 1.4 dB |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.41 to 14.82 | 13.24 to 14.98 | 13.50 to 14.81 | 13.46 to 14.81 | 13.33 to 15.03 | 0.09 MHz |
+| range_ratio | 0.240 to 0.260 | 0.2477 | 0.2462 | 0.2544 | 0.2565 | 0.2439 | 0.0035 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2476 to 0.2481 | | | | | 0.0076 |
+| atten_28mhz | at least 20 dB | 23.6 | 21.4 | 24.9 | 23.8 | 23.3 | 1.4 dB |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 293.6 | 281.5 | 313.5 | 235.9 | 372.3 | 27.7 uVrms |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.4 | -53.9 | -37.0 | -31.1 | -61.2 | missed at ff and ss_rc_low |
+| cm_phase_margin (deg) | at least 50 | 78.7 | 83.0 | 75.0 | 81.1 | 77.7 | 25.0 deg |
+| startup (us), 1 us and 100 us ramps | at most 20 | 14.8 | 19.0 | 11.8 | 14.4 | 15.0 | 1.0 us |
+| power (mW) | at most 9 | 1.39 | | | | | 7.61 mW |
+| model_agreement (%), model against transistors | at most 3 | 0.42 | 0.10 | 0.41 | 0.44 | 0.16 | 2.56 % |
+| offset (stretch), sigma of 30 samples | at most 8 mV | 8.07 | | | | | missed by 0.07 mV |
 
 The project's own rows give the following. hd3_slow_hot (ss at 85 C and
-1.62 V) is -59.8 dBc. f3db_die, the worst die trimmed half a local step
-away from 14 MHz, runs from 13.02 to 14.97 MHz at tt, 12.83 to 15.05 MHz at
-ss, 13.07 to 14.92 MHz at ff, 13.04 to 14.96 MHz at ss_rc_low and 12.86 to
-15.05 MHz at ff_rc_high, so it misses by 50 kHz at ss and 20 kHz at
-ff_rc_high. The drawn core's own configuration (`signoff run
-signoff/bq2.toml`) passes DRC, LVS and its row, the extracted bq2's pole Q
-at code 8 (1.317 at tt, 1.305 at ss, 1.328 at ff, against 1.241 to 1.372),
-and ends in `SIGNOFF PASS`. Its layout is 241,000 um^2 (doc/bq2_layout.png).
-The noise row integrates the output noise density from 10 kHz up to
-14 MHz itself. An earlier bench stopped at ngspice's last sweep point below
-14 MHz (12.59 MHz) and read 380 uVrms at ff_rc_high, so the row now misses
-there (doc/design_failures.md, entry 27).
+1.62 V) is -59.9 dBc. f3db_die, the worst die trimmed half a local step
+away from 14 MHz, runs from 13.00 to 14.98 MHz at tt, 12.84 to 15.06 MHz at
+ss, 13.04 to 14.94 MHz at ff, 13.02 to 14.96 MHz at ss_rc_low and 12.89 to
+15.05 MHz at ff_rc_high, so it misses by 40 kHz at ss. The drawn core's own
+configuration (`signoff run signoff/bq2.toml`) passes DRC, LVS and its row,
+the extracted bq2's pole Q at code 8 (1.317 at tt, 1.305 at ss, 1.328 at
+ff, against 1.241 to 1.372), and ends in `SIGNOFF PASS`. Its layout is
+241,000 um^2 (doc/bq2_layout.png).
+
+bq1 runs at half the impedance of bq2: each of its cells is placed twice in
+parallel and its node capacitors are doubled, which halves its share of the
+output noise for 0.35 mW more supply power (doc/design_failures.md,
+entry 27). The offset stretch row reads 8.07 mV from its 30 fixed-seed
+samples. The same circuit gives 6.36 mV over 300 samples (`signoff sim
+signoff/suband.toml offset --corner tt --samples 300`), and the circuit
+before bq1 was doubled 6.72 mV there, so the 30-sample figure moved with
+the draw of the samples (doc/design_failures.md, entry 30).
 
 The model (model/suband_model.sv) is real-number SystemVerilog run in Icarus
 Verilog. The model bench fits each section's pole frequency and Q and the
@@ -78,8 +83,8 @@ followers' pole and gain from block simulations at the corner, runs the
 model, and compares its wide-range -3 dB frequency with the whole transistor
 filter's at the same code (doc/datasheet.md, section 8). Three planted
 faults stand in the configurations, and the run above caught each one:
-bq1's range pin on vss fails range_ratio, bq1's damping cell placed twice
-fails f3db_wide (and moves the model's bq1 Q from 0.54 to 0.30), and bq2's
+bq1's range pin on vss fails range_ratio, bq1's damping cell placed a third
+time fails f3db_wide (and moves the model's bq1 Q from 0.54 to 0.38), and bq2's
 n-side range switches drawn unmirrored fail bq2's LVS.
 
 Rows and parts that miss or are not built are listed in `signoff/pending`

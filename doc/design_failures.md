@@ -261,13 +261,23 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   t3 and t2 corrections cannot hold it: the fit wants R20 below zero, and
   with R20 at zero its steps run from 3.7 % to 5.8 % (5.8 % at code 7 to
   8) and 4.3 % to 4.4 % over codes 12 to 15. It was fitted, not simulated.
-- **Left:** the spare codes and the worst die ask for opposite steps: two
-  spare codes need 4.4 % or more on average over codes 2 to 13, and
-  f3db_die at ff_rc_high keeps its pass only with a local step of about
-  3.9 % or less
-  at the trimmed code. The landed ladder is kept. One code is left above
-  ss; at ss it reaches 3.2 % above the trimmed corner, against a
-  mismatch sigma of the untrimmed corner of 2.4 % (doc/mc.md).
+- **Left after three attempts:** the spare codes and the worst die asked
+  for opposite steps: two spare codes need 4.1 % or more on average over
+  codes 2 to 13 once the nearest-code choice is counted, and f3db_die kept
+  its pass at ff_rc_high only with a local step of about 3.9 % or less at
+  the trimmed code.
+- **Fix:** with the nbias units at L=2 (entry 29) f3db_die had margin
+  again, and the landed ladder's one short step, 3.5 % from code 12 to 13,
+  was what kept ss on code 14. The ladder was refitted to the same law
+  with codes 13 to 15 lifted 1 % against codes 0 to 12 and every other
+  step kept: Rf 58.93, Rx3 81.13, R32 14.42, R31 6.95, R30 2.58, Rx2
+  36.82, R21 2.64, R20 0.50, Rx1 16.87 and Rx0 8.15 um. `make trim` gives
+  code 8 at tt, 13 at ss (13.811 MHz) and ff_rc_high (13.872 MHz), and 2
+  at ff and ss_rc_low, so two codes are left at each end of every corner.
+  The local step at the trimmed code is 3.76 % at ss and 3.90 % at
+  ff_rc_high, and `signoff sim signoff/suband.toml drift` gives f3db_die
+  12.932 MHz at ss and 12.938 MHz at ff_rc_high. Code 15 carries about
+  8 % more current than before (Rf from 61.26 um to 58.93 um).
 
 ## 23. Corner frequency moves with the supply
 
@@ -449,8 +459,38 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   at ss, start-up at ff_rc_high (18.9 us) and noise at ff_rc_high
   (407.7 uVrms) were run as well. The cascode cut the tail current's
   supply change from 2.5 % to 1.46 % and barely moved the corner.
-- **Left:** a node common mode that follows the supply less (for example
-  0.4 vdd + 0.44 V from a buffered reference, estimated to cut the supply
-  term by about 40 %) costs tail headroom at 1.98 V and code 15, and
-  shorter nbias units cost noise, which already misses. Neither was run.
-  The row stays open at 12.83 MHz (ss) and 12.86 MHz (ff_rc_high).
+- **Left then:** a node common mode that follows the supply less (for
+  example 0.4 vdd + 0.44 V from a buffered reference, estimated to cut the
+  supply term by about 40 %) costs tail headroom at 1.98 V and code 15, and
+  shorter nbias units cost noise, which then missed. The first was not run.
+- **Fix:** once bq1 ran at half impedance (entry 27) the noise row had
+  27.7 uVrms to spare, and every nbias unit (the gm and cmfb tails, the
+  nbias diode, the replica sink and the follower sinks) went from L=4 to
+  L=2 at the same W, so every mirror ratio holds. The tails' VDSsat falls
+  by about a third, so they stay well clear of triode at 85 C and 1.62 V.
+  Screened first on the schematic with bq2's extracted netlist edited to
+  match, L=3 gave 12.878 MHz at ss and L=2 12.909 MHz. With L=2, bq2
+  redrawn (gm_tail and cmfb_tail of layout/bq2.tcl), DRC and LVS clean and
+  bq2 extracted again, `signoff sim signoff/suband.toml drift` gives
+  12.909 MHz at ss (code 14, step 3.70 %) and 12.950 MHz at ff_rc_high,
+  which now trims to code 13 (step 3.86 %). The cost is noise, 392.9 uVrms
+  at ff_rc_high against 372.3 uVrms with L=4, and hd3 at ss_rc_low 0.3 dB
+  worse (-30.7 dBc, screened on the edited extraction). The 30-sample
+  offset sigma moved from 8.07 mV to 8.04 mV on the same draw.
+
+## 30. Offset stretch row over 8 mV at 30 samples
+
+- **Failed:** with bq1 at half impedance (entry 27), `signoff run
+  signoff/suband.toml` read the untrimmed output offset sigma of its 30
+  fixed-seed samples at 8.07 mV against the stretch limit of 8 mV, where
+  the circuit before read 6.23 mV.
+- **Cause:** the draw, not the circuit. Each device instance draws its own
+  mismatch from the seed, so the added cells of bq1 change every sample,
+  and the sigma of 30 samples scatters by about 13 % (one standard error).
+  Over 300 samples (`signoff sim signoff/suband.toml offset --corner tt
+  --samples 300`) the circuit with bq1 doubled gives 6.36 mV and the
+  circuit before it 6.72 mV: doubling bq1 lowers the offset a little, as
+  its twin cells average their mismatch.
+- **Fix:** none in the circuit. The row is a stretch row, so signoff notes
+  the miss instead of failing it, and signoff/pending can hold no row for
+  it; README.md and the datasheet state it with both figures.
