@@ -157,7 +157,7 @@ levels above them hand-written SPICE.
 | cmref | cells/cmref.sch | input common mode, held for the bias core's cascode |
 | nodecm | cells/nodecm.sch | three like res_high_po units that set the integrator nodes to 2/3 vdd |
 | buffer | cells/buffer.sch | two NMOS source followers in deep n-well with their sinks |
-| bq1, bq2, suband | spice/ | Tow-Thomas biquads and the top level |
+| bq1, bq2, suband | spice/ | Tow-Thomas biquads (bq1 with each cell placed twice in parallel) and the top level |
 | bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
 | model | model/ | real-number SystemVerilog model (biquad.sv, suband_model.sv) and its testbench |
 

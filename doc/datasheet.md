@@ -14,8 +14,10 @@ followers. A constant-gm bias sets the gm of every transconductor against a
 trimmed res_high_po ladder of the same kind as the source degeneration, so Gm
 tracks 1/R and the corner tracks R·C. A 4-bit resistor code is the only trim.
 The range bank switches capacitance alone, so both ranges share the code. The
-integrator nodes sit at two thirds of the supply (nodecm). The second biquad,
-bq2, is drawn with its capacitor banks.
+integrator nodes sit at two thirds of the supply (nodecm). bq1 runs at half
+the impedance of bq2: each of its cells is placed twice in parallel and its
+node capacitors are doubled, which halves its share of the output noise. The
+second biquad, bq2, is drawn with its capacitor banks.
 
 ```
  inp ──┬──►┌──────────┐    ┌──────────┐    ┌────────┐──► outp
@@ -189,17 +191,19 @@ core, 27 C and 1.8 V).
 
 | corner | trimmed code | -3 dB at that code (MHz) | step below (%) | step above (%) |
 |---|---:|---:|---:|---:|
-| tt | 8 | 14.038 | 4.32 | 3.94 |
-| ss | 14 | 14.094 | 3.82 | 3.24 |
-| ff | 2 | 14.071 | 4.28 | 4.29 |
-| ss_rc_low | 2 | 14.043 | 4.30 | 4.30 |
-| ff_rc_high | 14 | 14.150 | 3.88 | 3.55 |
+| tt | 8 | 14.155 | 4.25 | 3.95 |
+| ss | 13 | 13.811 | 3.75 | 3.76 |
+| ff | 2 | 14.207 | 4.38 | 4.31 |
+| ss_rc_low | 2 | 14.154 | 4.39 | 4.21 |
+| ff_rc_high | 13 | 13.872 | 3.84 | 3.90 |
 
-One code moves the -3 dB frequency by 2.90 % to 4.66 % over all steps and
-corners of the same table, and by 3.28 % to 4.66 % at tt. The steps narrow
-toward the top codes, to 2.90 % to 3.88 % between codes 12 and 15. A part
-trimmed to the nearest code therefore starts within half a step, at most
-2.33 %, of 14 MHz.
+One code moves the -3 dB frequency by 3.51 % to 4.59 % over all steps and
+corners of the same table, and by 3.76 % to 4.53 % at tt. A part trimmed to
+the nearest code therefore starts within half a step, at most 2.30 %, of
+14 MHz. Two codes are left at each end of every corner: code 15 lies 8.0 % (ss)
+and 8.2 % (ff_rc_high) above the trimmed corner, and code 0 lies 7.9 %
+below it at ff and ss_rc_low, more than three times the mismatch sigma of
+section 6.
 
 ## 6. Untrimmed spread
 
@@ -209,11 +213,11 @@ the extracted core, 27 C and 1.8 V).
 
 | corner | -3 dB at code 8 (MHz) | from 14 MHz (%) |
 |---|---:|---:|
-| tt | 14.038 | +0.3 |
-| ss | 11.190 | -20.1 |
-| ff | 18.124 | +29.5 |
-| ss_rc_low | 18.059 | +29.0 |
-| ff_rc_high | 11.190 | -20.1 |
+| tt | 14.155 | +1.1 |
+| ss | 11.268 | -19.5 |
+| ff | 18.277 | +30.5 |
+| ss_rc_low | 18.196 | +30.0 |
+| ff_rc_high | 11.285 | -19.4 |
 
 At each corner's own temperature and supply, code 8 gives 3.497 MHz at tt
 (27 C, 1.8 V), 2.780 MHz at ss (-40 C, 1.62 V) and 4.508 MHz at ff (85 C,
@@ -229,11 +233,11 @@ sample standard deviation of the 10 samples.
 
 | range | mean (MHz) | sigma (MHz) | sigma (%) | min (MHz) | max (MHz) |
 |---|---:|---:|---:|---:|---:|
-| wide | 14.046 | 0.342 | 2.4 | 13.572 | 14.604 |
-| narrow | 3.502 | 0.086 | 2.5 | 3.385 | 3.643 |
+| wide | 14.134 | 0.346 | 2.4 | 13.737 | 14.686 |
+| narrow | 3.502 | 0.087 | 2.5 | 3.401 | 3.639 |
 
-The same samples give a narrow over wide ratio of 0.24930 with a sigma of
-0.00013, and an untrimmed output offset with a sigma of 5.50 mV.
+The same samples give a narrow over wide ratio of 0.24776 with a sigma of
+0.00018, and an untrimmed output offset with a sigma of 6.13 mV.
 
 ## 7. Layout of the core
 
@@ -298,6 +302,6 @@ The fitted parameters and the agreement at each corner are given below, from the
 
 The same runs give the narrow range within 0.12 % of the transistors at every corner (3.500 MHz against 3.497 MHz at tt).
 
-`make model` fits every code in both ranges at one corner and records the model's magnitude, group delay and a 20 us step response (doc/model_tt.md, with doc/model_ss.md and doc/model_ff.md for the other process corners). At tt the trimmed code's group delay is 32.3 ns at 100 kHz and varies by 10.4 ns up to the 11.2 MHz channel edge of 22.4 MBd, and 53.5 ns up to 2.8 MHz in the narrow range. The step response overshoots by 8.7 %.
+`make model` fits every code in both ranges at one corner and records the model's magnitude, group delay and a 20 us step response (doc/model_tt.md, with doc/model_ss.md and doc/model_ff.md for the other process corners). At tt the trimmed code's group delay is 32.0 ns at 100 kHz and varies by 10.8 ns up to the 11.2 MHz channel edge of 22.4 MBd, and by 53.9 ns up to 2.8 MHz in the narrow range. The wide-range step response overshoots by 9.2 %.
 
-The planted fault tests/faults/bq1_damping_twice.patch places bq1's damping cell twice. With it applied to a copy, `signoff sim signoff/suband.toml model --corner tt` trimmed to code 15 and fitted bq1 with Q 0.297 (0.536 without the fault), and the model's wide-range -3 dB frequency fell to 6.57 MHz, against 6.60 MHz for the transistors (schematic with bq2 extracted). The model follows the slip, which the f3db_wide row catches in CI.
+The planted fault tests/faults/bq1_damping_extra.patch places bq1's damping cell a third time, beside its two parallel copies. With it applied to a copy, `signoff sim signoff/suband.toml model --corner tt` trimmed to code 15 and fitted bq1 with Q 0.381 (0.54 without the fault), and the model's wide-range -3 dB frequency fell to 11.13 MHz, against 11.29 MHz for the transistors (schematic with bq2 extracted). The model follows the slip, which the f3db_wide row catches in CI.

@@ -17,12 +17,12 @@ cells are not read; they are the same devices as bq1's at the same bias.
 
 | class | ss, 85 C, 1.62 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V | ff, 85 C, 1.62 V |
 |---|---:|---:|---:|---:|
-| pair | 476 (xbq1.xgin.xm2) | 571 (xbq1.xgin.xm1) | 486 (xbq1.xgint.xm2) | 437 (xbq1.xgin.xm1) |
-| tail sink | 92 (xbq1.xgdamp.xmt1) | 189 (xbq1.xgdamp.xmt1) | 84 (xbq1.xgin.xmt1) | 35 (xbq1.xgdamp.xmt1) |
-| pbias load | 253 (xbq1.xgint.xmp2) | 378 (xbq1.xgint.xmp1) | 237 (xbq1.xgin.xmp1) | 141 (xbq1.xgint.xmp1) |
-| pcm load | 242 (xbq1.xgint.xmp3) | 363 (xbq1.xgint.xmp3) | 233 (xbq1.xgin.xmp3) | 135 (xbq1.xgint.xmp3) |
-| follower | 1066 (xbuf.xmfn) | 1149 (xbuf.xmfn) | 1167 (xbuf.xmfn) | 1027 (xbuf.xmfp) |
-| follower sink | 112 (xbuf.xmsn) | 217 (xbuf.xmsn) | 286 (xbuf.xmsn) | 70 (xbuf.xmsn) |
+| pair | 474 (xbq1.xgin.xm2) | 570 (xbq1.xgin.xm1) | 478 (xbq1.xgint.xm2) | 440 (xbq1.xgin.xm1) |
+| tail sink | 137 (xbq1.xgdamp.xmt1) | 215 (xbq1.xgdamp.xmt1) | 142 (xbq1.xgin.xmt1) | 94 (xbq1.xgdamp.xmt1) |
+| pbias load | 247 (xbq1.xgint.xmp1) | 373 (xbq1.xgint.xmp2) | 222 (xbq1.xgin.xmp2) | 144 (xbq1.xgint.xmp1) |
+| pcm load | 236 (xbq1.xgint.xmp3) | 359 (xbq1.xgint.xmp3) | 218 (xbq1.xgin.xmp3) | 134 (xbq1.xgint.xmp3) |
+| follower | 1065 (xbuf.xmfn) | 1146 (xbuf.xmfp) | 1180 (xbuf.xmfn) | 1054 (xbuf.xmfn) |
+| follower sink | 161 (xbuf.xmsp) | 248 (xbuf.xmsp) | 333 (xbuf.xmsp) | 103 (xbuf.xmsp) |
 
 ## 2. Pair devices at the worst point
 
@@ -30,14 +30,22 @@ The pair's least margin is found at ff, 85 C, 1.62 V. The table below gives ever
 
 | device | margin (mV) | Id (uA) | gm/Id (1/V) |
 |---|---:|---:|---:|
-| xbq1.xgdamp.xm1 | 489 | 97.1 | 6.90 |
-| xbq1.xgdamp.xm2 | 489 | 97.1 | 6.90 |
-| xbq1.xgfb.xm1 | 456 | 98.1 | 6.87 |
-| xbq1.xgfb.xm2 | 456 | 98.1 | 6.87 |
-| xbq1.xgin.xm1 | 437 | 98.4 | 6.86 |
-| xbq1.xgin.xm2 | 437 | 98.4 | 6.86 |
-| xbq1.xgint.xm1 | 525 | 97.2 | 6.90 |
-| xbq1.xgint.xm2 | 525 | 97.2 | 6.90 |
+| xbq1.xgdamp.xm1 | 491 | 104.2 | 6.64 |
+| xbq1.xgdamp.xm2 | 491 | 104.2 | 6.64 |
+| xbq1.xgdamp2.xm1 | 491 | 104.2 | 6.64 |
+| xbq1.xgdamp2.xm2 | 491 | 104.2 | 6.64 |
+| xbq1.xgfb.xm1 | 472 | 104.7 | 6.63 |
+| xbq1.xgfb.xm2 | 472 | 104.7 | 6.63 |
+| xbq1.xgfb2.xm1 | 472 | 104.7 | 6.63 |
+| xbq1.xgfb2.xm2 | 472 | 104.7 | 6.63 |
+| xbq1.xgin.xm1 | 440 | 105.2 | 6.61 |
+| xbq1.xgin.xm2 | 440 | 105.2 | 6.61 |
+| xbq1.xgin2.xm1 | 440 | 105.2 | 6.61 |
+| xbq1.xgin2.xm2 | 440 | 105.2 | 6.61 |
+| xbq1.xgint.xm1 | 512 | 104.3 | 6.64 |
+| xbq1.xgint.xm2 | 512 | 104.3 | 6.64 |
+| xbq1.xgint2.xm1 | 512 | 104.3 | 6.64 |
+| xbq1.xgint2.xm2 | 512 | 104.3 | 6.64 |
 
 ## 3. Pair gm/Id at the trimmed code
 
@@ -47,8 +55,8 @@ and supply. The design budget is a gm/Id of 9 or less.
 
 | corner | code | 27 C, 1.8 V | at the corner | corner point |
 |---|---:|---:|---:|---|
-| tt | 8 | 14.86 | 14.86 | tt, res typ, cap typ, 27 C, 1.8 V |
-| ss | 14 | 11.01 | 14.34 | ss, res high, cap high, -40 C, 1.62 V |
-| ff | 2 | 17.11 | 14.99 | ff, res low, cap low, 85 C, 1.98 V |
-| ss_rc_low | 2 | 16.56 | 20.07 | ss, res low, cap low, -40 C, 1.62 V |
-| ff_rc_high | 14 | 11.73 | 9.89 | ff, res high, cap high, 85 C, 1.98 V |
+| tt | 8 | 14.89 | 14.89 | tt, res typ, cap typ, 27 C, 1.8 V |
+| ss | 13 | 11.79 | 15.22 | ss, res high, cap high, -40 C, 1.62 V |
+| ff | 2 | 17.10 | 14.95 | ff, res low, cap low, 85 C, 1.98 V |
+| ss_rc_low | 2 | 16.57 | 20.13 | ss, res low, cap low, -40 C, 1.62 V |
+| ff_rc_high | 13 | 12.47 | 10.57 | ff, res high, cap high, 85 C, 1.98 V |
