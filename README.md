@@ -39,43 +39,45 @@ each corner, from the run of `.ci/run` on a clean clone of this version
 simulated from its extracted layout (capacitance only); bq1, the bias, the
 references and the buffer are simulated from their schematics with junction
 areas and estimated wire loads. Each bench trims the code at 27 C and 1.8 V
-first (codes 8 at tt, 14 at ss and ff_rc_high, 2 at ff and ss_rc_low). The
+first (codes 8 at tt, 13 at ss and ff_rc_high, 2 at ff and ss_rc_low). The
 margin is the worst value's distance to its limit.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin |
 |---|---|---|---|---|---|---|---|
 | function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 23.6 | | | | | 3.6 dB |
-| function | at least 20 dB | 23.6 | 21.4 | 25.0 | 24.1 | 23.2 | 1.4 dB |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.41 to 14.82 | 13.24 to 14.98 | 13.50 to 14.81 | 13.46 to 14.81 | 13.33 to 15.03 | 0.09 MHz |
-| range_ratio | 0.240 to 0.260 | 0.2477 | 0.2462 | 0.2544 | 0.2565 | 0.2439 | 0.0035 |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2476 to 0.2481 | | | | | 0.0076 |
-| atten_28mhz | at least 20 dB | 23.6 | 21.4 | 24.9 | 23.8 | 23.3 | 1.4 dB |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 293.6 | 281.5 | 313.5 | 235.9 | 372.3 | 27.7 uVrms |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.4 | -53.9 | -37.0 | -31.1 | -61.2 | missed at ff and ss_rc_low |
-| cm_phase_margin (deg) | at least 50 | 78.7 | 83.0 | 75.0 | 81.1 | 77.7 | 25.0 deg |
-| startup (us), 1 us and 100 us ramps | at most 20 | 14.8 | 19.0 | 11.8 | 14.4 | 15.0 | 1.0 us |
-| power (mW) | at most 9 | 1.39 | | | | | 7.61 mW |
-| model_agreement (%), model against transistors | at most 3 | 0.42 | 0.10 | 0.41 | 0.44 | 0.16 | 2.56 % |
-| offset (stretch), sigma of 30 samples | at most 8 mV | 8.07 | | | | | missed by 0.07 mV |
+| function | at least 20 dB | 23.6 | 22.6 | 24.8 | 24.4 | 24.2 | 2.6 dB |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.43 to 14.84 | 13.01 to 14.55 | 13.52 to 14.86 | 13.46 to 14.82 | 13.07 to 14.60 | 0.13 MHz |
+| range_ratio | 0.240 to 0.260 | 0.2475 | 0.2441 | 0.2544 | 0.2562 | 0.2421 | 0.0021 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2475 to 0.2480 | | | | | 0.0075 |
+| atten_28mhz | at least 20 dB | 23.6 | 22.7 | 24.7 | 24.0 | 24.2 | 2.7 dB |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 301.6 | 297.6 | 314.8 | 238.4 | 394.6 | 5.4 uVrms |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.2 | -50.5 | -37.1 | -30.7 | -57.9 | missed at ff and ss_rc_low |
+| cm_phase_margin (deg) | at least 50 | 82.9 | 82.0 | 80.6 | 82.0 | 82.6 | 30.6 deg |
+| startup (us), 1 us and 100 us ramps | at most 20 | 11.9 | 16.4 | 9.2 | 12.9 | 12.9 | 3.6 us |
+| power (mW) | at most 9 | 1.38 | | | | | 7.62 mW |
+| model_agreement (%), model against transistors | at most 3 | 0.43 | 0.32 | 0.46 | 0.51 | 0.28 | 2.49 % |
+| offset (stretch), sigma of 30 samples | at most 8 mV | 7.35 | | | | | 0.65 mV |
 
 The project's own rows give the following. hd3_slow_hot (ss at 85 C and
-1.62 V) is -59.9 dBc. f3db_die, the worst die trimmed half a local step
-away from 14 MHz, runs from 13.00 to 14.98 MHz at tt, 12.84 to 15.06 MHz at
-ss, 13.04 to 14.94 MHz at ff, 13.02 to 14.96 MHz at ss_rc_low and 12.89 to
-15.05 MHz at ff_rc_high, so it misses by 40 kHz at ss. The drawn core's own
-configuration (`signoff run signoff/bq2.toml`) passes DRC, LVS and its row,
-the extracted bq2's pole Q at code 8 (1.317 at tt, 1.305 at ss, 1.328 at
-ff, against 1.241 to 1.372), and ends in `SIGNOFF PASS`. Its layout is
-241,000 um^2 (doc/bq2_layout.png).
+1.62 V) is -58.0 dBc. f3db_die, the worst die trimmed half a local step
+away from 14 MHz, runs from 13.01 to 14.98 MHz at tt, 12.93 to 15.02 MHz at
+ss, 13.04 to 14.96 MHz at ff, 13.03 to 14.96 MHz at ss_rc_low and 12.94 to
+15.03 MHz at ff_rc_high, within 12.88 to 15.12 MHz at every corner. The
+drawn core's own configuration (`signoff run signoff/bq2.toml`) passes DRC,
+LVS and its row, the extracted bq2's pole Q at code 8 (1.320 at tt, 1.309
+at ss, 1.330 at ff, against 1.241 to 1.372), and ends in `SIGNOFF PASS`. Its layout is 241,400 um^2
+(doc/bq2_layout.png).
 
-bq1 runs at half the impedance of bq2: each of its cells is placed twice in
-parallel and its node capacitors are doubled, which halves its share of the
-output noise for 0.35 mW more supply power (doc/design_failures.md,
-entry 27). The offset stretch row reads 8.07 mV from its 30 fixed-seed
-samples. The same circuit gives 6.36 mV over 300 samples (`signoff sim
-signoff/suband.toml offset --corner tt --samples 300`), and the circuit
-before bq1 was doubled 6.72 mV there, so the 30-sample figure moved with
-the draw of the samples (doc/design_failures.md, entry 30).
+Three changes bought the noise and worst-die margins (doc/design_failures.md,
+entries 22, 27 and 29). bq1 runs at half the impedance of bq2: each of its
+cells is placed twice in parallel and its node capacitors are doubled, which
+halves its share of the output noise for about 0.35 mW more supply power.
+Every nbias unit is L=2 instead of L=4, so the tail sinks stay clear of
+triode at 85 C and 1.62 V. The trim ladder lifts its top three codes 1 %, so
+ss and ff_rc_high trim to code 13 and two codes are left at each end of every
+corner. The offset stretch row moves with the draw of its 30 fixed-seed
+samples: it read 8.07 mV with bq1 doubled and the L=4 units, where 300
+samples gave 6.36 mV (entry 30).
 
 The model (model/suband_model.sv) is real-number SystemVerilog run in Icarus
 Verilog. The model bench fits each section's pole frequency and Q and the

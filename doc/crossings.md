@@ -9,10 +9,10 @@ The crossings are the corners of the specification's ranges that the locked corn
 | crossing | models | temperature (C) | supply (V) | trimmed code |
 |---|---|---:|---:|---:|
 | reference | tt, typical res and cap | 27 | 1.8 | 8 |
-| slow cold | ss, res and cap high as in the locked ss corner | -40 | 1.62 | 14 |
+| slow cold | ss, res and cap high as in the locked ss corner | -40 | 1.62 | 13 |
 | fast hot, low supply | ff, res and cap low as in the locked ff corner | 85 | 1.62 | 2 |
 | ss, passives low | ss, res and cap low | -40 | 1.62 | 2 |
-| ff, passives high | ff, res and cap high | 85 | 1.98 | 14 |
+| ff, passives high | ff, res and cap high | 85 | 1.98 | 13 |
 
 ## 2. gm cell
 
@@ -20,18 +20,18 @@ The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own c
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| Gm (uS), code 0 | 115.0 | 103.6 | 127.0 | 136.2 | 99.4 |
-| Gm (uS), code 15 | 211.7 | 193.7 | 237.2 | 255.2 | 180.6 |
-| Gm (uS), trimmed code | 159.2 | 185.6 | 137.2 | 147.6 | 173.5 |
-| HD3 of the output current (dBc), code 0 | **-32.5 miss** | **-28.7 miss** | **-35.7 miss** | **-29.8 miss** | **-34.1 miss** |
-| HD3 of the output current (dBc), code 15 | **-43.6 miss** | -62.7 | **-24.3 miss** | **-33.9 miss** | -53.8 |
-| HD3 of the output current (dBc), trimmed code | **-44.5 miss** | -58.0 | **-38.1 miss** | **-31.8 miss** | -61.3 |
-| node swing (mV peak), code 0 | 282 | 227 | 344 | 355 | 228 |
-| node swing (mV peak), code 15 | 523 | 435 | 619 | 695 | 407 |
-| node swing (mV peak), trimmed code | 396 | 418 | 374 | 390 | 393 |
-| output common mode less vcmi (mV), code 0 | 0.4 | -11.1 | 6.6 | -11.7 | 12.7 |
-| output common mode less vcmi (mV), code 15 | -18.2 | -28.5 | -48.5 | -36.9 | 2.3 |
-| output common mode less vcmi (mV), trimmed code | -3.2 | -24.8 | 5.9 | -12.5 | 5.4 |
+| Gm (uS), code 0 | 115.2 | 103.0 | 127.1 | 135.4 | 100.1 |
+| Gm (uS), code 15 | 214.9 | 196.3 | 238.0 | 258.5 | 183.4 |
+| Gm (uS), trimmed code | 159.1 | 179.3 | 137.2 | 146.7 | 168.5 |
+| HD3 of the output current (dBc), code 0 | **-32.4 miss** | **-28.5 miss** | **-35.6 miss** | **-29.5 miss** | **-34.2 miss** |
+| HD3 of the output current (dBc), code 15 | **-42.3 miss** | -60.6 | **-23.6 miss** | **-33.2 miss** | -51.7 |
+| HD3 of the output current (dBc), trimmed code | **-44.4 miss** | -53.0 | **-38.0 miss** | **-31.5 miss** | -65.1 |
+| node swing (mV peak), code 0 | 282 | 225 | 345 | 353 | 230 |
+| node swing (mV peak), code 15 | 530 | 441 | 614 | 703 | 412 |
+| node swing (mV peak), trimmed code | 396 | 404 | 374 | 387 | 382 |
+| output common mode less vcmi (mV), code 0 | 0.3 | -11.7 | 6.9 | -12.4 | 13.1 |
+| output common mode less vcmi (mV), code 15 | -20.8 | -31.7 | -46.6 | -40.9 | 1.6 |
+| output common mode less vcmi (mV), trimmed code | -3.4 | -24.0 | 6.2 | -13.2 | 7.7 |
 
 ## 3. Common-mode loop
 
@@ -39,12 +39,12 @@ The loop of the same gm cell is broken at its pcm gate with the probe pair of th
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 24.21 | 21.05 | 21.71 | 21.66 | 26.48 |
-| loop gain at DC, code 15 | 9.15 | 11.37 | 2.70 | 9.27 | 9.43 |
-| loop gain at DC, trimmed code | 19.20 | 12.77 | 20.20 | 21.08 | 11.58 |
-| phase margin (deg), code 0 | 89.0 | 89.8 | 88.8 | 89.2 | 88.8 |
-| phase margin (deg), code 15 | 91.6 | 90.1 | 101.6 | 88.4 | 92.0 |
-| phase margin (deg), trimmed code | 89.0 | 90.0 | 88.8 | 89.1 | 90.9 |
+| loop gain at DC, code 0 | 23.64 | 20.54 | 21.24 | 21.14 | 25.82 |
+| loop gain at DC, code 15 | 8.49 | 10.83 | 2.51 | 8.83 | 8.59 |
+| loop gain at DC, trimmed code | 18.79 | 13.53 | 19.78 | 20.58 | 12.86 |
+| phase margin (deg), code 0 | 88.9 | 89.9 | 88.7 | 89.2 | 88.7 |
+| phase margin (deg), code 15 | 92.4 | 91.1 | 107.7 | 91.0 | 92.6 |
+| phase margin (deg), trimmed code | 89.1 | 90.3 | 88.8 | 89.2 | 90.4 |
 
 ## 4. Bias
 
@@ -52,18 +52,18 @@ The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Curren
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| core current (uA), code 0 | 2.47 | 1.88 | 3.22 | 2.65 | 2.28 |
-| core current (uA), code 15 | 17.12 | 11.41 | 25.23 | 18.39 | 15.06 |
-| core current (uA), trimmed code | 5.45 | 9.36 | 3.82 | 3.13 | 12.15 |
-| nbias current (uA), code 0 | 5.01 | 3.78 | 6.51 | 5.33 | 4.65 |
-| nbias current (uA), code 15 | 34.33 | 22.82 | 50.50 | 36.72 | 30.29 |
-| nbias current (uA), trimmed code | 10.98 | 18.72 | 7.70 | 6.28 | 24.46 |
-| pbias current (uA), code 0 | 9.99 | 7.42 | 12.96 | 10.46 | 9.39 |
-| pbias current (uA), code 15 | 67.77 | 44.64 | 98.02 | 71.57 | 60.30 |
-| pbias current (uA), trimmed code | 21.82 | 36.65 | 15.31 | 12.33 | 48.77 |
-| settling (us), code 0 | 6.93 | 9.10 | 5.89 | 6.97 | 6.93 |
-| settling (us), code 15 | 2.27 | 2.64 | 2.14 | 2.02 | 2.58 |
-| settling (us), trimmed code | 4.24 | 2.97 | 5.38 | 6.16 | 2.87 |
+| core current (uA), code 0 | 2.48 | 1.88 | 3.23 | 2.65 | 2.29 |
+| core current (uA), code 15 | 18.30 | 12.12 | 27.10 | 19.64 | 16.09 |
+| core current (uA), trimmed code | 5.44 | 8.10 | 3.82 | 3.13 | 10.40 |
+| nbias current (uA), code 0 | 5.01 | 3.78 | 6.52 | 5.33 | 4.66 |
+| nbias current (uA), code 15 | 36.70 | 24.24 | 54.26 | 39.24 | 32.36 |
+| nbias current (uA), trimmed code | 10.95 | 16.23 | 7.71 | 6.28 | 20.97 |
+| pbias current (uA), code 0 | 10.02 | 7.33 | 12.97 | 10.32 | 9.52 |
+| pbias current (uA), code 15 | 71.91 | 46.63 | 104.85 | 75.22 | 64.39 |
+| pbias current (uA), trimmed code | 21.71 | 31.27 | 15.29 | 12.15 | 41.94 |
+| settling (us), code 0 | 8.80 | 11.62 | 7.54 | 8.93 | 8.78 |
+| settling (us), code 15 | 2.88 | 3.33 | 2.68 | 2.55 | 3.29 |
+| settling (us), trimmed code | 5.50 | 4.22 | 6.91 | 7.92 | 4.07 |
 
 ## 5. Buffer
 
@@ -71,15 +71,15 @@ The followers take their inputs at the node common mode, two thirds of the suppl
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| gain (V/V), code 0 | 0.986 | 0.985 | 0.986 | 0.986 | 0.987 |
-| gain (V/V), code 15 | 0.983 | 0.983 | 0.958 | 0.979 | 0.985 |
-| gain (V/V), trimmed code | 0.986 | 0.984 | 0.986 | 0.986 | 0.986 |
-| output common mode (V), code 0 | 0.631 | 0.464 | 0.545 | 0.447 | 0.807 |
-| output common mode (V), code 15 | 0.479 | 0.355 | 0.346 | 0.311 | 0.653 |
-| output common mode (V), trimmed code | 0.581 | 0.370 | 0.534 | 0.439 | 0.676 |
-| HD3 (dBc), code 0 | -95.8 | -90.7 | -110.0 | -105.4 | -92.2 |
-| HD3 (dBc), code 15 | -95.0 | -87.9 | -62.2 | -75.5 | -107.9 |
-| HD3 (dBc), trimmed code | -117.0 | -91.2 | -113.2 | -107.3 | -111.4 |
+| gain (V/V), code 0 | 0.983 | 0.982 | 0.983 | 0.982 | 0.984 |
+| gain (V/V), code 15 | 0.979 | 0.979 | 0.962 | 0.974 | 0.981 |
+| gain (V/V), trimmed code | 0.983 | 0.981 | 0.983 | 0.982 | 0.983 |
+| output common mode (V), code 0 | 0.630 | 0.464 | 0.545 | 0.448 | 0.806 |
+| output common mode (V), code 15 | 0.472 | 0.351 | 0.335 | 0.306 | 0.645 |
+| output common mode (V), trimmed code | 0.581 | 0.382 | 0.534 | 0.439 | 0.692 |
+| HD3 (dBc), code 0 | -95.5 | -89.2 | -104.6 | -100.0 | -92.7 |
+| HD3 (dBc), code 15 | -97.2 | -91.8 | -68.8 | -79.9 | -108.2 |
+| HD3 (dBc), trimmed code | -128.5 | -98.9 | -114.2 | -106.9 | -114.6 |
 
 ## 6. Capacitor bank
 
@@ -99,14 +99,14 @@ A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every co
 
 The following figures miss.
 
-- reference, gm cell, code 0: HD3 -32.5 dBc above -46 dBc
-- reference, gm cell, code 8 (trimmed): HD3 -44.5 dBc above -46 dBc
-- reference, gm cell, code 15: HD3 -43.6 dBc above -46 dBc
-- slow cold, gm cell, code 0: HD3 -28.7 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 0: HD3 -35.7 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.1 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 15: HD3 -24.3 dBc above -46 dBc
-- ss, passives low, gm cell, code 0: HD3 -29.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.8 dBc above -46 dBc
-- ss, passives low, gm cell, code 15: HD3 -33.9 dBc above -46 dBc
-- ff, passives high, gm cell, code 0: HD3 -34.1 dBc above -46 dBc
+- reference, gm cell, code 0: HD3 -32.4 dBc above -46 dBc
+- reference, gm cell, code 8 (trimmed): HD3 -44.4 dBc above -46 dBc
+- reference, gm cell, code 15: HD3 -42.3 dBc above -46 dBc
+- slow cold, gm cell, code 0: HD3 -28.5 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 0: HD3 -35.6 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.0 dBc above -46 dBc
+- fast hot, low supply, gm cell, code 15: HD3 -23.6 dBc above -46 dBc
+- ss, passives low, gm cell, code 0: HD3 -29.5 dBc above -46 dBc
+- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.5 dBc above -46 dBc
+- ss, passives low, gm cell, code 15: HD3 -33.2 dBc above -46 dBc
+- ff, passives high, gm cell, code 0: HD3 -34.2 dBc above -46 dBc

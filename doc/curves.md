@@ -9,10 +9,10 @@ Each corner's code is the one that the shared trim search picks at 27 C and 1.8 
 | corner | models | temperature (C) | supply (V) | trimmed code |
 |---|---|---:|---:|---:|
 | tt | tt, res typ, cap typ | 27 | 1.8 | 8 |
-| ss | ss, res high, cap high | -40 | 1.62 | 14 |
+| ss | ss, res high, cap high | -40 | 1.62 | 13 |
 | ff | ff, res low, cap low | 85 | 1.98 | 2 |
 | ss_rc_low | ss, res low, cap low | -40 | 1.62 | 2 |
-| ff_rc_high | ff, res high, cap high | 85 | 1.98 | 14 |
+| ff_rc_high | ff, res high, cap high | 85 | 1.98 | 13 |
 
 ## 2. Frequency response
 
@@ -20,12 +20,12 @@ curve_response.png shows the differential gain of both ranges, wide solid and na
 
 | corner | range | -3 dB (MHz) | gain at 100 kHz (dB) | attenuation at 28 MHz (dB) | delay at 100 kHz (ns) | peak delay (ns) | at (MHz) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| tt | wide | 14.038 | -0.68 | 23.7 | 32.2 | 44.3 | 13.34 |
-| tt | narrow | 3.497 | -0.68 | 73.7 | 122.1 | 181.1 | 3.16 |
-| ss | wide | 14.427 | -0.62 | 21.5 | 30.2 | 39.6 | 14.13 |
-| ss | narrow | 3.572 | -0.62 | 72.5 | 118.6 | 173.9 | 3.16 |
-| ff | wide | 13.754 | -0.78 | 25.1 | 33.5 | 47.5 | 12.59 |
-| ff | narrow | 3.520 | -0.78 | 73.9 | 122.2 | 181.0 | 3.16 |
+| tt | wide | 14.155 | -0.72 | 23.6 | 32.0 | 44.5 | 13.34 |
+| tt | narrow | 3.503 | -0.72 | 73.7 | 122.0 | 181.4 | 3.16 |
+| ss | wide | 14.158 | -0.65 | 22.7 | 31.2 | 41.6 | 13.34 |
+| ss | narrow | 3.456 | -0.65 | 73.8 | 122.7 | 180.8 | 3.16 |
+| ff | wide | 13.946 | -0.84 | 24.7 | 33.1 | 47.3 | 12.59 |
+| ff | narrow | 3.548 | -0.84 | 73.7 | 121.3 | 180.3 | 3.16 |
 
 ## 3. Output noise
 
@@ -33,25 +33,23 @@ curve_noise.png shows the differential output noise density of the wide range fr
 
 | corner | code | at 1 MHz (nV/√Hz) | at 10 MHz (nV/√Hz) | 10 kHz to 14 MHz (uVrms) |
 |---|---:|---:|---:|---:|
-| tt | 8 | 76.1 | 92.7 | 321 |
-| ss | 14 | 76.2 | 86.8 | 309 |
-| ff | 2 | 80.2 | 100.2 | 342 |
-| ss_rc_low | 2 | 60.8 | 75.0 | 258 |
-| ff_rc_high | 14 | 98.7 | 116.0 | 407 |
-
-The total exceeds the noise row's limit of 400 uVrms at ff_rc_high (407 uVrms).
+| tt | 8 | 69.5 | 88.1 | 302 |
+| ss | 13 | 72.0 | 84.6 | 298 |
+| ff | 2 | 71.1 | 93.5 | 315 |
+| ss_rc_low | 2 | 54.3 | 70.3 | 238 |
+| ff_rc_high | 13 | 93.1 | 114.4 | 395 |
 
 ## 4. Third harmonic
 
 curve_hd3.png shows HD3 of a 3 MHz tone in the wide range against the measured differential output amplitude. As in the hd3 bench, each run scales its drive from the corner's own gain at 3 MHz to the requested amplitude, and the harmonic is read over 1 us to 2 us of a 2 us transient. The table below gives HD3 in dBc, with the measured amplitude in mVpp in parentheses.
 
-| requested (mVpp) | tt, code 8 | ss, code 14 | ff, code 2 |
+| requested (mVpp) | tt, code 8 | ss, code 13 | ff, code 2 |
 |---:|---:|---:|---:|
-| 50 | -68.5 (50) | -78.4 (50) | -62.6 (50) |
-| 100 | -55.9 (100) | -66.2 (100) | -49.7 (100) |
-| 200 | -43.3 (199) | -53.8 (200) | -37.0 (198) |
-| 300 | -35.5 (297) | -46.3 (299) | -29.2 (293) |
-| 400 | -29.6 (392) | -40.7 (398) | -23.5 (379) |
+| 50 | -68.3 (50) | -75.1 (50) | -62.7 (50) |
+| 100 | -55.8 (100) | -62.9 (100) | -49.8 (100) |
+| 200 | -43.2 (199) | -50.5 (200) | -37.1 (198) |
+| 300 | -35.4 (297) | -42.9 (299) | -29.2 (293) |
+| 400 | -29.4 (391) | -37.1 (397) | -23.6 (379) |
 
 ## 5. Trim curve
 
@@ -59,11 +57,11 @@ curve_trim.png shows the wide-range -3 dB frequency of every code at 27 C and 1.
 
 | corner | code 0 (MHz) | code 8 (MHz) | code 15 (MHz) | trimmed code | at the trimmed code (MHz) |
 |---|---:|---:|---:|---:|---:|
-| tt | 10.033 | 14.038 | 18.260 | 8 | 14.038 |
-| ss | 7.997 | 11.190 | 14.550 | 14 | 14.094 |
-| ff | 12.939 | 18.124 | 23.571 | 2 | 14.071 |
-| ss_rc_low | 12.927 | 18.059 | 23.274 | 2 | 14.043 |
-| ff_rc_high | 7.977 | 11.190 | 14.652 | 14 | 14.150 |
+| tt | 10.127 | 14.155 | 18.753 | 8 | 14.155 |
+| ss | 8.064 | 11.268 | 14.921 | 13 | 13.811 |
+| ff | 13.088 | 18.277 | 24.166 | 2 | 14.207 |
+| ss_rc_low | 13.036 | 18.196 | 23.936 | 2 | 14.154 |
+| ff_rc_high | 8.067 | 11.285 | 15.004 | 13 | 13.872 |
 
 ## 6. Failures
 

@@ -55,9 +55,9 @@ gives the buffer's output common mode from that run.
 
 | code | reference (tt, 27 C, 1.8 V) | slow cold (ss, -40 C, 1.62 V) | fast hot, low supply (ff, 85 C, 1.62 V) | ss, passives low (-40 C, 1.62 V) | ff, passives high (85 C, 1.98 V) |
 |---|---:|---:|---:|---:|---:|
-| 0 | 0.631 V | 0.464 V | 0.545 V | 0.447 V | 0.807 V |
-| 15 | 0.479 V | 0.355 V | 0.346 V | 0.311 V | 0.653 V |
-| trimmed | 0.581 V | 0.370 V | 0.534 V | 0.439 V | 0.676 V |
+| 0 | 0.630 V | 0.464 V | 0.545 V | 0.448 V | 0.806 V |
+| 15 | 0.472 V | 0.351 V | 0.335 V | 0.306 V | 0.645 V |
+| trimmed | 0.581 V | 0.382 V | 0.534 V | 0.439 V | 0.692 V |
 
 Supply ripple reaches both outputs as common mode at about 0.67 V/V below the
 4.5 MHz pole of the nodecm filter. No row of the specification limits it.
@@ -70,10 +70,10 @@ temperature and supply, which the table below lists.
 | corner | models | temperature | supply | trimmed code |
 |---|---|---:|---:|---:|
 | tt | tt, res and cap typical | 27 C | 1.8 V | 8 |
-| ss | ss, res and cap high | -40 C | 1.62 V | 14 |
+| ss | ss, res and cap high | -40 C | 1.62 V | 13 |
 | ff | ff, res and cap low | 85 C | 1.98 V | 2 |
 | ss_rc_low | ss, res and cap low | -40 C | 1.62 V | 2 |
-| ff_rc_high | ff, res and cap high | 85 C | 1.98 V | 14 |
+| ff_rc_high | ff, res and cap high | 85 C | 1.98 V | 13 |
 
 The values below are the worst value of each row at each corner (for the
 -3 dB rows, the range over temperature and supply), from the run of
@@ -88,29 +88,28 @@ bold.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | source |
 |---|---|---:|---:|---:|---:|---:|---|
-| function_typical: 28 MHz below 3 MHz tone (dB) | at least 20 | 23.7 | – | – | – | – | schematic, extracted core |
-| function: 28 MHz below 3 MHz tone (dB) | at least 20 | 23.7 | 21.5 | 25.2 | 24.2 | 23.2 | schematic, extracted core |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.36 to 14.71 | 13.13 to 14.87 | 13.43 to 14.68 | 13.37 to 14.69 | 13.23 to 14.93 | schematic, extracted core |
-| f3db_die (MHz), worst die trimmed half a step from 14 MHz, same range | 12.88 to 15.12 | 13.02 to 14.97 | **12.83 to 15.05, miss** | 13.07 to 14.92 | 13.04 to 14.96 | **12.86 to 15.05, miss** | schematic, extracted core |
-| range_ratio | 0.240 to 0.260 | 0.2491 | 0.2476 | 0.2559 | 0.2578 | 0.2452 | schematic, extracted core |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2491 to 0.2494 | – | – | – | – | schematic, extracted core |
-| atten_28mhz (dB) | at least 20 | 23.7 | 21.5 | 25.1 | 23.9 | 23.4 | schematic, extracted core |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 320.7 | 308.9 | 341.8 | 257.8 | **406.6, miss** | schematic, extracted core |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.3 | -53.8 | **-37.0, miss** | **-31.0, miss** | -61.1 | schematic, extracted core |
-| hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 | – | -59.8 | – | – | – | schematic, extracted core |
-| cm_phase_margin (deg) | at least 50 | 77.3 | 81.5 | 73.5 | 79.5 | 76.2 | schematic, extracted core |
-| startup (us), 1 us and 100 us ramps | at most 20 | 10.9 | 14.7 | 8.9 | 10.8 | 19.8 | schematic, extracted core |
-| power (mW) | at most 9 | 1.04 | – | – | – | – | schematic, extracted core |
-| bq2_q, code 8, wide range | 1.241 to 1.372 | 1.317 | 1.305 | 1.328 | – | – | extracted core |
-| model_agreement (%), wide-range -3 dB frequency | at most 3 | 0.35 | 0.12 | 0.36 | 0.47 | 0.16 | model against schematic with extracted core |
-| offset (mV), stretch, sigma of 30 samples | at most 8 | 6.23 | – | – | – | – | schematic, extracted core |
+| function_typical: 28 MHz below 3 MHz tone (dB) | at least 20 | 23.6 | – | – | – | – | schematic, extracted core |
+| function: 28 MHz below 3 MHz tone (dB) | at least 20 | 23.6 | 22.6 | 24.8 | 24.4 | 24.2 | schematic, extracted core |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.43 to 14.84 | 13.01 to 14.55 | 13.52 to 14.86 | 13.46 to 14.82 | 13.07 to 14.60 | schematic, extracted core |
+| f3db_die (MHz), worst die trimmed half a step from 14 MHz, same range | 12.88 to 15.12 | 13.01 to 14.98 | 12.93 to 15.02 | 13.04 to 14.96 | 13.03 to 14.96 | 12.94 to 15.03 | schematic, extracted core |
+| range_ratio | 0.240 to 0.260 | 0.2475 | 0.2441 | 0.2544 | 0.2562 | 0.2421 | schematic, extracted core |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2475 to 0.2480 | – | – | – | – | schematic, extracted core |
+| atten_28mhz (dB) | at least 20 | 23.6 | 22.7 | 24.7 | 24.0 | 24.2 | schematic, extracted core |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 301.6 | 297.6 | 314.8 | 238.4 | 394.6 | schematic, extracted core |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.2 | -50.5 | **-37.1, miss** | **-30.7, miss** | -57.9 | schematic, extracted core |
+| hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 | – | -58.0 | – | – | – | schematic, extracted core |
+| cm_phase_margin (deg) | at least 50 | 82.9 | 82.0 | 80.6 | 82.0 | 82.6 | schematic, extracted core |
+| startup (us), 1 us and 100 us ramps | at most 20 | 11.9 | 16.4 | 9.2 | 12.9 | 12.9 | schematic, extracted core |
+| power (mW) | at most 9 | 1.38 | – | – | – | – | schematic, extracted core |
+| bq2_q, code 8, wide range | 1.241 to 1.372 | 1.320 | 1.309 | 1.330 | – | – | extracted core |
+| model_agreement (%), wide-range -3 dB frequency | at most 3 | 0.43 | 0.32 | 0.46 | 0.51 | 0.28 | model against schematic with extracted core |
+| offset (mV), stretch, sigma of 30 samples | at most 8 | 7.35 | – | – | – | – | schematic, extracted core |
 
-Five cells miss. hd3 misses at ff and at ss_rc_low, which both trim to
-code 2, where the pair runs at its least current. f3db_die misses by 50 kHz
-at ss and by 20 kHz at ff_rc_high, which both trim to code 14, where the step
-is 3.7 %. The noise misses at ff_rc_high by 6.6 uVrms. Each miss is listed
-in `signoff/pending` with its reason and the attempts made on it
-(doc/design_failures.md).
+Two cells miss, both in the hd3 row, at ff and at ss_rc_low, which both
+trim to code 2, where the pair runs at its least current. The miss is
+listed in `signoff/pending` with its reason and the attempts made on it
+(doc/design_failures.md, entries 12 and 21). The noise row holds at
+ff_rc_high by 5.4 uVrms, the narrowest margin of the met rows.
 
 The noise row integrates the density of a `.noise` sweep of 20 points a
 decade from 10 kHz to 14 MHz, read past 14 MHz and interpolated there. An
@@ -125,7 +124,7 @@ from its layout, simulated in ngspice. Each corner is trimmed at 27 C and
 1.8 V and then run at its own temperature and supply, at the codes listed
 in section 3.
 
-The magnitude response of both ranges at tt (code 8), ss (code 14) and ff
+The magnitude response of both ranges at tt (code 8), ss (code 13) and ff
 (code 2) is shown below, the wide range solid and the narrow range dashed.
 
 ![magnitude response](curve_response.png)
@@ -136,12 +135,12 @@ The group delay of the same runs, taken from the AC phase, is shown below.
 
 The differential output noise density of the wide range at every corner and
 its trimmed code, from ngspice `.noise`, is shown below. ss_rc_low (code 2)
-and ff_rc_high (code 14) are dashed.
+and ff_rc_high (code 13) are dashed.
 
 ![output noise density](curve_noise.png)
 
 HD3 of a 3 MHz tone in the wide range against the differential output
-amplitude at tt (code 8), ss (code 14) and ff (code 2) is shown below.
+amplitude at tt (code 8), ss (code 13) and ff (code 2) is shown below.
 
 ![HD3 against amplitude](curve_hd3.png)
 
@@ -149,26 +148,26 @@ The key figures read off these curves are given below. Each is taken at the
 corner's own temperature and supply. A peak of the group delay is read at a
 point of the sweep, which has 40 points a decade.
 
-| figure | tt, code 8 | ss, code 14 | ff, code 2 |
+| figure | tt, code 8 | ss, code 13 | ff, code 2 |
 |---|---:|---:|---:|
-| -3 dB frequency, wide (MHz) | 14.038 | 14.427 | 13.754 |
-| -3 dB frequency, narrow (MHz) | 3.497 | 3.572 | 3.520 |
-| gain at 100 kHz (dB) | -0.68 | -0.62 | -0.78 |
-| attenuation at 28 MHz, wide (dB) | 23.7 | 21.5 | 25.1 |
-| group delay at 100 kHz, wide (ns) | 32.2 | 30.2 | 33.5 |
-| peak group delay, wide (ns) | 44.3 at 13.3 MHz | 39.6 at 14.1 MHz | 47.5 at 12.6 MHz |
-| group delay at 100 kHz, narrow (ns) | 122.1 | 118.6 | 122.2 |
-| peak group delay, narrow (ns) | 181.1 at 3.2 MHz | 173.9 at 3.2 MHz | 181.0 at 3.2 MHz |
-| noise density at 1 MHz, wide (nV/√Hz) | 76.1 | 76.2 | 80.2 |
-| noise density at 10 MHz, wide (nV/√Hz) | 92.7 | 86.8 | 100.2 |
-| HD3 at 50 mVpp (dBc) | -68.5 | -78.4 | -62.6 |
-| HD3 at 100 mVpp (dBc) | -55.9 | -66.2 | -49.7 |
-| HD3 at 200 mVpp (dBc) | -43.3 | -53.8 | -37.0 |
-| HD3 at 300 mVpp (dBc) | -35.5 | -46.3 | -29.2 |
-| HD3 at 400 mVpp requested (dBc) | -29.6 at 392 mVpp | -40.7 at 398 mVpp | -23.5 at 379 mVpp |
+| -3 dB frequency, wide (MHz) | 14.155 | 14.158 | 13.946 |
+| -3 dB frequency, narrow (MHz) | 3.503 | 3.456 | 3.548 |
+| gain at 100 kHz (dB) | -0.72 | -0.65 | -0.84 |
+| attenuation at 28 MHz, wide (dB) | 23.6 | 22.7 | 24.7 |
+| group delay at 100 kHz, wide (ns) | 32.0 | 31.2 | 33.1 |
+| peak group delay, wide (ns) | 44.5 at 13.3 MHz | 41.6 at 13.3 MHz | 47.3 at 12.6 MHz |
+| group delay at 100 kHz, narrow (ns) | 122.0 | 122.7 | 121.3 |
+| peak group delay, narrow (ns) | 181.4 at 3.2 MHz | 180.8 at 3.2 MHz | 180.3 at 3.2 MHz |
+| noise density at 1 MHz, wide (nV/√Hz) | 69.5 | 72.0 | 71.1 |
+| noise density at 10 MHz, wide (nV/√Hz) | 88.1 | 84.6 | 93.5 |
+| HD3 at 50 mVpp (dBc) | -68.3 | -75.1 | -62.7 |
+| HD3 at 100 mVpp (dBc) | -55.8 | -62.9 | -49.8 |
+| HD3 at 200 mVpp (dBc) | -43.2 | -50.5 | -37.1 |
+| HD3 at 300 mVpp (dBc) | -35.4 | -42.9 | -29.2 |
+| HD3 at 400 mVpp requested (dBc) | -29.4 at 391 mVpp | -37.1 at 397 mVpp | -23.6 at 379 mVpp |
 
-At ss_rc_low (code 2) and ff_rc_high (code 14) the noise density at 1 MHz is
-60.8 and 98.7 nV/√Hz (same run).
+At ss_rc_low (code 2) and ff_rc_high (code 13) the noise density at 1 MHz is
+54.3 and 93.1 nV/√Hz (same run).
 
 ## 5. Trim procedure
 
@@ -219,9 +218,9 @@ the extracted core, 27 C and 1.8 V).
 | ss_rc_low | 18.196 | +30.0 |
 | ff_rc_high | 11.285 | -19.4 |
 
-At each corner's own temperature and supply, code 8 gives 3.497 MHz at tt
-(27 C, 1.8 V), 2.780 MHz at ss (-40 C, 1.62 V) and 4.508 MHz at ff (85 C,
-1.98 V) in the narrow range, against 14.038, 11.360 and 17.671 MHz in the
+At each corner's own temperature and supply, code 8 gives 3.503 MHz at tt
+(27 C, 1.8 V), 2.768 MHz at ss (-40 C, 1.62 V) and 4.525 MHz at ff (85 C,
+1.98 V) in the narrow range, against 14.155, 11.391 and 17.835 MHz in the
 wide range (`make model`, transistor column of doc/model_tt.md,
 doc/model_ss.md and doc/model_ff.md, schematic with the extracted core).
 The narrow range at 27 C and 1.8 V over the corners is not in any record.
@@ -242,7 +241,7 @@ The same samples give a narrow over wide ratio of 0.24776 with a sigma of
 ## 7. Layout of the core
 
 bq2 is drawn with both of its capacitor arrays by a Magic script
-(layout/bq2.tcl, `make layout`), and its layout covers 241,000 um^2. The
+(layout/bq2.tcl, `make layout`), and its layout covers 241,400 um^2. The
 last `.ci/run` records DRC, LVS and the bq2_q row of the drawn core as
 passing (`signoff run signoff/bq2.toml`).
 
@@ -294,13 +293,13 @@ The fitted parameters and the agreement at each corner are given below, from the
 
 | corner | code | bq1 f0 (MHz) | bq1 Q | bq2 f0 (MHz) | bq2 Q | follower pole (MHz) | follower gain | model -3 dB (MHz) | transistors -3 dB (MHz) | difference (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 8 | 13.795 | 0.5361 | 14.697 | 1.3089 | 70.5 | 0.9859 | 13.989 | 14.038 | 0.35 |
-| ss | 14 | 14.429 | 0.5256 | 15.938 | 1.2645 | 109.1 | 0.9840 | 14.410 | 14.427 | 0.12 |
-| ff | 2 | 13.657 | 0.5422 | 14.026 | 1.3261 | 51.3 | 0.9861 | 13.704 | 13.754 | 0.36 |
-| ss_rc_low | 2 | 14.136 | 0.5454 | 14.434 | 1.3177 | 53.4 | 0.9849 | 14.148 | 14.216 | 0.47 |
-| ff_rc_high | 14 | 13.663 | 0.5226 | 15.069 | 1.2725 | 105.5 | 0.9854 | 13.643 | 13.664 | 0.16 |
+| tt | 8 | 13.862 | 0.5397 | 14.684 | 1.3115 | 70.7 | 0.9825 | 14.094 | 14.155 | 0.43 |
+| ss | 13 | 13.969 | 0.5303 | 15.332 | 1.2802 | 100.8 | 0.9806 | 14.114 | 14.158 | 0.32 |
+| ff | 2 | 13.809 | 0.5464 | 14.097 | 1.3274 | 51.9 | 0.9831 | 13.882 | 13.947 | 0.46 |
+| ss_rc_low | 2 | 14.137 | 0.5496 | 14.319 | 1.3192 | 53.2 | 0.9812 | 14.160 | 14.232 | 0.51 |
+| ff_rc_high | 13 | 13.313 | 0.5269 | 14.672 | 1.2840 | 97.7 | 0.9824 | 13.437 | 13.474 | 0.28 |
 
-The same runs give the narrow range within 0.12 % of the transistors at every corner (3.500 MHz against 3.497 MHz at tt).
+The same runs give the narrow range within 0.18 % of the transistors at every corner (3.504 MHz against 3.503 MHz at tt).
 
 `make model` fits every code in both ranges at one corner and records the model's magnitude, group delay and a 20 us step response (doc/model_tt.md, with doc/model_ss.md and doc/model_ff.md for the other process corners). At tt the trimmed code's group delay is 32.0 ns at 100 kHz and varies by 10.8 ns up to the 11.2 MHz channel edge of 22.4 MBd, and by 53.9 ns up to 2.8 MHz in the narrow range. The wide-range step response overshoots by 9.2 %.
 

@@ -227,7 +227,9 @@ code 15 carries about 4.6 times its trimmed g. A wide short tail has a large
 gm, and the split tails put their noise current straight into the output:
 at ff_rc_high the tails already give about half of the output noise. The
 pair stays at W=12 L=1 with the landed tails, and hd3 stays on
-signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
+signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc). With bq1 at
+half impedance and the nbias units at L=2 (entries 27 and 29), `.ci/run`
+reads -37.1 dBc and -30.7 dBc.
 
 ## 22. Two spare trim codes at each end
 
@@ -476,7 +478,10 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   which now trims to code 13 (step 3.86 %). The cost is noise, 392.9 uVrms
   at ff_rc_high against 372.3 uVrms with L=4, and hd3 at ss_rc_low 0.3 dB
   worse (-30.7 dBc, screened on the edited extraction). The 30-sample
-  offset sigma moved from 8.07 mV to 8.04 mV on the same draw.
+  offset sigma moved from 8.07 mV to 8.04 mV on the same draw. With the
+  refitted ladder of entry 22 as well, `.ci/run` gives f3db_die 12.93 MHz
+  at ss and 12.94 MHz at ff_rc_high (both at code 13), and 394.6 uVrms of
+  noise at ff_rc_high.
 
 ## 30. Offset stretch row over 8 mV at 30 samples
 
@@ -493,4 +498,7 @@ signoff/pending at ff (-37.0 dBc) and ss_rc_low (-31.0 dBc).
   its twin cells average their mismatch.
 - **Fix:** none in the circuit. The row is a stretch row, so signoff notes
   the miss instead of failing it, and signoff/pending can hold no row for
-  it; README.md and the datasheet state it with both figures.
+  it. With the nbias units at L=2 and bq2 redrawn (entry 29), `.ci/run`
+  reads 7.35 mV, where the edited extraction of the old layout read
+  8.04 mV: the redrawn layout's extraction is another netlist, and the
+  draw of each sample changes with it.
