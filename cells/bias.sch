@@ -368,7 +368,7 @@ C {devices/lab_pin.sym} 0 650 0 1 {name=l58 sig_type=std_logic lab=rb}
 N -20 600 -40 600 {lab=vss}
 C {devices/lab_pin.sym} -40 600 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {fixed part,
-7.13 kOhm} -40 680 0 0 0.25 0.25 {}
+6.86 kOhm} -40 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=Rx3
 W=2.85
 L=81.13
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 300 650 0 1 {name=l61 sig_type=std_logic lab=n3}
 N 280 600 260 600 {lab=vss}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {t3 span,
-9.16 kOhm} 260 680 0 0 0.25 0.25 {}
+9.40 kOhm} 260 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R32
 W=2.85
 L=14.42
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 600 650 0 1 {name=l64 sig_type=std_logic lab=a1}
 N 580 600 560 600 {lab=vss}
 C {devices/lab_pin.sym} 560 600 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {t2 part of t3 span,
-1.97 kOhm} 560 680 0 0 0.25 0.25 {}
+1.79 kOhm} 560 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R31
 W=2.85
 L=6.95
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 900 650 0 1 {name=l67 sig_type=std_logic lab=a2}
 N 880 600 860 600 {lab=vss}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {t1 part of t3 span,
-991 Ohm} 860 680 0 0 0.25 0.25 {}
+936 Ohm} 860 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R30
 W=2.85
 L=2.58
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 1200 650 0 1 {name=l70 sig_type=std_logic lab=a3}
 N 1180 600 1160 600 {lab=vss}
 C {devices/lab_pin.sym} 1160 600 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {t0 part of t3 span,
-498 Ohm} 1160 680 0 0 0.25 0.25 {}
+438 Ohm} 1160 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rx2
 W=2.85
 L=36.82
@@ -438,7 +438,7 @@ C {devices/lab_pin.sym} 0 950 0 1 {name=l73 sig_type=std_logic lab=n2}
 N -20 900 -40 900 {lab=vss}
 C {devices/lab_pin.sym} -40 900 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {t2 span,
-4.11 kOhm} -40 980 0 0 0.25 0.25 {}
+4.34 kOhm} -40 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=R21
 W=2.85
 L=2.64
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 300 950 0 1 {name=l76 sig_type=std_logic lab=b1}
 N 280 900 260 900 {lab=vss}
 C {devices/lab_pin.sym} 260 900 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {t1 part of t2 span,
-499 Ohm} 260 980 0 0 0.25 0.25 {}
+444 Ohm} 260 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=R20
 W=2.85
 L=0.50
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 600 950 0 1 {name=l79 sig_type=std_logic lab=b2}
 N 580 900 560 900 {lab=vss}
 C {devices/lab_pin.sym} 560 900 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {t0 part of t2 span,
-261 Ohm} 560 980 0 0 0.25 0.25 {}
+200 Ohm} 560 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=Rx1
 W=2.85
 L=16.87
@@ -480,7 +480,7 @@ C {devices/lab_pin.sym} 900 950 0 1 {name=l82 sig_type=std_logic lab=n1}
 N 880 900 860 900 {lab=vss}
 C {devices/lab_pin.sym} 860 900 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {t1 span,
-1.99 kOhm} 860 980 0 0 0.25 0.25 {}
+2.07 kOhm} 860 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rx0
 W=2.85
 L=8.15
@@ -494,7 +494,7 @@ C {devices/lab_pin.sym} 1200 950 0 1 {name=l85 sig_type=std_logic lab=n0}
 N 1180 900 1160 900 {lab=vss}
 C {devices/lab_pin.sym} 1160 900 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {t0 span,
-983 Ohm} 1160 980 0 0 0.25 0.25 {}
+1.07 kOhm} 1160 980 0 0 0.25 0.25 {}
 T {Rb runs from rb to vss. Each bit bypasses a span that also
 holds part of every lower bit, so the lower bits act less
 at high codes and every code step moves the corner by

@@ -219,8 +219,8 @@ C {devices/lab_pin.sym} -40 900 0 0 {name=l33 sig_type=std_logic lab=nbias}
 N 20 900 120 900 {lab=vss}
 C {devices/lab_pin.sym} 120 900 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {8 units of W=6 L=2: low VDSsat
-keeps them saturated at code 14,
-85 C, 1.62 V (worst die)} -40 980 0 0 0.25 0.25 {}
+keeps them saturated at the
+trimmed code, 85 C, 1.62 V} -40 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mt2
 W=48
 L=2
