@@ -127,7 +127,8 @@ otherwise.
        inversion about 20 times the current. Narrower pairs with wider tails
        met -40 dBc at ff but broke the top codes or raised the noise of the
        hot high-passive crossing above 400 uVrms (doc/design_failures.md,
-       entry 21). The pair is unchanged, and ff stays at -37.0 dBc.
+       entry 21). The pair is unchanged; `.ci/run` reads -37.1 dBc at ff
+       and -30.7 dBc at ss_rc_low.
      - hd3 at five corners, make crossings
    * - RV2
      - The passive crossings fail HD3: -31.3 dBc with slow transistors and
@@ -141,17 +142,20 @@ otherwise.
      - The -3 dB budget fails for a die trimmed half a step off.
      - serious
      - The project row f3db_die applies the simulated drift of the trimmed
-       code to 14 MHz moved by half the local step. The drift beyond the
-       resistor's own coefficient is not yet under 1.5 % at every corner.
+       code to 14 MHz moved by half the local step. With the nbias units at
+       L=2 it reads 12.93 MHz at ss and 12.94 MHz at ff_rc_high at worst,
+       within 12.88 to 15.12 MHz at every corner (doc/design_failures.md,
+       entry 29). The drift beyond the resistor's own coefficient is not
+       under 1.5 %: the drift bench prints -2.07 % (tt) to -2.84 % (ss).
      - f3db_die
    * - RV4
      - The trim range has no margin: ss trims to the top code.
      - serious
-     - Open. A ladder with 5 % steps puts every corner and crossing two codes
-       from either end (tt on 8, ss and ff_rc_high on 13, ff and ss_rc_low on
-       2), but code 15 of a low-passive die then carries about 150 uA a pair
-       device and latches or leaves the tails in triode at 1.62 V. The
-       landed ladder is kept (doc/design_failures.md, entry 22).
+     - A ladder with 5 % steps latched at code 15, and one with 4.5 % steps
+       cost the worst die its pass. With the nbias units at L=2 the ladder
+       lifts codes 13 to 15 by 1 %: `make trim` puts tt on 8, ss and
+       ff_rc_high on 13, ff and ss_rc_low on 2, two codes from either end at
+       every corner and crossing (doc/design_failures.md, entry 22).
      - make trim
    * - RV5
      - Common-mode loops at the top code: at ff, code 15 the return ratio of
