@@ -22,9 +22,18 @@ PLOTS    ?= 1
 
 export PDK_ROOT
 
-.PHONY: all netlist sch trim mc crossings curves headroom test unit signoff clean layout drc lvs pex png model
+.PHONY: all deps netlist sch trim mc crossings curves headroom test unit signoff clean layout drc lvs pex png model
 
 all: netlist
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+# Installs requirements.txt only where one of its packages does not import.
+deps:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null \
+	  || $(PYTHON) -m pip install -q -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -43,26 +52,26 @@ build/xschem/%.spice: cells/%.sch
 # Simulation
 # ------------------------------------------------------------------------------
 
-sch: netlist $(EXTRACTED)
+sch: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/sch.py --corner $(CORNER) --temp "$(TEMP)" --vdd "$(VDD)" --range $(RANGE) --trim "$(TRIM)"
 
-trim: netlist $(EXTRACTED)
+trim: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/trim_table.py --out doc/trim_table.md
 
-headroom: netlist $(EXTRACTED)
+headroom: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/headroom.py --out doc/headroom.md
 
-mc: netlist $(EXTRACTED)
+mc: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/mc.py --range $(RANGE) --samples $(SAMPLES) --out doc/mc.md
 
-crossings: netlist $(EXTRACTED)
+crossings: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/crossings.py --out doc/crossings.md
 
-curves: netlist $(EXTRACTED)
+curves: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/curves.py --out doc/curves.md
 
 # Fits every code in both ranges, so it runs well beyond CI's bench.
-model: netlist $(EXTRACTED)
+model: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/model_records.py --corner $(CORNER) --plots $(PLOTS) --out doc/model_$(CORNER).md
 
 # ------------------------------------------------------------------------------
@@ -71,10 +80,10 @@ model: netlist $(EXTRACTED)
 
 test: unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: deps netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

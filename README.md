@@ -97,8 +97,10 @@ with their reasons.
 The project needs these tools, which are installed on the machine that runs
 it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8
 and Icarus Verilog 13.0, with the sky130A PDK under `$PDK_ROOT`, python3 with
-numpy and pytest (matplotlib too for the plots of `make model` and `make
-curves`), and `signoff`, the project's sign-off command. Only a last line of
+pip, and `signoff`, the project's sign-off command. The Python packages that
+the benches, tests and plots import (numpy, pytest and matplotlib) are listed
+once in `requirements.txt`, and every make target that runs Python installs
+them first where one of them does not import (`make deps`). Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
