@@ -87,12 +87,12 @@ N 780 0 760 0 {lab=nref}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l11 sig_type=std_logic lab=nref}
 N 820 0 920 0 {lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {the pair device at twice
+T {the pair device at 1.5 times
 the pair current density} 760 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2
-W=8
+W=11.6
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,8 +111,8 @@ N 1180 0 1160 0 {lab=nref}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l15 sig_type=std_logic lab=nref}
 N 1220 0 1320 0 {lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {four times M1,
-so gm Rb is fixed} 1160 80 0 0 0.25 0.25 {}
+T {5.8 times M1: fixes g Rb,
+so r = g Rdeg near 1.5} 1160 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mc2
 W=8
 L=1
@@ -354,156 +354,191 @@ C {devices/lab_pin.sym} 3040 250 0 1 {name=l55 sig_type=std_logic lab=nref}
 N 3040 330 3040 350 {lab=vss}
 C {devices/lab_pin.sym} 3040 350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {estimated wire load} 3000 380 0 0 0.25 0.25 {}
-T {Trim ladder} -40 470 0 0 0.4 0.4 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rf
-W=2.85
-L=58.93
+T {Trim bridge} -40 470 0 0 0.4 0.4 {layer=8}
+T {Rb runs from rb to vss and copies the degeneration bridge of the gm cell
+branch for branch, each resistor two of its units and each switch half its
+width. Rb / Rdeg is then 4 at every code, so r = g Rdeg holds near 1.5 and
+every code adds the same conductance: Gm, and the corner, are linear in the code.} 760 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rbf1
+W=0.35
+L=3.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 0 570 0 550 {lab=n3}
-C {devices/lab_pin.sym} 0 550 0 1 {name=l57 sig_type=std_logic lab=n3}
-N 0 630 0 650 {lab=rb}
-C {devices/lab_pin.sym} 0 650 0 1 {name=l58 sig_type=std_logic lab=rb}
+N 0 570 0 550 {lab=rb}
+C {devices/lab_pin.sym} 0 550 0 1 {name=l300 sig_type=std_logic lab=rb}
+N 0 630 0 650 {lab=bfa1}
+C {devices/lab_pin.sym} 0 650 0 1 {name=l301 sig_type=std_logic lab=bfa1}
 N -20 600 -40 600 {lab=vss}
-C {devices/lab_pin.sym} -40 600 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {fixed part,
-6.86 kOhm} -40 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=Rx3
-W=2.85
-L=81.13
+C {devices/lab_pin.sym} -40 600 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {fixed part, two units
+of the gm cell's fixed
+half in series a side} -40 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=Rbf2
+W=0.35
+L=3.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 300 570 300 550 {lab=a1}
-C {devices/lab_pin.sym} 300 550 0 1 {name=l60 sig_type=std_logic lab=a1}
-N 300 630 300 650 {lab=n3}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l61 sig_type=std_logic lab=n3}
+N 300 570 300 550 {lab=bfa1}
+C {devices/lab_pin.sym} 300 550 0 1 {name=l303 sig_type=std_logic lab=bfa1}
+N 300 630 300 650 {lab=bmid}
+C {devices/lab_pin.sym} 300 650 0 1 {name=l304 sig_type=std_logic lab=bmid}
 N 280 600 260 600 {lab=vss}
-C {devices/lab_pin.sym} 260 600 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {t3 span,
-9.40 kOhm} 260 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R32
-W=2.85
-L=14.42
+C {devices/lab_pin.sym} 260 600 0 0 {name=l305 sig_type=std_logic lab=vss}
+T {matches Rbf1} 260 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=Rbf3
+W=0.35
+L=3.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 600 570 600 550 {lab=a2}
-C {devices/lab_pin.sym} 600 550 0 1 {name=l63 sig_type=std_logic lab=a2}
-N 600 630 600 650 {lab=a1}
-C {devices/lab_pin.sym} 600 650 0 1 {name=l64 sig_type=std_logic lab=a1}
+N 600 570 600 550 {lab=bmid}
+C {devices/lab_pin.sym} 600 550 0 1 {name=l306 sig_type=std_logic lab=bmid}
+N 600 630 600 650 {lab=bfb1}
+C {devices/lab_pin.sym} 600 650 0 1 {name=l307 sig_type=std_logic lab=bfb1}
 N 580 600 560 600 {lab=vss}
-C {devices/lab_pin.sym} 560 600 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {t2 part of t3 span,
-1.79 kOhm} 560 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R31
-W=2.85
-L=6.95
+C {devices/lab_pin.sym} 560 600 0 0 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=Rbf4
+W=0.35
+L=3.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 900 570 900 550 {lab=a3}
-C {devices/lab_pin.sym} 900 550 0 1 {name=l66 sig_type=std_logic lab=a3}
-N 900 630 900 650 {lab=a2}
-C {devices/lab_pin.sym} 900 650 0 1 {name=l67 sig_type=std_logic lab=a2}
+N 900 570 900 550 {lab=bfb1}
+C {devices/lab_pin.sym} 900 550 0 1 {name=l309 sig_type=std_logic lab=bfb1}
+N 900 630 900 650 {lab=vss}
+C {devices/lab_pin.sym} 900 650 0 1 {name=l310 sig_type=std_logic lab=vss}
 N 880 600 860 600 {lab=vss}
-C {devices/lab_pin.sym} 860 600 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {t1 part of t3 span,
-936 Ohm} 860 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R30
-W=2.85
-L=2.58
+C {devices/lab_pin.sym} 860 600 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rb3p1
+W=0.35
+L=8.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 1200 570 1200 550 {lab=n2}
-C {devices/lab_pin.sym} 1200 550 0 1 {name=l69 sig_type=std_logic lab=n2}
-N 1200 630 1200 650 {lab=a3}
-C {devices/lab_pin.sym} 1200 650 0 1 {name=l70 sig_type=std_logic lab=a3}
-N 1180 600 1160 600 {lab=vss}
-C {devices/lab_pin.sym} 1160 600 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {t0 part of t3 span,
-438 Ohm} 1160 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rx2
-W=2.85
-L=36.82
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 0 870 0 850 {lab=b1}
-C {devices/lab_pin.sym} 0 850 0 1 {name=l72 sig_type=std_logic lab=b1}
-N 0 930 0 950 {lab=n2}
-C {devices/lab_pin.sym} 0 950 0 1 {name=l73 sig_type=std_logic lab=n2}
+N 0 870 0 850 {lab=rb}
+C {devices/lab_pin.sym} 0 850 0 1 {name=l312 sig_type=std_logic lab=rb}
+N 0 930 0 950 {lab=b3p1}
+C {devices/lab_pin.sym} 0 950 0 1 {name=l313 sig_type=std_logic lab=b3p1}
 N -20 900 -40 900 {lab=vss}
-C {devices/lab_pin.sym} -40 900 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {t2 span,
-4.34 kOhm} -40 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=R21
-W=2.85
-L=2.64
+C {devices/lab_pin.sym} -40 900 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {t3 branch, two gm units
+a side: Rb is four times
+Rdeg at every code} -40 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=Rb3p2
+W=0.35
+L=8.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 300 870 300 850 {lab=b2}
-C {devices/lab_pin.sym} 300 850 0 1 {name=l75 sig_type=std_logic lab=b2}
-N 300 930 300 950 {lab=b1}
-C {devices/lab_pin.sym} 300 950 0 1 {name=l76 sig_type=std_logic lab=b1}
+N 300 870 300 850 {lab=b3p1}
+C {devices/lab_pin.sym} 300 850 0 1 {name=l315 sig_type=std_logic lab=b3p1}
+N 300 930 300 950 {lab=b3a}
+C {devices/lab_pin.sym} 300 950 0 1 {name=l316 sig_type=std_logic lab=b3a}
 N 280 900 260 900 {lab=vss}
-C {devices/lab_pin.sym} 260 900 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {t1 part of t2 span,
-444 Ohm} 260 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=R20
-W=2.85
-L=0.50
+C {devices/lab_pin.sym} 260 900 0 0 {name=l317 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=Mbsw3
+W=4.0
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 620 870 620 850 {lab=b3a}
+C {devices/lab_pin.sym} 620 850 0 1 {name=l318 sig_type=std_logic lab=b3a}
+N 620 930 620 950 {lab=b3b}
+C {devices/lab_pin.sym} 620 950 0 1 {name=l319 sig_type=std_logic lab=b3b}
+N 580 900 560 900 {lab=t3}
+C {devices/lab_pin.sym} 560 900 0 0 {name=l320 sig_type=std_logic lab=t3}
+N 620 900 720 900 {lab=vss}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l321 sig_type=std_logic lab=vss}
+T {half the gm cell's t3 switch
+for twice its branch} 560 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=Rb3n1
+W=0.35
+L=8.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 600 870 600 850 {lab=n1}
-C {devices/lab_pin.sym} 600 850 0 1 {name=l78 sig_type=std_logic lab=n1}
-N 600 930 600 950 {lab=b2}
-C {devices/lab_pin.sym} 600 950 0 1 {name=l79 sig_type=std_logic lab=b2}
-N 580 900 560 900 {lab=vss}
-C {devices/lab_pin.sym} 560 900 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {t0 part of t2 span,
-200 Ohm} 560 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=Rx1
-W=2.85
-L=16.87
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 900 870 900 850 {lab=n0}
-C {devices/lab_pin.sym} 900 850 0 1 {name=l81 sig_type=std_logic lab=n0}
-N 900 930 900 950 {lab=n1}
-C {devices/lab_pin.sym} 900 950 0 1 {name=l82 sig_type=std_logic lab=n1}
+N 900 870 900 850 {lab=b3b}
+C {devices/lab_pin.sym} 900 850 0 1 {name=l322 sig_type=std_logic lab=b3b}
+N 900 930 900 950 {lab=b3n1}
+C {devices/lab_pin.sym} 900 950 0 1 {name=l323 sig_type=std_logic lab=b3n1}
 N 880 900 860 900 {lab=vss}
-C {devices/lab_pin.sym} 860 900 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {t1 span,
-2.07 kOhm} 860 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rx0
-W=2.85
-L=8.15
+C {devices/lab_pin.sym} 860 900 0 0 {name=l324 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rb3n2
+W=0.35
+L=8.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 1200 870 1200 850 {lab=vss}
-C {devices/lab_pin.sym} 1200 850 0 1 {name=l84 sig_type=std_logic lab=vss}
-N 1200 930 1200 950 {lab=n0}
-C {devices/lab_pin.sym} 1200 950 0 1 {name=l85 sig_type=std_logic lab=n0}
+N 1200 870 1200 850 {lab=b3n1}
+C {devices/lab_pin.sym} 1200 850 0 1 {name=l325 sig_type=std_logic lab=b3n1}
+N 1200 930 1200 950 {lab=vss}
+C {devices/lab_pin.sym} 1200 950 0 1 {name=l326 sig_type=std_logic lab=vss}
 N 1180 900 1160 900 {lab=vss}
-C {devices/lab_pin.sym} 1160 900 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {t0 span,
-1.07 kOhm} 1160 980 0 0 0.25 0.25 {}
-T {Rb runs from rb to vss. Each bit bypasses a span that also
-holds part of every lower bit, so the lower bits act less
-at high codes and every code step moves the corner by
-about 4 %.} 1560 560 0 0 0.25 0.25 {}
-T {Bypass switches} -40 1070 0 0 0.4 0.4 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Msw3
-W=100
+C {devices/lab_pin.sym} 1160 900 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rb2p1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 0 1170 0 1150 {lab=rb}
+C {devices/lab_pin.sym} 0 1150 0 1 {name=l328 sig_type=std_logic lab=rb}
+N 0 1230 0 1250 {lab=b2p1}
+C {devices/lab_pin.sym} 0 1250 0 1 {name=l329 sig_type=std_logic lab=b2p1}
+N -20 1200 -40 1200 {lab=vss}
+C {devices/lab_pin.sym} -40 1200 0 0 {name=l330 sig_type=std_logic lab=vss}
+T {t2 branch, four units a side} -40 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=Rb2p2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 300 1170 300 1150 {lab=b2p1}
+C {devices/lab_pin.sym} 300 1150 0 1 {name=l331 sig_type=std_logic lab=b2p1}
+N 300 1230 300 1250 {lab=b2p2}
+C {devices/lab_pin.sym} 300 1250 0 1 {name=l332 sig_type=std_logic lab=b2p2}
+N 280 1200 260 1200 {lab=vss}
+C {devices/lab_pin.sym} 260 1200 0 0 {name=l333 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=Rb2p3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 600 1170 600 1150 {lab=b2p2}
+C {devices/lab_pin.sym} 600 1150 0 1 {name=l334 sig_type=std_logic lab=b2p2}
+N 600 1230 600 1250 {lab=b2p3}
+C {devices/lab_pin.sym} 600 1250 0 1 {name=l335 sig_type=std_logic lab=b2p3}
+N 580 1200 560 1200 {lab=vss}
+C {devices/lab_pin.sym} 560 1200 0 0 {name=l336 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=Rb2p4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 900 1170 900 1150 {lab=b2p3}
+C {devices/lab_pin.sym} 900 1150 0 1 {name=l337 sig_type=std_logic lab=b2p3}
+N 900 1230 900 1250 {lab=b2a}
+C {devices/lab_pin.sym} 900 1250 0 1 {name=l338 sig_type=std_logic lab=b2a}
+N 880 1200 860 1200 {lab=vss}
+C {devices/lab_pin.sym} 860 1200 0 0 {name=l339 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mbsw2
+W=2.0
 L=0.15
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -514,93 +549,164 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 1170 20 1150 {lab=n3}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l87 sig_type=std_logic lab=n3}
-N 20 1230 20 1250 {lab=n2}
-C {devices/lab_pin.sym} 20 1250 0 1 {name=l88 sig_type=std_logic lab=n2}
-N -20 1200 -40 1200 {lab=t3}
-C {devices/lab_pin.sym} -40 1200 0 0 {name=l89 sig_type=std_logic lab=t3}
-N 20 1200 120 1200 {lab=vss}
-C {devices/lab_pin.sym} 120 1200 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {bypasses the t3 span, W=100
-so four in series stay near
-0.5 % of the smallest Rb} -40 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=Msw32
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 420 1170 420 1150 {lab=a1}
-C {devices/lab_pin.sym} 420 1150 0 1 {name=l91 sig_type=std_logic lab=a1}
-N 420 1230 420 1250 {lab=a2}
-C {devices/lab_pin.sym} 420 1250 0 1 {name=l92 sig_type=std_logic lab=a2}
-N 380 1200 360 1200 {lab=t2}
-C {devices/lab_pin.sym} 360 1200 0 0 {name=l93 sig_type=std_logic lab=t2}
-N 420 1200 520 1200 {lab=vss}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {bypasses R32,
-same size as Msw3} 360 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=Msw31
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 820 1170 820 1150 {lab=a2}
-C {devices/lab_pin.sym} 820 1150 0 1 {name=l95 sig_type=std_logic lab=a2}
-N 820 1230 820 1250 {lab=a3}
-C {devices/lab_pin.sym} 820 1250 0 1 {name=l96 sig_type=std_logic lab=a3}
-N 780 1200 760 1200 {lab=t1}
-C {devices/lab_pin.sym} 760 1200 0 0 {name=l97 sig_type=std_logic lab=t1}
-N 820 1200 920 1200 {lab=vss}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {bypasses R31,
-same size as Msw3} 760 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Msw30
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1220 1170 1220 1150 {lab=a3}
-C {devices/lab_pin.sym} 1220 1150 0 1 {name=l99 sig_type=std_logic lab=a3}
-N 1220 1230 1220 1250 {lab=n2}
-C {devices/lab_pin.sym} 1220 1250 0 1 {name=l100 sig_type=std_logic lab=n2}
-N 1180 1200 1160 1200 {lab=t0}
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l101 sig_type=std_logic lab=t0}
+N 1220 1170 1220 1150 {lab=b2a}
+C {devices/lab_pin.sym} 1220 1150 0 1 {name=l340 sig_type=std_logic lab=b2a}
+N 1220 1230 1220 1250 {lab=b2b}
+C {devices/lab_pin.sym} 1220 1250 0 1 {name=l341 sig_type=std_logic lab=b2b}
+N 1180 1200 1160 1200 {lab=t2}
+C {devices/lab_pin.sym} 1160 1200 0 0 {name=l342 sig_type=std_logic lab=t2}
 N 1220 1200 1320 1200 {lab=vss}
-C {devices/lab_pin.sym} 1320 1200 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {bypasses R30,
-same size as Msw3} 1160 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=Msw2
-W=100
+C {devices/lab_pin.sym} 1320 1200 0 1 {name=l343 sig_type=std_logic lab=vss}
+T {half the gm cell's t2 switch} 1160 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=Rb2n1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1500 1170 1500 1150 {lab=b2b}
+C {devices/lab_pin.sym} 1500 1150 0 1 {name=l344 sig_type=std_logic lab=b2b}
+N 1500 1230 1500 1250 {lab=b2n1}
+C {devices/lab_pin.sym} 1500 1250 0 1 {name=l345 sig_type=std_logic lab=b2n1}
+N 1480 1200 1460 1200 {lab=vss}
+C {devices/lab_pin.sym} 1460 1200 0 0 {name=l346 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=Rb2n2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1800 1170 1800 1150 {lab=b2n1}
+C {devices/lab_pin.sym} 1800 1150 0 1 {name=l347 sig_type=std_logic lab=b2n1}
+N 1800 1230 1800 1250 {lab=b2n2}
+C {devices/lab_pin.sym} 1800 1250 0 1 {name=l348 sig_type=std_logic lab=b2n2}
+N 1780 1200 1760 1200 {lab=vss}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l349 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=Rb2n3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2100 1170 2100 1150 {lab=b2n2}
+C {devices/lab_pin.sym} 2100 1150 0 1 {name=l350 sig_type=std_logic lab=b2n2}
+N 2100 1230 2100 1250 {lab=b2n3}
+C {devices/lab_pin.sym} 2100 1250 0 1 {name=l351 sig_type=std_logic lab=b2n3}
+N 2080 1200 2060 1200 {lab=vss}
+C {devices/lab_pin.sym} 2060 1200 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1200 0 0 {name=Rb2n4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2400 1170 2400 1150 {lab=b2n3}
+C {devices/lab_pin.sym} 2400 1150 0 1 {name=l353 sig_type=std_logic lab=b2n3}
+N 2400 1230 2400 1250 {lab=vss}
+C {devices/lab_pin.sym} 2400 1250 0 1 {name=l354 sig_type=std_logic lab=vss}
+N 2380 1200 2360 1200 {lab=vss}
+C {devices/lab_pin.sym} 2360 1200 0 0 {name=l355 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=Rb1p1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 0 1470 0 1450 {lab=rb}
+C {devices/lab_pin.sym} 0 1450 0 1 {name=l356 sig_type=std_logic lab=rb}
+N 0 1530 0 1550 {lab=b1p1}
+C {devices/lab_pin.sym} 0 1550 0 1 {name=l357 sig_type=std_logic lab=b1p1}
+N -20 1500 -40 1500 {lab=vss}
+C {devices/lab_pin.sym} -40 1500 0 0 {name=l358 sig_type=std_logic lab=vss}
+T {t1 branch, eight units a side} -40 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=Rb1p2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 300 1470 300 1450 {lab=b1p1}
+C {devices/lab_pin.sym} 300 1450 0 1 {name=l359 sig_type=std_logic lab=b1p1}
+N 300 1530 300 1550 {lab=b1p2}
+C {devices/lab_pin.sym} 300 1550 0 1 {name=l360 sig_type=std_logic lab=b1p2}
+N 280 1500 260 1500 {lab=vss}
+C {devices/lab_pin.sym} 260 1500 0 0 {name=l361 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=Rb1p3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 600 1470 600 1450 {lab=b1p2}
+C {devices/lab_pin.sym} 600 1450 0 1 {name=l362 sig_type=std_logic lab=b1p2}
+N 600 1530 600 1550 {lab=b1p3}
+C {devices/lab_pin.sym} 600 1550 0 1 {name=l363 sig_type=std_logic lab=b1p3}
+N 580 1500 560 1500 {lab=vss}
+C {devices/lab_pin.sym} 560 1500 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=Rb1p4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 900 1470 900 1450 {lab=b1p3}
+C {devices/lab_pin.sym} 900 1450 0 1 {name=l365 sig_type=std_logic lab=b1p3}
+N 900 1530 900 1550 {lab=b1p4}
+C {devices/lab_pin.sym} 900 1550 0 1 {name=l366 sig_type=std_logic lab=b1p4}
+N 880 1500 860 1500 {lab=vss}
+C {devices/lab_pin.sym} 860 1500 0 0 {name=l367 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=Rb1p5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1200 1470 1200 1450 {lab=b1p4}
+C {devices/lab_pin.sym} 1200 1450 0 1 {name=l368 sig_type=std_logic lab=b1p4}
+N 1200 1530 1200 1550 {lab=b1p5}
+C {devices/lab_pin.sym} 1200 1550 0 1 {name=l369 sig_type=std_logic lab=b1p5}
+N 1180 1500 1160 1500 {lab=vss}
+C {devices/lab_pin.sym} 1160 1500 0 0 {name=l370 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 1500 0 0 {name=Rb1p6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1500 1470 1500 1450 {lab=b1p5}
+C {devices/lab_pin.sym} 1500 1450 0 1 {name=l371 sig_type=std_logic lab=b1p5}
+N 1500 1530 1500 1550 {lab=b1p6}
+C {devices/lab_pin.sym} 1500 1550 0 1 {name=l372 sig_type=std_logic lab=b1p6}
+N 1480 1500 1460 1500 {lab=vss}
+C {devices/lab_pin.sym} 1460 1500 0 0 {name=l373 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=Rb1p7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1800 1470 1800 1450 {lab=b1p6}
+C {devices/lab_pin.sym} 1800 1450 0 1 {name=l374 sig_type=std_logic lab=b1p6}
+N 1800 1530 1800 1550 {lab=b1p7}
+C {devices/lab_pin.sym} 1800 1550 0 1 {name=l375 sig_type=std_logic lab=b1p7}
+N 1780 1500 1760 1500 {lab=vss}
+C {devices/lab_pin.sym} 1760 1500 0 0 {name=l376 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=Rb1p8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2100 1470 2100 1450 {lab=b1p7}
+C {devices/lab_pin.sym} 2100 1450 0 1 {name=l377 sig_type=std_logic lab=b1p7}
+N 2100 1530 2100 1550 {lab=b1a}
+C {devices/lab_pin.sym} 2100 1550 0 1 {name=l378 sig_type=std_logic lab=b1a}
+N 2080 1500 2060 1500 {lab=vss}
+C {devices/lab_pin.sym} 2060 1500 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mbsw1
+W=1.0
 L=0.15
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -611,20 +717,308 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1620 1170 1620 1150 {lab=n2}
-C {devices/lab_pin.sym} 1620 1150 0 1 {name=l103 sig_type=std_logic lab=n2}
-N 1620 1230 1620 1250 {lab=n1}
-C {devices/lab_pin.sym} 1620 1250 0 1 {name=l104 sig_type=std_logic lab=n1}
-N 1580 1200 1560 1200 {lab=t2}
-C {devices/lab_pin.sym} 1560 1200 0 0 {name=l105 sig_type=std_logic lab=t2}
-N 1620 1200 1720 1200 {lab=vss}
-C {devices/lab_pin.sym} 1720 1200 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {bypasses the t2 span,
-same size as Msw3} 1560 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Msw21
-W=100
+N 2420 1470 2420 1450 {lab=b1a}
+C {devices/lab_pin.sym} 2420 1450 0 1 {name=l380 sig_type=std_logic lab=b1a}
+N 2420 1530 2420 1550 {lab=b1b}
+C {devices/lab_pin.sym} 2420 1550 0 1 {name=l381 sig_type=std_logic lab=b1b}
+N 2380 1500 2360 1500 {lab=t1}
+C {devices/lab_pin.sym} 2360 1500 0 0 {name=l382 sig_type=std_logic lab=t1}
+N 2420 1500 2520 1500 {lab=vss}
+C {devices/lab_pin.sym} 2520 1500 0 1 {name=l383 sig_type=std_logic lab=vss}
+T {half the gm cell's t1 switch} 2360 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 1500 0 0 {name=Rb1n1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2700 1470 2700 1450 {lab=b1b}
+C {devices/lab_pin.sym} 2700 1450 0 1 {name=l384 sig_type=std_logic lab=b1b}
+N 2700 1530 2700 1550 {lab=b1n1}
+C {devices/lab_pin.sym} 2700 1550 0 1 {name=l385 sig_type=std_logic lab=b1n1}
+N 2680 1500 2660 1500 {lab=vss}
+C {devices/lab_pin.sym} 2660 1500 0 0 {name=l386 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 1500 0 0 {name=Rb1n2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3000 1470 3000 1450 {lab=b1n1}
+C {devices/lab_pin.sym} 3000 1450 0 1 {name=l387 sig_type=std_logic lab=b1n1}
+N 3000 1530 3000 1550 {lab=b1n2}
+C {devices/lab_pin.sym} 3000 1550 0 1 {name=l388 sig_type=std_logic lab=b1n2}
+N 2980 1500 2960 1500 {lab=vss}
+C {devices/lab_pin.sym} 2960 1500 0 0 {name=l389 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 1500 0 0 {name=Rb1n3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3300 1470 3300 1450 {lab=b1n2}
+C {devices/lab_pin.sym} 3300 1450 0 1 {name=l390 sig_type=std_logic lab=b1n2}
+N 3300 1530 3300 1550 {lab=b1n3}
+C {devices/lab_pin.sym} 3300 1550 0 1 {name=l391 sig_type=std_logic lab=b1n3}
+N 3280 1500 3260 1500 {lab=vss}
+C {devices/lab_pin.sym} 3260 1500 0 0 {name=l392 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 1500 0 0 {name=Rb1n4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3600 1470 3600 1450 {lab=b1n3}
+C {devices/lab_pin.sym} 3600 1450 0 1 {name=l393 sig_type=std_logic lab=b1n3}
+N 3600 1530 3600 1550 {lab=b1n4}
+C {devices/lab_pin.sym} 3600 1550 0 1 {name=l394 sig_type=std_logic lab=b1n4}
+N 3580 1500 3560 1500 {lab=vss}
+C {devices/lab_pin.sym} 3560 1500 0 0 {name=l395 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3900 1500 0 0 {name=Rb1n5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3900 1470 3900 1450 {lab=b1n4}
+C {devices/lab_pin.sym} 3900 1450 0 1 {name=l396 sig_type=std_logic lab=b1n4}
+N 3900 1530 3900 1550 {lab=b1n5}
+C {devices/lab_pin.sym} 3900 1550 0 1 {name=l397 sig_type=std_logic lab=b1n5}
+N 3880 1500 3860 1500 {lab=vss}
+C {devices/lab_pin.sym} 3860 1500 0 0 {name=l398 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 1500 0 0 {name=Rb1n6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4200 1470 4200 1450 {lab=b1n5}
+C {devices/lab_pin.sym} 4200 1450 0 1 {name=l399 sig_type=std_logic lab=b1n5}
+N 4200 1530 4200 1550 {lab=b1n6}
+C {devices/lab_pin.sym} 4200 1550 0 1 {name=l400 sig_type=std_logic lab=b1n6}
+N 4180 1500 4160 1500 {lab=vss}
+C {devices/lab_pin.sym} 4160 1500 0 0 {name=l401 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4500 1500 0 0 {name=Rb1n7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4500 1470 4500 1450 {lab=b1n6}
+C {devices/lab_pin.sym} 4500 1450 0 1 {name=l402 sig_type=std_logic lab=b1n6}
+N 4500 1530 4500 1550 {lab=b1n7}
+C {devices/lab_pin.sym} 4500 1550 0 1 {name=l403 sig_type=std_logic lab=b1n7}
+N 4480 1500 4460 1500 {lab=vss}
+C {devices/lab_pin.sym} 4460 1500 0 0 {name=l404 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4800 1500 0 0 {name=Rb1n8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4800 1470 4800 1450 {lab=b1n7}
+C {devices/lab_pin.sym} 4800 1450 0 1 {name=l405 sig_type=std_logic lab=b1n7}
+N 4800 1530 4800 1550 {lab=vss}
+C {devices/lab_pin.sym} 4800 1550 0 1 {name=l406 sig_type=std_logic lab=vss}
+N 4780 1500 4760 1500 {lab=vss}
+C {devices/lab_pin.sym} 4760 1500 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rb0p1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 0 1770 0 1750 {lab=rb}
+C {devices/lab_pin.sym} 0 1750 0 1 {name=l408 sig_type=std_logic lab=rb}
+N 0 1830 0 1850 {lab=b0p1}
+C {devices/lab_pin.sym} 0 1850 0 1 {name=l409 sig_type=std_logic lab=b0p1}
+N -20 1800 -40 1800 {lab=vss}
+C {devices/lab_pin.sym} -40 1800 0 0 {name=l410 sig_type=std_logic lab=vss}
+T {t0 branch, sixteen units a side} -40 1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1800 0 0 {name=Rb0p2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 300 1770 300 1750 {lab=b0p1}
+C {devices/lab_pin.sym} 300 1750 0 1 {name=l411 sig_type=std_logic lab=b0p1}
+N 300 1830 300 1850 {lab=b0p2}
+C {devices/lab_pin.sym} 300 1850 0 1 {name=l412 sig_type=std_logic lab=b0p2}
+N 280 1800 260 1800 {lab=vss}
+C {devices/lab_pin.sym} 260 1800 0 0 {name=l413 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1800 0 0 {name=Rb0p3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 600 1770 600 1750 {lab=b0p2}
+C {devices/lab_pin.sym} 600 1750 0 1 {name=l414 sig_type=std_logic lab=b0p2}
+N 600 1830 600 1850 {lab=b0p3}
+C {devices/lab_pin.sym} 600 1850 0 1 {name=l415 sig_type=std_logic lab=b0p3}
+N 580 1800 560 1800 {lab=vss}
+C {devices/lab_pin.sym} 560 1800 0 0 {name=l416 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 1800 0 0 {name=Rb0p4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 900 1770 900 1750 {lab=b0p3}
+C {devices/lab_pin.sym} 900 1750 0 1 {name=l417 sig_type=std_logic lab=b0p3}
+N 900 1830 900 1850 {lab=b0p4}
+C {devices/lab_pin.sym} 900 1850 0 1 {name=l418 sig_type=std_logic lab=b0p4}
+N 880 1800 860 1800 {lab=vss}
+C {devices/lab_pin.sym} 860 1800 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=Rb0p5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1200 1770 1200 1750 {lab=b0p4}
+C {devices/lab_pin.sym} 1200 1750 0 1 {name=l420 sig_type=std_logic lab=b0p4}
+N 1200 1830 1200 1850 {lab=b0p5}
+C {devices/lab_pin.sym} 1200 1850 0 1 {name=l421 sig_type=std_logic lab=b0p5}
+N 1180 1800 1160 1800 {lab=vss}
+C {devices/lab_pin.sym} 1160 1800 0 0 {name=l422 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 1800 0 0 {name=Rb0p6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1500 1770 1500 1750 {lab=b0p5}
+C {devices/lab_pin.sym} 1500 1750 0 1 {name=l423 sig_type=std_logic lab=b0p5}
+N 1500 1830 1500 1850 {lab=b0p6}
+C {devices/lab_pin.sym} 1500 1850 0 1 {name=l424 sig_type=std_logic lab=b0p6}
+N 1480 1800 1460 1800 {lab=vss}
+C {devices/lab_pin.sym} 1460 1800 0 0 {name=l425 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1800 0 0 {name=Rb0p7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1800 1770 1800 1750 {lab=b0p6}
+C {devices/lab_pin.sym} 1800 1750 0 1 {name=l426 sig_type=std_logic lab=b0p6}
+N 1800 1830 1800 1850 {lab=b0p7}
+C {devices/lab_pin.sym} 1800 1850 0 1 {name=l427 sig_type=std_logic lab=b0p7}
+N 1780 1800 1760 1800 {lab=vss}
+C {devices/lab_pin.sym} 1760 1800 0 0 {name=l428 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 1800 0 0 {name=Rb0p8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2100 1770 2100 1750 {lab=b0p7}
+C {devices/lab_pin.sym} 2100 1750 0 1 {name=l429 sig_type=std_logic lab=b0p7}
+N 2100 1830 2100 1850 {lab=b0p8}
+C {devices/lab_pin.sym} 2100 1850 0 1 {name=l430 sig_type=std_logic lab=b0p8}
+N 2080 1800 2060 1800 {lab=vss}
+C {devices/lab_pin.sym} 2060 1800 0 0 {name=l431 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1800 0 0 {name=Rb0p9
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2400 1770 2400 1750 {lab=b0p8}
+C {devices/lab_pin.sym} 2400 1750 0 1 {name=l432 sig_type=std_logic lab=b0p8}
+N 2400 1830 2400 1850 {lab=b0p9}
+C {devices/lab_pin.sym} 2400 1850 0 1 {name=l433 sig_type=std_logic lab=b0p9}
+N 2380 1800 2360 1800 {lab=vss}
+C {devices/lab_pin.sym} 2360 1800 0 0 {name=l434 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2700 1800 0 0 {name=Rb0p10
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2700 1770 2700 1750 {lab=b0p9}
+C {devices/lab_pin.sym} 2700 1750 0 1 {name=l435 sig_type=std_logic lab=b0p9}
+N 2700 1830 2700 1850 {lab=b0p10}
+C {devices/lab_pin.sym} 2700 1850 0 1 {name=l436 sig_type=std_logic lab=b0p10}
+N 2680 1800 2660 1800 {lab=vss}
+C {devices/lab_pin.sym} 2660 1800 0 0 {name=l437 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 1800 0 0 {name=Rb0p11
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3000 1770 3000 1750 {lab=b0p10}
+C {devices/lab_pin.sym} 3000 1750 0 1 {name=l438 sig_type=std_logic lab=b0p10}
+N 3000 1830 3000 1850 {lab=b0p11}
+C {devices/lab_pin.sym} 3000 1850 0 1 {name=l439 sig_type=std_logic lab=b0p11}
+N 2980 1800 2960 1800 {lab=vss}
+C {devices/lab_pin.sym} 2960 1800 0 0 {name=l440 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 1800 0 0 {name=Rb0p12
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3300 1770 3300 1750 {lab=b0p11}
+C {devices/lab_pin.sym} 3300 1750 0 1 {name=l441 sig_type=std_logic lab=b0p11}
+N 3300 1830 3300 1850 {lab=b0p12}
+C {devices/lab_pin.sym} 3300 1850 0 1 {name=l442 sig_type=std_logic lab=b0p12}
+N 3280 1800 3260 1800 {lab=vss}
+C {devices/lab_pin.sym} 3260 1800 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 1800 0 0 {name=Rb0p13
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3600 1770 3600 1750 {lab=b0p12}
+C {devices/lab_pin.sym} 3600 1750 0 1 {name=l444 sig_type=std_logic lab=b0p12}
+N 3600 1830 3600 1850 {lab=b0p13}
+C {devices/lab_pin.sym} 3600 1850 0 1 {name=l445 sig_type=std_logic lab=b0p13}
+N 3580 1800 3560 1800 {lab=vss}
+C {devices/lab_pin.sym} 3560 1800 0 0 {name=l446 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3900 1800 0 0 {name=Rb0p14
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3900 1770 3900 1750 {lab=b0p13}
+C {devices/lab_pin.sym} 3900 1750 0 1 {name=l447 sig_type=std_logic lab=b0p13}
+N 3900 1830 3900 1850 {lab=b0p14}
+C {devices/lab_pin.sym} 3900 1850 0 1 {name=l448 sig_type=std_logic lab=b0p14}
+N 3880 1800 3860 1800 {lab=vss}
+C {devices/lab_pin.sym} 3860 1800 0 0 {name=l449 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 1800 0 0 {name=Rb0p15
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4200 1770 4200 1750 {lab=b0p14}
+C {devices/lab_pin.sym} 4200 1750 0 1 {name=l450 sig_type=std_logic lab=b0p14}
+N 4200 1830 4200 1850 {lab=b0p15}
+C {devices/lab_pin.sym} 4200 1850 0 1 {name=l451 sig_type=std_logic lab=b0p15}
+N 4180 1800 4160 1800 {lab=vss}
+C {devices/lab_pin.sym} 4160 1800 0 0 {name=l452 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4500 1800 0 0 {name=Rb0p16
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4500 1770 4500 1750 {lab=b0p15}
+C {devices/lab_pin.sym} 4500 1750 0 1 {name=l453 sig_type=std_logic lab=b0p15}
+N 4500 1830 4500 1850 {lab=b0a}
+C {devices/lab_pin.sym} 4500 1850 0 1 {name=l454 sig_type=std_logic lab=b0a}
+N 4480 1800 4460 1800 {lab=vss}
+C {devices/lab_pin.sym} 4460 1800 0 0 {name=l455 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1800 0 0 {name=Mbsw0
+W=0.5
 L=0.15
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -635,85 +1029,205 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 1470 20 1450 {lab=b1}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l107 sig_type=std_logic lab=b1}
-N 20 1530 20 1550 {lab=b2}
-C {devices/lab_pin.sym} 20 1550 0 1 {name=l108 sig_type=std_logic lab=b2}
-N -20 1500 -40 1500 {lab=t1}
-C {devices/lab_pin.sym} -40 1500 0 0 {name=l109 sig_type=std_logic lab=t1}
-N 20 1500 120 1500 {lab=vss}
-C {devices/lab_pin.sym} 120 1500 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {bypasses R21,
-same size as Msw3} -40 1580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Msw20
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+N 4820 1770 4820 1750 {lab=b0a}
+C {devices/lab_pin.sym} 4820 1750 0 1 {name=l456 sig_type=std_logic lab=b0a}
+N 4820 1830 4820 1850 {lab=b0b}
+C {devices/lab_pin.sym} 4820 1850 0 1 {name=l457 sig_type=std_logic lab=b0b}
+N 4780 1800 4760 1800 {lab=t0}
+C {devices/lab_pin.sym} 4760 1800 0 0 {name=l458 sig_type=std_logic lab=t0}
+N 4820 1800 4920 1800 {lab=vss}
+C {devices/lab_pin.sym} 4920 1800 0 1 {name=l459 sig_type=std_logic lab=vss}
+T {W=0.5 against the gm
+cell's 1 um} 4760 1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 1800 0 0 {name=Rb0n1
+W=0.35
+L=8.35
+model=res_high_po
 spiceprefix=X
-}
-N 420 1470 420 1450 {lab=b2}
-C {devices/lab_pin.sym} 420 1450 0 1 {name=l111 sig_type=std_logic lab=b2}
-N 420 1530 420 1550 {lab=n1}
-C {devices/lab_pin.sym} 420 1550 0 1 {name=l112 sig_type=std_logic lab=n1}
-N 380 1500 360 1500 {lab=t0}
-C {devices/lab_pin.sym} 360 1500 0 0 {name=l113 sig_type=std_logic lab=t0}
-N 420 1500 520 1500 {lab=vss}
-C {devices/lab_pin.sym} 520 1500 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {bypasses R20,
-same size as Msw3} 360 1580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Msw1
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+mult=1}
+N 5100 1770 5100 1750 {lab=b0b}
+C {devices/lab_pin.sym} 5100 1750 0 1 {name=l460 sig_type=std_logic lab=b0b}
+N 5100 1830 5100 1850 {lab=b0n1}
+C {devices/lab_pin.sym} 5100 1850 0 1 {name=l461 sig_type=std_logic lab=b0n1}
+N 5080 1800 5060 1800 {lab=vss}
+C {devices/lab_pin.sym} 5060 1800 0 0 {name=l462 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1800 0 0 {name=Rb0n2
+W=0.35
+L=8.35
+model=res_high_po
 spiceprefix=X
-}
-N 820 1470 820 1450 {lab=n1}
-C {devices/lab_pin.sym} 820 1450 0 1 {name=l115 sig_type=std_logic lab=n1}
-N 820 1530 820 1550 {lab=n0}
-C {devices/lab_pin.sym} 820 1550 0 1 {name=l116 sig_type=std_logic lab=n0}
-N 780 1500 760 1500 {lab=t1}
-C {devices/lab_pin.sym} 760 1500 0 0 {name=l117 sig_type=std_logic lab=t1}
-N 820 1500 920 1500 {lab=vss}
-C {devices/lab_pin.sym} 920 1500 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {bypasses Rx1,
-same size as Msw3} 760 1580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Msw0
-W=100
-L=0.15
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+mult=1}
+N 5400 1770 5400 1750 {lab=b0n1}
+C {devices/lab_pin.sym} 5400 1750 0 1 {name=l463 sig_type=std_logic lab=b0n1}
+N 5400 1830 5400 1850 {lab=b0n2}
+C {devices/lab_pin.sym} 5400 1850 0 1 {name=l464 sig_type=std_logic lab=b0n2}
+N 5380 1800 5360 1800 {lab=vss}
+C {devices/lab_pin.sym} 5360 1800 0 0 {name=l465 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5700 1800 0 0 {name=Rb0n3
+W=0.35
+L=8.35
+model=res_high_po
 spiceprefix=X
-}
-N 1220 1470 1220 1450 {lab=n0}
-C {devices/lab_pin.sym} 1220 1450 0 1 {name=l119 sig_type=std_logic lab=n0}
-N 1220 1530 1220 1550 {lab=vss}
-C {devices/lab_pin.sym} 1220 1550 0 1 {name=l120 sig_type=std_logic lab=vss}
-N 1180 1500 1160 1500 {lab=t0}
-C {devices/lab_pin.sym} 1160 1500 0 0 {name=l121 sig_type=std_logic lab=t0}
-N 1220 1500 1320 1500 {lab=vss}
-C {devices/lab_pin.sym} 1320 1500 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {bypasses Rx0,
-same size as Msw3} 1160 1580 0 0 0.25 0.25 {}
+mult=1}
+N 5700 1770 5700 1750 {lab=b0n2}
+C {devices/lab_pin.sym} 5700 1750 0 1 {name=l466 sig_type=std_logic lab=b0n2}
+N 5700 1830 5700 1850 {lab=b0n3}
+C {devices/lab_pin.sym} 5700 1850 0 1 {name=l467 sig_type=std_logic lab=b0n3}
+N 5680 1800 5660 1800 {lab=vss}
+C {devices/lab_pin.sym} 5660 1800 0 0 {name=l468 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6000 1800 0 0 {name=Rb0n4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6000 1770 6000 1750 {lab=b0n3}
+C {devices/lab_pin.sym} 6000 1750 0 1 {name=l469 sig_type=std_logic lab=b0n3}
+N 6000 1830 6000 1850 {lab=b0n4}
+C {devices/lab_pin.sym} 6000 1850 0 1 {name=l470 sig_type=std_logic lab=b0n4}
+N 5980 1800 5960 1800 {lab=vss}
+C {devices/lab_pin.sym} 5960 1800 0 0 {name=l471 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6300 1800 0 0 {name=Rb0n5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6300 1770 6300 1750 {lab=b0n4}
+C {devices/lab_pin.sym} 6300 1750 0 1 {name=l472 sig_type=std_logic lab=b0n4}
+N 6300 1830 6300 1850 {lab=b0n5}
+C {devices/lab_pin.sym} 6300 1850 0 1 {name=l473 sig_type=std_logic lab=b0n5}
+N 6280 1800 6260 1800 {lab=vss}
+C {devices/lab_pin.sym} 6260 1800 0 0 {name=l474 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6600 1800 0 0 {name=Rb0n6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6600 1770 6600 1750 {lab=b0n5}
+C {devices/lab_pin.sym} 6600 1750 0 1 {name=l475 sig_type=std_logic lab=b0n5}
+N 6600 1830 6600 1850 {lab=b0n6}
+C {devices/lab_pin.sym} 6600 1850 0 1 {name=l476 sig_type=std_logic lab=b0n6}
+N 6580 1800 6560 1800 {lab=vss}
+C {devices/lab_pin.sym} 6560 1800 0 0 {name=l477 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6900 1800 0 0 {name=Rb0n7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6900 1770 6900 1750 {lab=b0n6}
+C {devices/lab_pin.sym} 6900 1750 0 1 {name=l478 sig_type=std_logic lab=b0n6}
+N 6900 1830 6900 1850 {lab=b0n7}
+C {devices/lab_pin.sym} 6900 1850 0 1 {name=l479 sig_type=std_logic lab=b0n7}
+N 6880 1800 6860 1800 {lab=vss}
+C {devices/lab_pin.sym} 6860 1800 0 0 {name=l480 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7200 1800 0 0 {name=Rb0n8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7200 1770 7200 1750 {lab=b0n7}
+C {devices/lab_pin.sym} 7200 1750 0 1 {name=l481 sig_type=std_logic lab=b0n7}
+N 7200 1830 7200 1850 {lab=b0n8}
+C {devices/lab_pin.sym} 7200 1850 0 1 {name=l482 sig_type=std_logic lab=b0n8}
+N 7180 1800 7160 1800 {lab=vss}
+C {devices/lab_pin.sym} 7160 1800 0 0 {name=l483 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7500 1800 0 0 {name=Rb0n9
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7500 1770 7500 1750 {lab=b0n8}
+C {devices/lab_pin.sym} 7500 1750 0 1 {name=l484 sig_type=std_logic lab=b0n8}
+N 7500 1830 7500 1850 {lab=b0n9}
+C {devices/lab_pin.sym} 7500 1850 0 1 {name=l485 sig_type=std_logic lab=b0n9}
+N 7480 1800 7460 1800 {lab=vss}
+C {devices/lab_pin.sym} 7460 1800 0 0 {name=l486 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7800 1800 0 0 {name=Rb0n10
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7800 1770 7800 1750 {lab=b0n9}
+C {devices/lab_pin.sym} 7800 1750 0 1 {name=l487 sig_type=std_logic lab=b0n9}
+N 7800 1830 7800 1850 {lab=b0n10}
+C {devices/lab_pin.sym} 7800 1850 0 1 {name=l488 sig_type=std_logic lab=b0n10}
+N 7780 1800 7760 1800 {lab=vss}
+C {devices/lab_pin.sym} 7760 1800 0 0 {name=l489 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8100 1800 0 0 {name=Rb0n11
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8100 1770 8100 1750 {lab=b0n10}
+C {devices/lab_pin.sym} 8100 1750 0 1 {name=l490 sig_type=std_logic lab=b0n10}
+N 8100 1830 8100 1850 {lab=b0n11}
+C {devices/lab_pin.sym} 8100 1850 0 1 {name=l491 sig_type=std_logic lab=b0n11}
+N 8080 1800 8060 1800 {lab=vss}
+C {devices/lab_pin.sym} 8060 1800 0 0 {name=l492 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8400 1800 0 0 {name=Rb0n12
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8400 1770 8400 1750 {lab=b0n11}
+C {devices/lab_pin.sym} 8400 1750 0 1 {name=l493 sig_type=std_logic lab=b0n11}
+N 8400 1830 8400 1850 {lab=b0n12}
+C {devices/lab_pin.sym} 8400 1850 0 1 {name=l494 sig_type=std_logic lab=b0n12}
+N 8380 1800 8360 1800 {lab=vss}
+C {devices/lab_pin.sym} 8360 1800 0 0 {name=l495 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8700 1800 0 0 {name=Rb0n13
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8700 1770 8700 1750 {lab=b0n12}
+C {devices/lab_pin.sym} 8700 1750 0 1 {name=l496 sig_type=std_logic lab=b0n12}
+N 8700 1830 8700 1850 {lab=b0n13}
+C {devices/lab_pin.sym} 8700 1850 0 1 {name=l497 sig_type=std_logic lab=b0n13}
+N 8680 1800 8660 1800 {lab=vss}
+C {devices/lab_pin.sym} 8660 1800 0 0 {name=l498 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9000 1800 0 0 {name=Rb0n14
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9000 1770 9000 1750 {lab=b0n13}
+C {devices/lab_pin.sym} 9000 1750 0 1 {name=l499 sig_type=std_logic lab=b0n13}
+N 9000 1830 9000 1850 {lab=b0n14}
+C {devices/lab_pin.sym} 9000 1850 0 1 {name=l500 sig_type=std_logic lab=b0n14}
+N 8980 1800 8960 1800 {lab=vss}
+C {devices/lab_pin.sym} 8960 1800 0 0 {name=l501 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9300 1800 0 0 {name=Rb0n15
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9300 1770 9300 1750 {lab=b0n14}
+C {devices/lab_pin.sym} 9300 1750 0 1 {name=l502 sig_type=std_logic lab=b0n14}
+N 9300 1830 9300 1850 {lab=b0n15}
+C {devices/lab_pin.sym} 9300 1850 0 1 {name=l503 sig_type=std_logic lab=b0n15}
+N 9280 1800 9260 1800 {lab=vss}
+C {devices/lab_pin.sym} 9260 1800 0 0 {name=l504 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9600 1800 0 0 {name=Rb0n16
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9600 1770 9600 1750 {lab=b0n15}
+C {devices/lab_pin.sym} 9600 1750 0 1 {name=l505 sig_type=std_logic lab=b0n15}
+N 9600 1830 9600 1850 {lab=vss}
+C {devices/lab_pin.sym} 9600 1850 0 1 {name=l506 sig_type=std_logic lab=vss}
+N 9580 1800 9560 1800 {lab=vss}
+C {devices/lab_pin.sym} 9560 1800 0 0 {name=l507 sig_type=std_logic lab=vss}

@@ -17,8 +17,8 @@ xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd vss bias
 * ------------------------------------------------------------------------------
 * Filter sections, low Q first
 * ------------------------------------------------------------------------------
-xbq1 inp  inn  mid1p mid1n rng vcmi pbias nbias vdd vss bq1
-xbq2 mid1p mid1n mid2p mid2n rng vcmi pbias nbias vdd vss bq2
+xbq1 inp  inn  mid1p mid1n rng t3 t2 t1 t0 vcmi pbias nbias vdd vss bq1
+xbq2 mid1p mid1n mid2p mid2n rng t3 t2 t1 t0 vcmi pbias nbias vdd vss bq2
 
 * ------------------------------------------------------------------------------
 * Output followers
