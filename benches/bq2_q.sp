@@ -22,7 +22,7 @@ xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd 0 bias
 * ------------------------------------------------------------------------------
 * Biquad, followers and the filter's output load
 * ------------------------------------------------------------------------------
-xdut inp inn outp outn rng vcmi pbias nbias vdd 0 bq2
+xdut inp inn outp outn rng t3 t2 t1 t0 vcmi pbias nbias vdd 0 bq2
 xbuf outp outn bufp bufn nbias vdd 0 buffer
 cldp bufp 0 2p
 cldn bufn 0 2p
