@@ -27,7 +27,8 @@ EDGE_CODES    = (0, 15)
 # gm cell
 GM_FREQ       = 14e6            # Hz, Gm is read at the wide corner
 TONE          = 3e6
-TONE_IN_PK    = 0.122           # V differential, input and feedback cells at 200 mVpp out
+TONE_IN_PK    = 0.122           # V differential, first guess of the drive
+NODE_PK       = 0.125           # V differential, bq2 node b at 200 mVpp out behind the followers
 NODE_MIM_UM   = 35.36           # cap_mim_m3_1 side for 2.5 pF at 2 fF/um^2
 GM_SWEEP      = "ac dec 10 1meg 100meg"
 HD3_LIMIT     = -46.0           # dBc
@@ -228,8 +229,9 @@ def held(net):
 
 def gm_netlist():
     """One gm cell, its cmfb with the pcm break of stab_bench, and its node load."""
-    gate = {"pbias": "pbias", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
-    lines = [".subckt gmcell inp inn vcm pbias nbias vdd vss",
+    gate = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
+            "vdd": "vdd", "vss": "vss"}
+    lines = [".subckt gmcell inp inn vcm pbias nbias t3 t2 t1 t0 vdd vss",
              instance("xgin", "gm", {**gate, "inp": "inp", "inn": "inn", "outp": "dp", "outn": "dn",
                                      "pcm": f"pcm_{LOOP}_g"}),
              "vop dp outp 0",
@@ -248,7 +250,7 @@ def gm_netlist():
               ".subckt gmbench inp inn t3 t2 t1 t0 vcm vdd vss",
               instance("xbias", "bias", BIAS_NETS),
               instance("xnodecm", "nodecm", NODECM_NETS),
-              f"x{SECTION} inp inn vcmi pbias nbias vdd vss gmcell",
+              f"x{SECTION} inp inn vcmi pbias nbias t3 t2 t1 t0 vdd vss gmcell",
               ".ends gmbench"]
     return "\n".join(lines) + "\n"
 
@@ -262,8 +264,16 @@ def gm_deck(point, folder, code):
             + f"vinn inn 0 dc {common:.6g} ac 0.5 180 sin({common:.6g} {-half:g} {TONE:g} 0 0 90)\n"
             + "xdut inp inn t3 t2 t1 t0 vcm vdd 0 gmbench\n")
     base = f"xdut.x{SECTION}"
+    # The tone is scaled from the cell's own gain into its node at 3 MHz, so the node
+    # swings as far as the filter's largest node does at 200 mVpp out, at every code.
     lines = ["op", f"print v({base}.outp) v({base}.outn) v(xdut.vcmi)",
              GM_SWEEP, f"wrdata gm.txt i(v.{base}.vop) i(v.{base}.von) v(inp) v(inn)",
+             f"ac lin 1 {TONE:g} {TONE:g}",
+             f"let node_gain = mag(v({base}.outp) - v({base}.outn)) / mag(v(inp) - v(inn))",
+             f"let drive = {NODE_PK / 2:g} / node_gain",
+             f"alter @vinp[sin] = [ {common:.6g} $&drive {TONE:g} 0 0 90 ]",
+             "let drive = -drive",
+             f"alter @vinn[sin] = [ {common:.6g} $&drive {TONE:g} 0 0 90 ]",
              "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0",
              *stab_bench.measurement(SECTION, (LOOP,), "loop"),
              filter_bench.TRAN, f"wrdata hd3.txt i(v.{base}.vop) i(v.{base}.von) v({base}.outp) v({base}.outn)"]
@@ -315,7 +325,8 @@ def bias_netlist():
     gm_count, cmfb_count = instances_of("gm", filter_text), instances_of("cmfb", filter_text)
     if gm_count == 0 or gm_count != cmfb_count:
         raise sim.SimError(f"the filter has {gm_count} gm cells and {cmfb_count} cmfb cells")
-    gate = {"pbias": "pbias", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
+    gate = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
+            "vdd": "vdd", "vss": "vss"}
     lines = [".subckt biasbench t3 t2 t1 t0 vcm vdd vss", instance("xbias", "bias", BIAS_NETS),
              instance("xnodecm", "nodecm", NODECM_NETS), held("vcmi")]
     for index in range(gm_count):
@@ -498,8 +509,9 @@ def run_everything():
 
 TABLES = (
     ("gm", "gm cell", "The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own cmfb. Gm is "
-     "read at 14 MHz from AC, and HD3 is that of the output current for a 3 MHz input of 122 mV peak, "
-     "differential. The node swing is the differential output at that input.",
+     "read at 14 MHz from AC, and HD3 is that of the output current for a 3 MHz tone scaled from the "
+     "cell's own gain so that its node swings 125 mV peak differential, as bq2's output node does at "
+     "200 mVpp behind the followers. The node swing column gives the swing reached.",
      (("Gm (uS)", "gm_us", ".1f"), ("HD3 of the output current (dBc)", "hd3_dbc", ".1f"),
       ("node swing (mV peak)", "swing_mv", ".0f"), ("output common mode less vcmi (mV)", "cm_mv", ".1f"))),
     ("cmfb", "Common-mode loop", "The loop of the same gm cell is broken at its pcm gate with the probe pair "

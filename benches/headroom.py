@@ -42,6 +42,9 @@ CLASSES = {("gm", "inp"):        "pair",
            ("buffer", "inn"):    "follower",
            ("buffer", "nbias"):  "follower sink"}
 ORDER    = ("pair", "tail sink", "pbias load", "pcm load", "follower", "follower sink")
+
+# Bridge switches run in triode by design and carry no DC current, so they have no saturation margin.
+SWITCH_GATES = {("gm", "t3"), ("gm", "t2"), ("gm", "t1"), ("gm", "t0")}
 MOS      = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 
@@ -80,6 +83,8 @@ def classify(text, top="suband", prefix="xdut"):
             if instance.cell in cells:
                 walk(instance.cell, where)
             elif MOS.match(instance.cell) and cell in owners:
+                if (cell, instance.nodes[1]) in SWITCH_GATES:
+                    continue
                 kind = CLASSES.get((cell, instance.nodes[1]))
                 if kind is None:
                     raise sim.SimError(f"{where} in {cell} has its gate on {instance.nodes[1]}, which no class covers")

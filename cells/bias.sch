@@ -360,8 +360,8 @@ branch for branch, each resistor two of its units and each switch half its
 width. Rb / Rdeg is then 4 at every code, so r = g Rdeg holds near 1.5 and
 every code adds the same conductance: Gm, and the corner, are linear in the code.} 760 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rbf1
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -375,8 +375,8 @@ T {fixed part, two units
 of the gm cell's fixed
 half in series a side} -40 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=Rbf2
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -388,8 +388,8 @@ N 280 600 260 600 {lab=vss}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l305 sig_type=std_logic lab=vss}
 T {matches Rbf1} 260 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=Rbf3
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -400,8 +400,8 @@ C {devices/lab_pin.sym} 600 650 0 1 {name=l307 sig_type=std_logic lab=bfb1}
 N 580 600 560 600 {lab=vss}
 C {devices/lab_pin.sym} 560 600 0 0 {name=l308 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=Rbf4
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 300 950 0 1 {name=l316 sig_type=std_logic lab=b3a}
 N 280 900 260 900 {lab=vss}
 C {devices/lab_pin.sym} 260 900 0 0 {name=l317 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=Mbsw3
-W=4.0
+W=5.0
 L=0.15
 nf=1
 mult=1
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 900 1250 0 1 {name=l338 sig_type=std_logic lab=b2a}
 N 880 1200 860 1200 {lab=vss}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l339 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mbsw2
-W=2.0
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -704,7 +704,7 @@ C {devices/lab_pin.sym} 2100 1550 0 1 {name=l378 sig_type=std_logic lab=b1a}
 N 2080 1500 2060 1500 {lab=vss}
 C {devices/lab_pin.sym} 2060 1500 0 0 {name=l379 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=Mbsw1
-W=1.0
+W=1.25
 L=0.15
 nf=1
 mult=1
@@ -1016,7 +1016,7 @@ C {devices/lab_pin.sym} 4500 1850 0 1 {name=l454 sig_type=std_logic lab=b0a}
 N 4480 1800 4460 1800 {lab=vss}
 C {devices/lab_pin.sym} 4460 1800 0 0 {name=l455 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 1800 0 0 {name=Mbsw0
-W=0.5
+W=0.62
 L=0.15
 nf=1
 mult=1
@@ -1037,8 +1037,7 @@ N 4780 1800 4760 1800 {lab=t0}
 C {devices/lab_pin.sym} 4760 1800 0 0 {name=l458 sig_type=std_logic lab=t0}
 N 4820 1800 4920 1800 {lab=vss}
 C {devices/lab_pin.sym} 4920 1800 0 1 {name=l459 sig_type=std_logic lab=vss}
-T {W=0.5 against the gm
-cell's 1 um} 4760 1880 0 0 0.25 0.25 {}
+T {half the gm cell's t0 switch} 4760 1880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 1800 0 0 {name=Rb0n1
 W=0.35
 L=8.35

@@ -223,8 +223,8 @@ T {The switch of each branch sits at its midpoint, on the sources' common mode,
 so it carries no differential swing and its on-resistance stays put. Narrow
 0.35 um units keep the off branches' capacitance on sp and sn small.} 760 1070 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rdf1
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -234,11 +234,13 @@ N 0 1230 0 1250 {lab=mid}
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l101 sig_type=std_logic lab=mid}
 N -20 1200 -40 1200 {lab=vss}
 C {devices/lab_pin.sym} -40 1200 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {fixed half of the bridge,
-sets Gm at code 0} -40 1280 0 0 0.25 0.25 {}
+T {fixed half, sets Gm at code 0;
+0.69 um, because the 0.35 um
+unit's width follows the
+transistor corner} -40 1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=Rdf2
-W=0.35
-L=3.48
+W=0.69
+L=8.27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -265,7 +267,7 @@ T {t3 branch, one unit a side;
 every branch unit is the
 bias ladder's unit} -40 1580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=Mdsw3
-W=8.0
+W=10.0
 L=0.15
 nf=1
 mult=1
@@ -286,8 +288,9 @@ N 280 1500 260 1500 {lab=t3}
 C {devices/lab_pin.sym} 260 1500 0 0 {name=l111 sig_type=std_logic lab=t3}
 N 320 1500 420 1500 {lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {W=8: on-resistance under 1 %
-of the branch at ss, 85 C, 1.62 V} 260 1580 0 0 0.25 0.25 {}
+T {W=10: on-resistance under 1 %
+of the branch at ss, 85 C, 1.62 V,
+R low too} 260 1580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=Rd3n1
 W=0.35
 L=8.35
@@ -326,7 +329,7 @@ C {devices/lab_pin.sym} 300 1850 0 1 {name=l120 sig_type=std_logic lab=d2a}
 N 280 1800 260 1800 {lab=vss}
 C {devices/lab_pin.sym} 260 1800 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=Mdsw2
-W=4.0
+W=5.0
 L=0.15
 nf=1
 mult=1
@@ -423,7 +426,7 @@ C {devices/lab_pin.sym} 900 2150 0 1 {name=l142 sig_type=std_logic lab=d1a}
 N 880 2100 860 2100 {lab=vss}
 C {devices/lab_pin.sym} 860 2100 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=Mdsw1
-W=2.0
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -591,7 +594,7 @@ C {devices/lab_pin.sym} 2100 2450 0 1 {name=l182 sig_type=std_logic lab=d0a}
 N 2080 2400 2060 2400 {lab=vss}
 C {devices/lab_pin.sym} 2060 2400 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=Mdsw0
-W=1.0
+W=1.25
 L=0.15
 nf=1
 mult=1

@@ -40,7 +40,7 @@ cwire_pcm_damp pcm_damp vss 10f
 cwire_pcm_int  pcm_int  vss 10f
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 2.080 pF a side in the wide range
+* Node a capacitance, 2.153 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -96,16 +96,15 @@ xpad_a35   ap an rng vss cpad
 xpad_a36   ap an rng vss cpad
 xpad_a37   ap an rng vss cpad
 xpad_a38   ap an rng vss cpad
-xpad_a39   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
 cwire_ap     ap vss 40f
 cwire_an     an vss 40f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 6.566 pF a side in the wide range
+* Node b capacitance, 6.776 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -166,6 +165,8 @@ xbank_b52  outp outn rng vss capbank
 xbank_b53  outp outn rng vss capbank
 xbank_b54  outp outn rng vss capbank
 xbank_b55  outp outn rng vss capbank
+xbank_b56  outp outn rng vss capbank
+xbank_b57  outp outn rng vss capbank
 xpad_b0    outp outn rng vss cpad
 xpad_b1    outp outn rng vss cpad
 xpad_b2    outp outn rng vss cpad
@@ -187,13 +188,6 @@ xpad_b17   outp outn rng vss cpad
 xpad_b18   outp outn rng vss cpad
 xpad_b19   outp outn rng vss cpad
 xpad_b20   outp outn rng vss cpad
-xpad_b21   outp outn rng vss cpad
-xpad_b22   outp outn rng vss cpad
-xpad_b23   outp outn rng vss cpad
-xpad_b24   outp outn rng vss cpad
-xpad_b25   outp outn rng vss cpad
-xpad_b26   outp outn rng vss cpad
-xpad_b27   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06

@@ -182,10 +182,10 @@ def test_held_drains_leave_the_divider_alone(monkeypatch):
 
 def test_bias_counts_both_biquads():
     # bq2 is extracted outside signoff, so its cells are counted from its schematic level;
-    # bq1 places each of its four cells twice, bq2 once
+    # bq1 and bq2 each place their four cells twice
     text = crossings.schematic_levels()
-    assert crossings.instances_of("gm", text) == 12
-    assert crossings.instances_of("cmfb", text) == 12
+    assert crossings.instances_of("gm", text) == 16
+    assert crossings.instances_of("cmfb", text) == 16
     assert crossings.instances_of("buffer", text) == 1
 
 
