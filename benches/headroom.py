@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# headroom.py -- saturation margins at the top code, pair gm/Id
+# headroom.py -- saturation margins, pair gm/Id and pair current
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -22,6 +22,7 @@ RAMP          = 1e-6            # s, supply ramp from 0 V
 STOP          = 40e-6           # s, end of the transient
 STORED        = 4e-6            # s kept before the end, judged for settling
 STEP          = 20e-9           # s, print and largest step
+PAIR_STEP     = 100e-9          # s, the same for runs that read the pair alone
 VOLT_TOL      = 1e-3            # V, drift of vds or vdsat over the stored window
 RELATIVE_TOL  = 0.01            # drift of id or gm over the stored window
 PARALLEL_RUNS = 2               # ngspice sessions at once
@@ -31,6 +32,12 @@ FOLDER        = sim.ROOT / "build" / "headroom"
 
 EXTREMES = [("ss", 85, 1.62), ("ss", -40, 1.62), ("ff", 85, 1.98), ("ff", 85, 1.62)]
 CORNERS  = ("tt", "ss", "ff", "ss_rc_low", "ff_rc_high")
+POINTS   = [(27, 1.8), (-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98)]   # C, V
+END_CODES = (0, TOP_CODE)
+
+# Pair current budgets, greatest over least
+TRIMMED_BUDGET = 2.0            # at each corner's trimmed code
+CODE_BUDGET    = 6.0            # over every code
 
 # Device classes by the net on the gate inside their cell
 CLASSES = {("gm", "inp"):        "pair",
@@ -113,13 +120,13 @@ class State:
     gm_id: float
 
 
-def settled_state(point, folder, code, devices, tag):
+def settled_state(point, folder, code, devices, tag, step=STEP):
     """Device state at the end of a transient that starts with the supply ramp."""
     vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
     chunks = [vectors[start:start + CHUNK] for start in range(0, len(vectors), CHUNK)]
     files = [f"{tag}_{index:02d}.txt" for index in range(len(chunks))]
     lines = [f"save {' '.join(chunk)}" for chunk in chunks]
-    lines.append(f"tran {STEP:g} {STOP:g} {STOP - STORED:g} {STEP:g}")
+    lines.append(f"tran {step:g} {STOP:g} {STOP - STORED:g} {step:g}")
     lines += [f"wrdata {name} {' '.join(chunk)}" for name, chunk in zip(files, chunks)]
     text = sim.deck("suband device state after a supply ramp", point, folder,
                     sim.fixture(code, False, ramp=RAMP), "\n".join(lines))
@@ -170,24 +177,50 @@ def extreme_run(job):
     return job, settled_state(point, folder, TOP_CODE, filter_devices(), "state")
 
 
-def corner_run(corner):
-    """Trim at 27 C and 1.8 V, then the pair at that code, there and at the corner's own point."""
-    pairs = [device for device in filter_devices() if device.kind == "pair"]
+def trim_run(corner):
     folder = FOLDER / f"trim_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     code, _ = trim.search(sim.Point.named(corner), folder)
-    result = {"code": code}
-    for tag, point in (("trim", sim.Point.named(corner, sim.TRIM_TEMP, sim.TRIM_VDD)),
-                       ("own", sim.Point.named(corner))):
-        result[f"{tag}_point"] = point
-        if tag == "own" and point == result["trim_point"]:
-            result[tag] = result["trim"]
-            continue
-        where = folder / tag
-        where.mkdir(exist_ok=True)
-        states = settled_state(point, where, code, pairs, "state")
-        result[tag] = margin.largest({device: state.gm_id for device, state in states.items()})
-    return corner, result
+    return corner, code
+
+
+def point_label(temp, vdd):
+    return f"{temp:g} C, {vdd:g} V"
+
+
+def corner_points(corner):
+    """The five points of the pair runs, and the corner's own point where it is not among them."""
+    own = sim.Point.named(corner)
+    return POINTS + ([] if (own.temp, own.vdd) in POINTS else [(own.temp, own.vdd)])
+
+
+def pair_jobs(codes):
+    """Pair runs at every corner and point, at the trimmed code and at both end codes, each once."""
+    jobs = []
+    for corner in CORNERS:
+        if corner not in codes:
+            raise measure.MeasureError(f"no trimmed code for {corner}")
+        for code in (codes[corner], *END_CODES):
+            for temp, vdd in corner_points(corner):
+                if (corner, code, temp, vdd) not in jobs:
+                    jobs.append((corner, code, temp, vdd))
+    return jobs
+
+
+def reused_states(extremes):
+    """Pair states of the top-code runs, keyed as pair runs."""
+    return {(process, TOP_CODE, temp, vdd): {device: state for device, state in states.items() if device.kind == "pair"}
+            for (process, temp, vdd), states in extremes.items()}
+
+
+# Pair runs read only settled DC current and gm, so they take a coarser step. At tt,
+# code 0, the pair current matched the 20 ns step within 0.01 % in a quarter of the time.
+def pair_run(job):
+    corner, code, temp, vdd = job
+    pairs = [device for device in filter_devices() if device.kind == "pair"]
+    folder = FOLDER / f"pair_{corner}_c{code:02d}_{temp:g}_{vdd:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return job, settled_state(sim.Point.named(corner, temp, vdd), folder, code, pairs, "state", PAIR_STEP)
 
 
 def ngspice_version():
@@ -199,17 +232,109 @@ def ngspice_version():
 
 
 # ------------------------------------------------------------------------------
+# Pair current
+# ------------------------------------------------------------------------------
+
+def pair_states(pairs, job):
+    if job not in pairs:
+        corner, code, temp, vdd = job
+        raise measure.MeasureError(f"no pair run at {corner}, code {code}, {point_label(temp, vdd)}")
+    states = {device: state for device, state in pairs[job].items() if device.kind == "pair"}
+    if not states:
+        corner, code, temp, vdd = job
+        raise measure.MeasureError(f"the run at {corner}, code {code}, {point_label(temp, vdd)} holds no pair device")
+    return states
+
+
+def current_span(pairs, jobs):
+    """Least and greatest pair drain current over the runs of jobs, keyed by run and device."""
+    return margin.span({(job, device): state.current for job in jobs for device, state in pair_states(pairs, job).items()})
+
+
+def trimmed_jobs(codes, corner):
+    if corner not in codes:
+        raise measure.MeasureError(f"no trimmed code for {corner}")
+    return [(corner, codes[corner], temp, vdd) for temp, vdd in POINTS]
+
+
+def code_jobs(corner):
+    return [(corner, code, temp, vdd) for code in END_CODES for temp, vdd in POINTS]
+
+
+def verdict(ratio, budget):
+    return "met" if ratio <= budget else "missed"
+
+
+def setter(key, code=False):
+    """Device and run that set a least or greatest current."""
+    (corner, run_code, temp, vdd), device = key
+    where = f"{corner}, {point_label(temp, vdd)}"
+    if code:
+        where = f"code {run_code}, {where}"
+    return f"{device.name} ({where})"
+
+
+def budget_table(overall, budget, code):
+    return ["| least (uA) | set by | greatest (uA) | set by | greatest / least | budget |",
+            "|---:|---|---:|---|---:|---|",
+            f"| {1e6 * overall.least:.1f} | {setter(overall.least_key, code)} | {1e6 * overall.greatest:.1f} | "
+            f"{setter(overall.greatest_key, code)} | {overall.ratio:.2f} | within {budget:g} times, "
+            f"{verdict(overall.ratio, budget)} |"]
+
+
+def current_sections(codes, pairs):
+    lines = ["", "## 4. Pair current at the trimmed code", "",
+             "Each corner runs at the code that the trim search chose for it at 27 C and 1.8 V (section 3), with",
+             "the corner's own process and passives, at 27 C and 1.8 V and at -40 C and 85 C on 1.62 V and 1.98 V.",
+             "The figures are simulated from the schematic with bq2 extracted, and cover every pair device of bq1's",
+             "gm cells. The table below gives the least and greatest pair drain current at each point, in uA.", "",
+             "| corner | code | " + " | ".join(point_label(*point) for point in POINTS) + " |",
+             "|---|---:|" + "---:|" * len(POINTS)]
+    for corner in CORNERS:
+        cells = []
+        for job in trimmed_jobs(codes, corner):
+            found = current_span(pairs, [job])
+            cells.append(f"{1e6 * found.least:.1f} to {1e6 * found.greatest:.1f}")
+        lines.append(f"| {corner} | {codes[corner]} | " + " | ".join(cells) + " |")
+
+    overall = current_span(pairs, [job for corner in CORNERS for job in trimmed_jobs(codes, corner)])
+    lines += ["", f"The design budget holds the greatest pair current at the trimmed code within {TRIMMED_BUDGET:g} times the",
+              "least over every corner and point. The table below gives both extremes, with the device, corner and",
+              "point that set them.", "", *budget_table(overall, TRIMMED_BUDGET, False)]
+
+    lines += ["", "## 5. Pair current over every code", "",
+              f"The bias current, and with it the pair current, is least at code {END_CODES[0]} and greatest at code",
+              f"{END_CODES[1]}, so these two codes are simulated at every corner and at the five points of section 4, from",
+              "the schematic with bq2 extracted. The codes between them are not simulated here. The table below",
+              "gives the least and greatest pair drain current of bq1's gm cells over both codes and every point, with",
+              "the code, point and device that set each.", "",
+              "| corner | least (uA) | set by | greatest (uA) | set by | greatest / least |",
+              "|---|---:|---|---:|---|---:|"]
+    for corner in CORNERS:
+        found = current_span(pairs, code_jobs(corner))
+        lines.append(f"| {corner} | {1e6 * found.least:.1f} | {setter(found.least_key, True)} | "
+                     f"{1e6 * found.greatest:.1f} | {setter(found.greatest_key, True)} | {found.ratio:.2f} |")
+
+    overall = current_span(pairs, [job for corner in CORNERS for job in code_jobs(corner)])
+    lines += ["", f"The design budget holds the greatest pair current within {CODE_BUDGET:g} times the least over every",
+              "code, corner and point. The table below gives both extremes.", "", *budget_table(overall, CODE_BUDGET, True)]
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
-def report(extremes, corners, version):
+def report(extremes, codes, pairs, version, runs):
     labels = [extreme_label(*job) for job in EXTREMES]
     lines = ["# Suband headroom", "",
              "This file is generated by `make headroom` (benches/headroom.py) and is not edited by hand.",
              f"Every figure comes from the schematic (xschem netlists of the leaf cells with the SPICE levels",
              f"above them, bq2 extracted from its layout), simulated in {version} with the sky130A combined models. Each state is the end of",
              f"a {STOP * 1e6:g} us transient that starts with a {RAMP * 1e6:g} us supply ramp from 0 V, and every",
-             f"quantity must hold within {VOLT_TOL * 1e3:g} mV or {RELATIVE_TOL * 100:g} % over its last {STORED * 1e6:g} us.", "",
+             f"quantity must hold within {VOLT_TOL * 1e3:g} mV or {RELATIVE_TOL * 100:g} % over its last {STORED * 1e6:g} us. The largest",
+             f"step is {STEP * 1e9:g} ns, or {PAIR_STEP * 1e9:g} ns in the runs that read the pair devices alone (sections 3 to 5).",
+             f"The record takes {runs} ngspice runs.", "",
              "## 1. Saturation margin at the top code", "",
              f"The filter runs at code {TOP_CODE} in the wide range, where every current derived from the bias is",
              "largest. The slow points take the ss corner's high passives and the fast points the ff corner's",
@@ -244,24 +369,41 @@ def report(extremes, corners, version):
               "and supply. The design budget is a gm/Id of 9 or less.", "",
               "| corner | code | 27 C, 1.8 V | at the corner | corner point |", "|---|---:|---:|---:|---|"]
     for corner in CORNERS:
-        result = corners[corner]
-        point = result["own_point"]
-        lines.append(f"| {corner} | {result['code']} | {result['trim'][1]:.2f} | {result['own'][1]:.2f} | "
+        point = sim.Point.named(corner)
+        code = codes[corner]
+        at_trim = pair_states(pairs, (corner, code, sim.TRIM_TEMP, sim.TRIM_VDD))
+        at_own = pair_states(pairs, (corner, code, point.temp, point.vdd))
+        _, trim_gm_id = margin.largest({device: state.gm_id for device, state in at_trim.items()})
+        _, own_gm_id = margin.largest({device: state.gm_id for device, state in at_own.items()})
+        lines.append(f"| {corner} | {code} | {trim_gm_id:.2f} | {own_gm_id:.2f} | "
                      f"{point.process}, res {point.res}, cap {point.cap}, {point.temp:g} C, {point.vdd:g} V |")
+
+    lines += current_sections(codes, pairs)
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Saturation margins at the top code and pair gm/Id")
+    parser = argparse.ArgumentParser(description="Saturation margins at the top code, pair gm/Id and pair current")
     parser.add_argument("--out", default="")
     args = parser.parse_args(argv)
     try:
         version = ngspice_version()
         filter_devices()
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            extremes = dict(pool.map(extreme_run, EXTREMES))
-            corners = dict(pool.map(corner_run, CORNERS))
-        text = report(extremes, corners, version)
+            try:
+                tops = [pool.submit(extreme_run, job) for job in EXTREMES]
+                trims = [pool.submit(trim_run, corner) for corner in CORNERS]
+                extremes = dict(future.result() for future in tops)
+                codes = dict(future.result() for future in trims)
+                pairs = reused_states(extremes)
+                jobs = [job for job in pair_jobs(codes) if job not in pairs]
+                pairs.update(pool.map(pair_run, jobs))
+            except BaseException:
+                # Drop the queued runs, so a failure ends the record within one run.
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+        runs = len(EXTREMES) + len(CORNERS) + len(jobs)
+        text = report(extremes, codes, pairs, version, runs)
     except (sim.SimError, measure.MeasureError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -77,3 +78,40 @@ def largest(values):
     values = _checked(values)
     key = max(values, key=lambda name: values[name])
     return key, values[key]
+
+
+# ------------------------------------------------------------------------------
+# Spans of positive quantities
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Span:
+    least_key: object
+    least: float
+    greatest_key: object
+    greatest: float
+
+    @property
+    def ratio(self):
+        return ratio(self.greatest, self.least)
+
+
+def span(values):
+    """Least and greatest of positive values, each with the key that sets it."""
+    values = _checked(values)
+    for key, value in values.items():
+        if value <= 0.0:
+            raise MeasureError(f"value of {key} is {value:g}, not positive")
+    least_key, least = smallest(values)
+    greatest_key, greatest = largest(values)
+    return Span(least_key, least, greatest_key, greatest)
+
+
+def ratio(greatest, least):
+    greatest = _number("greatest", greatest)
+    least = _number("least", least)
+    if least <= 0.0 or greatest <= 0.0:
+        raise MeasureError(f"a ratio of {greatest:g} over {least:g} needs two positive values")
+    if greatest < least:
+        raise MeasureError(f"the greatest value {greatest:g} is below the least {least:g}")
+    return greatest / least

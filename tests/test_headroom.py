@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_headroom.py -- saturation margins, device classes and worst picks
+# test_headroom.py -- margins, device classes, worst picks and pair current
 # ------------------------------------------------------------------------------
 
 import sys
@@ -96,6 +96,127 @@ def test_worst_by_class_in_both_orders():
         worst = headroom.worst_by_class(states)
         expected = 0 if first < second else 1
         assert all(worst[kind].path.startswith(f"xdut.x{expected}.") for kind in headroom.ORDER)
+
+
+# ------------------------------------------------------------------------------
+# Spans and ratios
+# ------------------------------------------------------------------------------
+
+def test_span_known_answer_in_both_orders():
+    found = margin.span({"a": 40e-6, "b": 80e-6})
+    assert (found.least_key, found.least, found.greatest_key, found.greatest) == ("a", 40e-6, "b", 80e-6)
+    assert found.ratio == pytest.approx(2.0)
+    found = margin.span({"a": 80e-6, "b": 40e-6})
+    assert (found.least_key, found.greatest_key) == ("b", "a")
+    assert found.ratio == pytest.approx(2.0)
+
+
+def test_ratio_known_answer_and_refusals():
+    assert margin.ratio(120e-6, 40e-6) == pytest.approx(3.0)
+    assert margin.ratio(40e-6, 40e-6) == pytest.approx(1.0)
+    for greatest, least in ((40e-6, 120e-6), (80e-6, 0.0), (80e-6, -40e-6), (-40e-6, -80e-6),
+                            (float("nan"), 40e-6), (80e-6, float("inf")), ("high", 40e-6), (80e-6, None)):
+        with pytest.raises(MeasureError):
+            margin.ratio(greatest, least)
+
+
+def test_span_refuses_empty_garbled_or_non_positive():
+    for values in ({}, {"a": float("nan")}, {"a": 40e-6, "b": 0.0}, {"a": -1e-6, "b": 40e-6}, {"a": "high"}, {"a": None}):
+        with pytest.raises(MeasureError):
+            margin.span(values)
+
+
+# ------------------------------------------------------------------------------
+# Pair current over runs
+# ------------------------------------------------------------------------------
+
+def pair_run(currents, tail=1e-3):
+    """States of one run: a pair device per current, and a tail sink that must be left out."""
+    states = {device(f"xdut.xbq1.x{index}.xm1", "pair"): headroom.State(0.3, current, 9.0)
+              for index, current in enumerate(currents)}
+    states[device("xdut.xbq1.x0.xmt1", "tail sink")] = headroom.State(0.1, tail, float("nan"))
+    return states
+
+
+def test_current_span_in_both_orders():
+    first, second = ("tt", 8, 27, 1.8), ("ss", 8, -40, 1.62)
+    for low, high in ((40e-6, 90e-6), (90e-6, 40e-6)):
+        pairs = {first: pair_run([60e-6, low]), second: pair_run([high, 60e-6], tail=1e-9)}
+        found = headroom.current_span(pairs, [first, second])
+        assert (found.least, found.greatest) == (40e-6, 90e-6)
+        assert found.ratio == pytest.approx(2.25)
+        least_job, least_device = found.least_key
+        greatest_job, greatest_device = found.greatest_key
+        assert least_job == (first if low < high else second)
+        assert greatest_job == (second if low < high else first)
+        assert least_device.kind == greatest_device.kind == "pair"
+
+
+def test_current_span_refuses_a_missing_or_broken_run():
+    job = ("tt", 8, 27, 1.8)
+    with pytest.raises(MeasureError):
+        headroom.current_span({job: pair_run([40e-6])}, [job, ("ff", 8, 85, 1.98)])
+    with pytest.raises(MeasureError):
+        headroom.current_span({job: {device("xdut.xbq1.x0.xmt1", "tail sink"): headroom.State(0.1, 1e-4, 9.0)}}, [job])
+    with pytest.raises(MeasureError):
+        headroom.current_span({job: pair_run([40e-6, float("nan")])}, [job])
+    with pytest.raises(MeasureError):
+        headroom.current_span({job: pair_run([40e-6, -40e-6])}, [job])
+    with pytest.raises(MeasureError):
+        headroom.current_span({job: pair_run([40e-6])}, [])
+
+
+def test_pair_jobs_run_every_point_once_and_reuse_the_top_code():
+    codes = {"tt": 8, "ss": 13, "ff": 2, "ss_rc_low": 2, "ff_rc_high": 15}
+    jobs = headroom.pair_jobs(codes)
+    assert len(jobs) == len(set(jobs)) == 4 * 15 + 10
+    assert ("ss_rc_low", 2, -40, 1.62) in jobs and ("tt", 0, 85, 1.98) in jobs
+    reused = headroom.reused_states({job: pair_run([40e-6]) for job in headroom.EXTREMES})
+    assert set(reused) <= set(jobs)
+    assert ("ss", 15, -40, 1.62) in reused and ("ff", 15, 85, 1.62) in reused
+    assert all(state.current < 1e-3 for states in reused.values() for state in states.values())
+    del codes["ff"]
+    with pytest.raises(MeasureError):
+        headroom.pair_jobs(codes)
+
+
+def record_runs(codes, trimmed, code_current):
+    """Pair runs at every corner, code and point, with currents given per run."""
+    pairs = {}
+    for corner in headroom.CORNERS:
+        for temp, vdd in headroom.POINTS:
+            pairs[(corner, codes[corner], temp, vdd)] = pair_run([trimmed(corner, temp, vdd), 50e-6])
+            for code in headroom.END_CODES:
+                pairs[(corner, code, temp, vdd)] = pair_run([code_current(corner, code, temp, vdd), 50e-6])
+    return pairs
+
+
+def test_current_sections_known_answer():
+    codes = {corner: 7 for corner in headroom.CORNERS}
+    pairs = record_runs(codes,
+                        lambda corner, temp, vdd: 100e-6 if (corner, temp, vdd) == ("ff", 85, 1.98) else 60e-6,
+                        lambda corner, code, temp, vdd: {0: 20e-6, 15: 130e-6}[code] if (corner, temp) == ("ss", -40) else 60e-6)
+    text = "\n".join(headroom.current_sections(codes, pairs))
+    assert "| 50.0 | xbq1.x1.xm1 (tt, 27 C, 1.8 V) | 100.0 | xbq1.x0.xm1 (ff, 85 C, 1.98 V) | 2.00 | within 2 times, met |" in text
+    assert "| ff | 7 | 50.0 to 60.0 | 50.0 to 60.0 | 50.0 to 60.0 | 50.0 to 60.0 | 50.0 to 100.0 |" in text
+    assert ("| 20.0 | xbq1.x0.xm1 (code 0, ss, -40 C, 1.62 V) | 130.0 | xbq1.x0.xm1 (code 15, ss, -40 C, 1.62 V) | "
+            "6.50 | within 6 times, missed |") in text
+
+
+def test_current_sections_refuse_a_missing_run():
+    codes = {corner: 7 for corner in headroom.CORNERS}
+    pairs = record_runs(codes, lambda *point: 60e-6, lambda *run: 60e-6)
+    del pairs[("ss_rc_low", 0, 85, 1.62)]
+    with pytest.raises(MeasureError):
+        headroom.current_sections(codes, pairs)
+    with pytest.raises(MeasureError):
+        headroom.current_sections({corner: 7 for corner in headroom.CORNERS[:-1]}, record_runs(codes, lambda *point: 60e-6, lambda *run: 60e-6))
+
+
+def test_verdict_at_the_edge():
+    assert headroom.verdict(2.0, 2.0) == "met"
+    assert headroom.verdict(2.001, 2.0) == "missed"
+    assert headroom.verdict(1.2, 2.0) == "met"
 
 
 # ------------------------------------------------------------------------------
