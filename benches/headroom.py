@@ -22,7 +22,7 @@ RAMP          = 1e-6            # s, supply ramp from 0 V
 STOP          = 40e-6           # s, end of the transient
 STORED        = 4e-6            # s kept before the end, judged for settling
 STEP          = 20e-9           # s, print and largest step
-PAIR_STEP     = 100e-9          # s, the same for runs that read the pair alone
+PAIR_STEP     = 100e-9          # s, the same for the pair runs, with Gear integration
 VOLT_TOL      = 1e-3            # V, drift of vds or vdsat over the stored window
 RELATIVE_TOL  = 0.01            # drift of id or gm over the stored window
 PARALLEL_RUNS = 2               # ngspice sessions at once
@@ -120,12 +120,14 @@ class State:
     gm_id: float
 
 
-def settled_state(point, folder, code, devices, tag, step=STEP):
+def settled_state(point, folder, code, devices, tag, step=STEP, gear=False):
     """Device state at the end of a transient that starts with the supply ramp."""
     vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
     chunks = [vectors[start:start + CHUNK] for start in range(0, len(vectors), CHUNK)]
     files = [f"{tag}_{index:02d}.txt" for index in range(len(chunks))]
     lines = [f"save {' '.join(chunk)}" for chunk in chunks]
+    if gear:
+        lines.append("option method=gear")
     lines.append(f"tran {step:g} {STOP:g} {STOP - STORED:g} {step:g}")
     lines += [f"wrdata {name} {' '.join(chunk)}" for name, chunk in zip(files, chunks)]
     text = sim.deck("suband device state after a supply ramp", point, folder,
@@ -148,7 +150,7 @@ def settled_state(point, folder, code, devices, tag, step=STEP):
             states[device] = State(margin.saturation_margin(vds, vdsat), current,
                                    margin.gm_over_id(gm, current) if device.kind == "pair" else float("nan"))
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"{device.name} at {tag}: {error}") from error
+            raise measure.MeasureError(f"{device.name} in {folder.name}: {error}") from error
     return states
 
 
@@ -213,14 +215,16 @@ def reused_states(extremes):
             for (process, temp, vdd), states in extremes.items()}
 
 
-# Pair runs read only settled DC current and gm, so they take a coarser step. At tt,
-# code 0, the pair current matched the 20 ns step within 0.01 % in a quarter of the time.
+# Pair runs read only settled current and gm, so they take a 100 ns step with Gear
+# integration. The trapezoidal rule rings from point to point at that step and fails the
+# settling check. At tt the pair current and gm matched the 20 ns trapezoidal run within
+# 0.01 %, in a third of the time.
 def pair_run(job):
     corner, code, temp, vdd = job
     pairs = [device for device in filter_devices() if device.kind == "pair"]
     folder = FOLDER / f"pair_{corner}_c{code:02d}_{temp:g}_{vdd:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    return job, settled_state(sim.Point.named(corner, temp, vdd), folder, code, pairs, "state", PAIR_STEP)
+    return job, settled_state(sim.Point.named(corner, temp, vdd), folder, code, pairs, "state", PAIR_STEP, gear=True)
 
 
 def ngspice_version():
@@ -333,7 +337,8 @@ def report(extremes, codes, pairs, version, runs):
              f"above them, bq2 extracted from its layout), simulated in {version} with the sky130A combined models. Each state is the end of",
              f"a {STOP * 1e6:g} us transient that starts with a {RAMP * 1e6:g} us supply ramp from 0 V, and every",
              f"quantity must hold within {VOLT_TOL * 1e3:g} mV or {RELATIVE_TOL * 100:g} % over its last {STORED * 1e6:g} us. The largest",
-             f"step is {STEP * 1e9:g} ns, or {PAIR_STEP * 1e9:g} ns in the runs that read the pair devices alone (sections 3 to 5).",
+             f"step is {STEP * 1e9:g} ns, or {PAIR_STEP * 1e9:g} ns with Gear integration in the runs that read the pair devices",
+             "alone (sections 3 to 5).",
              f"The record takes {runs} ngspice runs.", "",
              "## 1. Saturation margin at the top code", "",
              f"The filter runs at code {TOP_CODE} in the wide range, where every current derived from the bias is",

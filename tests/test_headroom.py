@@ -203,14 +203,17 @@ def test_current_sections_known_answer():
             "6.50 | within 6 times, missed |") in text
 
 
-def test_current_sections_refuse_a_missing_run():
+def test_current_sections_refuse_a_missing_run_or_code():
     codes = {corner: 7 for corner in headroom.CORNERS}
     pairs = record_runs(codes, lambda *point: 60e-6, lambda *run: 60e-6)
+    headroom.current_sections(codes, pairs)
+    del codes["ff_rc_high"]
+    with pytest.raises(MeasureError):
+        headroom.current_sections(codes, pairs)
+    codes["ff_rc_high"] = 7
     del pairs[("ss_rc_low", 0, 85, 1.62)]
     with pytest.raises(MeasureError):
         headroom.current_sections(codes, pairs)
-    with pytest.raises(MeasureError):
-        headroom.current_sections({corner: 7 for corner in headroom.CORNERS[:-1]}, record_runs(codes, lambda *point: 60e-6, lambda *run: 60e-6))
 
 
 def test_verdict_at_the_edge():
