@@ -16,7 +16,12 @@ set sizes {
   gm_cm        sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   gm_pair      sky130_fd_pr__nfet_01v8_lvt       12      1     3   3
   gm_tail      sky130_fd_pr__nfet_01v8           48      2     8   8
-  gm_deg       sky130_fd_pr__res_high_po_2p85    2.85    22    1   1
+  gm_bridge    sky130_fd_pr__res_high_po_0p35    0.35    8.35  1   1
+  gm_fixed     sky130_fd_pr__res_high_po_0p35    0.35    3.48  1   1
+  gm_sw3       sky130_fd_pr__nfet_01v8           8       0.15  1   1
+  gm_sw2       sky130_fd_pr__nfet_01v8           4       0.15  1   1
+  gm_sw1       sky130_fd_pr__nfet_01v8           2       0.15  1   1
+  gm_sw0       sky130_fd_pr__nfet_01v8           1       0.15  1   1
   cmfb_load    sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   cmfb_in      sky130_fd_pr__nfet_01v8_lvt       2       2     1   1
   cmfb_tail    sky130_fd_pr__nfet_01v8           6       2     1   1
@@ -30,10 +35,12 @@ set sizes {
 }
 
 # Instances of bq2.spice on each node
-set banks_a 12
-set pads_a  45
-set banks_b 6
-set pads_b  18
+set banks_a 24
+set pads_a  90
+set trims_a 2
+set banks_b 12
+set pads_b  36
+set trims_b 2
 
 # ------------------------------------------------------------------------------
 # Pitches
@@ -42,12 +49,16 @@ set mos_gap     0.6     ;# between transistor units
 set res_gap     1.2     ;# between resistor segments
 set track       1.5     ;# bus pitch beside a row
 set spine_pitch 1.6     ;# block spine, one metal4 line a net
+set spine_width 34.0    ;# room left of the rows for the spine
+set short_gap   1.4     ;# after a short-channel unit, whose source is jogged out
+set channel_pitch 2.0   ;# channel track pitch
 set cap_rows    8       ;# active rows of a capacitor array
 set cap_row     8.6     ;# row pitch, capm.11 wants 1.34 um to the next plate
 set cap_lane    5.4     ;# wiring gap on the outer side of a column
 
-# Channel tracks from the top; the two sides of each node never run side by side
-set globals {vdd ap pbias an nbias outp vcm outn inp rng inn vss}
+# Channel tracks from the top; the two sides of each node never run side by side.
+# The pcm track carries each twin pair's own pcm net over that pair alone.
+set globals {vdd ap pbias an nbias outp vcm outn inp rng inn t3 t2 t1 t0 pcm vss}
 
 # ------------------------------------------------------------------------------
 # Geometry helpers
@@ -144,9 +155,13 @@ proc mos_offsets {key} {
 # ------------------------------------------------------------------------------
 # Rows: units side by side, every terminal on a bus above or below
 # ------------------------------------------------------------------------------
-# An item is {mos KEY drain gate source}, {res KEY a b} or {rdum KEY}. Drains
-# and sources go to buses below the row, gates above. A resistor chain starts
-# at the bottom of its first segment. Each bus is added to ::buses.
+# An item is {mos KEY drain gate source}, {res KEY a b}, {rdum KEY} or
+# {ladder KEY N a b c d}, two chains of N segments each (a to b, c to d)
+# interleaved one segment at a time. Drains and sources go to buses below the
+# row, gates above. A chain starts at the bottom of its first segment. Each
+# bus is added to ::buses.
+
+proc chain_end {segments} { return [expr {$segments % 2 ? "up" : "down"}] }
 
 proc item_terms {item} {
   set kind [lindex $item 0]
@@ -154,16 +169,22 @@ proc item_terms {item} {
   switch $kind {
     mos  { return [list [lindex $item 2] down [lindex $item 3] up [lindex $item 4] down] }
     rdum { return {vss down vss up} }
-    res {
-      set units [size $key units]
-      set last [expr {$units % 2 ? "up" : "down"}]
-      return [list [lindex $item 2] down [lindex $item 3] $last]
+    res  { return [list [lindex $item 2] down [lindex $item 3] [chain_end [size $key units]]] }
+    ladder {
+      lassign [lrange $item 2 end] count a b c d
+      return [list $a down $b [chain_end $count] $c down $d [chain_end $count]]
     }
   }
 }
 
+# Places one resistor segment; returns x of its centre, and its head heights
+proc segment {key x y} {
+  lassign [place $key $x $y] llx lly urx ury
+  return [list [expr {($llx + $urx) / 2.0}] [expr {$lly + 1.0}] [expr {$ury - 1.0}] $urx $ury]
+}
+
 proc row {tag x0 ybase items body} {
-  global mos_gap res_gap track
+  global mos_gap res_gap track short_gap
   set well [expr {$body eq "vdd" ? "n" : "p"}]
 
   # buses below and above
@@ -194,22 +215,65 @@ proc row {tag x0 ybase items body} {
       set xs [expr {$urx - $xo - 0.145}]
       set xg [expr {($llx + $urx) / 2.0}]
       set yg [expr {$ury - $gate + 0.16}]
+      set next [expr {$urx + $mos_gap}]
+      # At L=0.15 drain and source vias would touch, so the source is led out to the right
+      if {[size $key l] < 0.5} {
+        set jog [expr {$urx + 0.45}]
+        hwire metal1 $dy $xs $jog 0.3
+        set xs $jog
+        set next [expr {$urx + $short_gap}]
+      }
       via 1 $xd $dy
       via 1 $xs $dy
       via 1 $xg $yg
       lappend terms [list [lindex $item 2] $xd $dy down] [list [lindex $item 3] $xg $yg up] \
                     [list [lindex $item 4] $xs $dy down]
-      set x [expr {$urx + $mos_gap}]
+      set x $next
       set top [expr {max($top, $yg + 0.16)}]
+    } elseif {$kind eq "ladder"} {
+      lassign [lrange $item 2 end] count a b c d
+      set nets [list [list $a $b] [list $c $d]]
+      set previous {{} {}}
+      for {set index 0} {$index < 2 * $count} {incr index} {
+        set chain [expr {$index % 2}]
+        set step [expr {$index / 2}]
+        lassign [segment $key $x $device_y] xc ylow yhigh urx ury
+        lassign [lindex $previous $chain] xprev
+        if {$step == 0} {
+          via 1 $xc $ylow
+          lappend terms [list [lindex $nets $chain 0] $xc $ylow down]
+        } else {
+          # first chain links on metal2 at the heads, second on metal1 jogged
+          # inward past the first chain's heads
+          set at_top [expr {$step % 2}]
+          set yhead [expr {$at_top ? $yhigh : $ylow}]
+          if {$chain == 0} {
+            via 1 $xprev $yhead
+            via 1 $xc $yhead
+            hwire metal2 $yhead $xprev $xc 0.3
+          } else {
+            set yjog [expr {$at_top ? $yhead - 1.6 : $yhead + 1.6}]
+            vwire metal1 $xprev $yhead $yjog 0.3
+            vwire metal1 $xc $yhead $yjog 0.3
+            hwire metal1 $yjog [expr {$xprev - 0.15}] [expr {$xc + 0.15}] 0.3
+          }
+        }
+        if {$step == $count - 1} {
+          set side [chain_end $count]
+          set yend [expr {$side eq "up" ? $yhigh : $ylow}]
+          via 1 $xc $yend
+          lappend terms [list [lindex $nets $chain 1] $xc $yend $side]
+        }
+        lset previous $chain $xc
+        set x [expr {$urx + $res_gap}]
+        set top [expr {max($top, $ury)}]
+      }
     } else {
       set segments [expr {$kind eq "res" ? [size $key units] : 1}]
       set nets [expr {$kind eq "res" ? [lrange $item 2 3] : {vss vss}}]
       set previous {}
       for {set index 0} {$index < $segments} {incr index} {
-        lassign [place $key $x $device_y] llx lly urx ury
-        set xc [expr {($llx + $urx) / 2.0}]
-        set ylow [expr {$lly + 1.0}]
-        set yhigh [expr {$ury - 1.0}]
+        lassign [segment $key $x $device_y] xc ylow yhigh urx ury
         if {$index == 0} {
           lappend terms [list [lindex $nets 0] $xc $ylow down]
           via 1 $xc $ylow
@@ -223,9 +287,8 @@ proc row {tag x0 ybase items body} {
         set top [expr {max($top, $ury)}]
       }
       set yend [expr {$segments % 2 ? $yhigh : $ylow}]
-      set side [expr {$segments % 2 ? "up" : "down"}]
       via 1 $previous $yend
-      lappend terms [list [lindex $nets 1] $previous $yend $side]
+      lappend terms [list [lindex $nets 1] $previous $yend [chain_end $segments]]
     }
   }
   set x1 [expr {$x + 0.4}]
@@ -274,11 +337,16 @@ proc row {tag x0 ybase items body} {
 # ------------------------------------------------------------------------------
 # Block spine: one metal4 line a net, left of the rows
 # ------------------------------------------------------------------------------
+# A local net with one bus needs no spine line.
 proc spine {tag x0 channel} {
-  global spine_pitch globals
-  set nets {}
+  global spine_pitch
+  set count {}
   foreach bus $::buses {
-    if {[lindex $bus 0] eq $tag && [lsearch -exact $nets [lindex $bus 1]] < 0} { lappend nets [lindex $bus 1] }
+    if {[lindex $bus 0] eq $tag} { dict incr count [lindex $bus 1] }
+  }
+  set nets {}
+  dict for {net buses} $count {
+    if {$buses > 1 || [dict exists $channel $net]} { lappend nets $net }
   }
   set index 0
   foreach net $nets {
@@ -292,7 +360,7 @@ proc spine {tag x0 channel} {
       via 3 $x $y
       lappend ys $y
     }
-    if {[lsearch -exact $globals $net] >= 0} {
+    if {[dict exists $channel $net]} {
       lappend ys [dict get $channel $net]
       via 3 $x [dict get $channel $net]
       lappend ::links [list $net $x]
@@ -305,16 +373,27 @@ proc spine {tag x0 channel} {
 # ------------------------------------------------------------------------------
 # Transconductor with its common-mode feedback amplifier
 # ------------------------------------------------------------------------------
-proc transconductor {tag x0 y0 channel inp inn outp outn} {
-  set sp $tag.sp; set sn $tag.sn; set mid $tag.mid; set pcm $tag.pcm
+proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
+  set sp $tag.sp; set sn $tag.sn; set mid $tag.mid
   set sense $tag.sense; set dd $tag.dd; set cs1 $tag.cs1; set cs2 $tag.cs2
-  set rows_x [expr {$x0 + 30.0}]
+  set rows_x [expr {$x0 + $::spine_width}]
+  set right $rows_x
 
-  # resistors: degeneration pair between dummies, then the sense chains
-  set items [list {rdum gm_deg} [list res gm_deg $sp $mid] [list res gm_deg $sn $mid] {rdum gm_deg} \
-                  {rdum cmfb_sense} [list res cmfb_sense $outp $sense] [list res cmfb_sense $outn $sense] \
-                  [list res cmfb_diff $cs1 $cs2] {rdum cmfb_sense}]
+  # degeneration bridge: the 8-unit branch left of the switches, the rest right
+  set items [list {rdum gm_bridge} [list ladder gm_bridge 8 $sp $tag.d0a $tag.d0b $sn]]
+  foreach k {3 2 1 0} { lappend items [list mos gm_sw$k $tag.d${k}a t$k $tag.d${k}b] }
+  lappend items [list ladder gm_bridge 4 $sp $tag.d1a $tag.d1b $sn] \
+                [list ladder gm_bridge 2 $sp $tag.d2a $tag.d2b $sn] \
+                [list ladder gm_bridge 1 $tag.d3a $sp $tag.d3b $sn] \
+                [list ladder gm_fixed 1 $sp $mid $sn $mid] {rdum gm_bridge}
   set box [row $tag $rows_x $y0 $items vss]
+  set right [expr {max($right, [lindex $box 2])}]
+
+  # cmfb sense chains interleaved, then the difference resistor
+  set items [list {rdum cmfb_sense} [list ladder cmfb_sense [size cmfb_sense units] $outp $sense $outn $sense] \
+                  [list res cmfb_diff $cs1 $cs2] {rdum cmfb_sense}]
+  set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vss]
+  set right [expr {max($right, [lindex $box 2])}]
 
   # tails, interdigitated
   set items [list {mos gm_tail vss vss vss}]
@@ -324,6 +403,7 @@ proc transconductor {tag x0 y0 channel inp inn outp outn} {
   lappend items {mos gm_tail vss vss vss} [list mos cmfb_tail $cs1 nbias vss] \
                 [list mos cmfb_tail $cs2 nbias vss] {mos cmfb_tail vss vss vss}
   set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vss]
+  set right [expr {max($right, [lindex $box 2])}]
 
   # pair: checkerboard over two rows, one centroid exactly for an even unit count
   set units [size gm_pair units]
@@ -339,33 +419,34 @@ proc transconductor {tag x0 y0 channel inp inn outp outn} {
                     [list mos cmfb_in $pcm vcm $cs2] {mos cmfb_in vss vss vss}
     }
     set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vss]
+    set right [expr {max($right, [lindex $box 2])}]
   }
 
-  # loads, interdigitated, with the common-mode devices and the cmfb loads
-  set items [list {mos gm_load vdd vdd vdd}]
-  for {set i 0} {$i < [size gm_load units]} {incr i} {
-    lappend items [list mos gm_load $outn pbias vdd] [list mos gm_load $outp pbias vdd]
+  # loads: checkerboard over two rows, the common-mode devices in the first,
+  # the cmfb loads in the second
+  set units [size gm_load units]
+  foreach first {a b} {
+    set items [list {mos gm_load vdd vdd vdd}]
+    for {set i 0} {$i < $units} {incr i} {
+      set a [expr {($i % 2 == 0) == ($first eq "a")}]
+      if {$a} { lappend items [list mos gm_load $outn pbias vdd] } else { lappend items [list mos gm_load $outp pbias vdd] }
+    }
+    lappend items {mos gm_load vdd vdd vdd}
+    if {$first eq "a"} {
+      lappend items {mos gm_cm vdd vdd vdd} [list mos gm_cm $outn $pcm vdd] \
+                    [list mos gm_cm $outp $pcm vdd] {mos gm_cm vdd vdd vdd}
+    } else {
+      lappend items {mos cmfb_load vdd vdd vdd} [list mos cmfb_load $dd $dd vdd] \
+                    [list mos cmfb_load $pcm $pcm vdd] {mos cmfb_load vdd vdd vdd}
+    }
+    set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vdd]
+    set right [expr {max($right, [lindex $box 2])}]
   }
-  lappend items {mos gm_load vdd vdd vdd} {mos gm_cm vdd vdd vdd} [list mos gm_cm $outn $pcm vdd] \
-                [list mos gm_cm $outp $pcm vdd] [list mos cmfb_load $dd $dd vdd] \
-                [list mos cmfb_load $pcm $pcm vdd] {mos cmfb_load vdd vdd vdd}
-  set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vdd]
 
   set spine_end [spine $tag $x0 $channel]
   if {$spine_end > $rows_x} { error "$tag: spine of [expr {$spine_end - $x0}] um overlaps the rows" }
-
-  # The four cells are alike, so the extraction can name each pcm net only
-  # from a label; the stability bench breaks each loop by that name.
-  set named 0
-  foreach bus $::buses {
-    lassign $bus btag bnet y xmin xmax
-    if {$btag ne $tag || $bnet ne $pcm || $named} continue
-    box [on_grid $xmin] [on_grid [expr {$y - 0.15}]] [on_grid [expr {$xmin + 0.3}]] [on_grid [expr {$y + 0.15}]]
-    label pcm_[string range $tag 1 end] c metal3
-    set named 1
-  }
-  if {!$named} { error "$tag: no bus of $pcm to label" }
-  return $box
+  puts "block $tag: spine [format %.1f [expr {$spine_end - $x0}]] um, rows [format %.1f [expr {$right - $rows_x}]] by [format %.1f [expr {[lindex $box 3] - $y0}]] um"
+  return [list $x0 $y0 $right [lindex $box 3]]
 }
 
 # ------------------------------------------------------------------------------
@@ -375,7 +456,7 @@ proc transconductor {tag x0 y0 channel inp inn outp outn} {
 # (switched, own switch), trim and dum. A capbank is fix sw sw sw from the
 # bottom, with its switch beside the middle switched unit.
 
-proc columns {banks pads} {
+proc columns {banks pads trims} {
   global cap_rows
   set columns {}
   set per [expr {$cap_rows / 4}]
@@ -386,7 +467,7 @@ proc columns {banks pads} {
     }
     lappend columns $slots
   }
-  set rest [concat trim [lrepeat $pads pad]]
+  set rest [concat [lrepeat $trims trim] [lrepeat $pads pad]]
   while {[llength $rest] > 0} {
     set slots [lrange $rest 0 [expr {$cap_rows - 1}]]
     set rest [lrange $rest $cap_rows end]
@@ -396,10 +477,10 @@ proc columns {banks pads} {
   return $columns
 }
 
-proc caparray {tag xc ybot banks pads trim nodes} {
+proc caparray {tag xc ybot banks pads trims trim nodes} {
   global cap_rows cap_row cap_lane
   global plate_w plate_h
-  set columns [columns $banks $pads]
+  set columns [columns $banks $pads $trims]
   set ncol [llength $columns]
   set top [expr {$ybot + ($cap_rows + 2) * $cap_row}]
   set bus_vss [expr {$top + 0.8}]
@@ -438,6 +519,10 @@ proc caparray {tag xc ybot banks pads trim nodes} {
         set y [expr {$ybot + $row * $cap_row}]
         set yc [expr {$y + $plate_h / 2.0}]
         incr row
+        set key [expr {$slot eq "trim" ? $trim : "cap_unit"}]
+        set area [expr {[size $key w] * [size $key l]}]
+        set ::plate_area(drawn) [expr {$::plate_area(drawn) + $area}]
+        if {$slot ne "dum"} { set ::plate_area(active) [expr {$::plate_area(active) + $area}] }
         if {$slot eq "trim"} {
           lassign [place $trim $xll $y [expr {$side > 0}]] tx ty tx2 ty2
           set shift [expr {($plate_h - ($ty2 - $ty)) / 2.0}]
@@ -518,9 +603,9 @@ proc caparray {tag xc ybot banks pads trim nodes} {
   }
 }
 
-proc array_half {banks pads} {
+proc array_half {banks pads trims} {
   global plate_w cap_lane
-  return [expr {0.5 + ([llength [columns $banks $pads]] + 1) * ($plate_w + $cap_lane)}]
+  return [expr {0.5 + ([llength [columns $banks $pads $trims]] + 1) * ($plate_w + $cap_lane)}]
 }
 
 proc array_height {} {
@@ -561,24 +646,34 @@ set channel {}
 set y 0.0
 foreach net [lreverse $globals] {
   dict set channel $net $y
-  set y [expr {$y + 3.0}]
+  set y [expr {$y + $channel_pitch}]
 }
 set channel_top $y
+foreach net {pcm_in pcm_fb pcm_damp pcm_int} { dict set channel $net [dict get $channel pcm] }
 
-# transconductors
+# transconductors, each twin beside its own; node a cells first, then the integrator
 set blocks {
-  gin   inp  inn  ap   an
-  gfb   outp outn an   ap
-  gdamp ap   an   an   ap
-  gint  ap   an   outp outn
+  gin    inp  inn  ap   an   pcm_in
+  gin2   inp  inn  ap   an   pcm_in
+  gfb    outp outn an   ap   pcm_fb
+  gfb2   outp outn an   ap   pcm_fb
+  gdamp  ap   an   an   ap   pcm_damp
+  gdamp2 ap   an   an   ap   pcm_damp
+  gint   ap   an   outp outn pcm_int
+  gint2  ap   an   outp outn pcm_int
 }
 set x 0.0
-foreach {tag inp inn outp outn} $blocks {
-  set box [transconductor $tag $x [expr {$channel_top + 2.0}] $channel $inp $inn $outp $outn]
-  set x [expr {[lindex $box 2] + 6.0}]
+set block_top 0.0
+set spans {}
+foreach {tag inp inn outp outn pcm} $blocks {
+  set box [transconductor $tag $x [expr {$channel_top + 2.0}] $channel $inp $inn $outp $outn $pcm]
+  lappend spans [lindex $box 0] [lindex $box 2]
+  set block_top [expr {max($block_top, [lindex $box 3])}]
+  set x [expr {[lindex $box 2] + 4.0}]
 }
 
-# capacitor arrays, clear of the spine lines that reach the channel
+# capacitor arrays, each under the cells that drive it and clear of the
+# spine lines that reach the channel
 lassign [place cap_unit 0 -1000] px py qx qy
 set plate_w [expr {$qx - $px}]
 set plate_h [expr {$qy - $py}]
@@ -586,8 +681,8 @@ select cell u$serial
 delete
 select clear
 
-set half_a [array_half $banks_a $pads_a]
-set half_b [array_half $banks_b $pads_b]
+set half_a [array_half $banks_a $pads_a $trims_a]
+set half_b [array_half $banks_b $pads_b $trims_b]
 set ybot [expr {-3.0 - [array_height]}]
 proc clear_of_spines {xc} {
   foreach offset {-6.0 -3.0 3.0 6.0} {
@@ -597,30 +692,46 @@ proc clear_of_spines {xc} {
   }
   return 1
 }
-set xc_a $half_a
+set xc_a [expr {max($half_a, ([lindex $spans 0] + [lindex $spans 11]) / 2.0)}]
 while {![clear_of_spines $xc_a]} { set xc_a [expr {$xc_a + 1.0}] }
-set xc_b [expr {$xc_a + $half_a + $half_b + 4.0}]
+set xc_b [expr {max($xc_a + $half_a + $half_b + 4.0, ([lindex $spans 12] + [lindex $spans 15]) / 2.0)}]
 while {![clear_of_spines $xc_b]} { set xc_b [expr {$xc_b + 1.0}] }
-caparray a $xc_a $ybot $banks_a $pads_a cap_trim_a {ap an}
-caparray b $xc_b $ybot $banks_b $pads_b cap_trim_b {outp outn}
+array set plate_area {active 0.0 drawn 0.0}
+caparray a $xc_a $ybot $banks_a $pads_a $trims_a cap_trim_a {ap an}
+caparray b $xc_b $ybot $banks_b $pads_b $trims_b cap_trim_b {outp outn}
 
 # channel buses, ports labelled at their left end
 set reach {}
 foreach link $links { dict lappend reach [lindex $link 0] [lindex $link 1] }
-foreach net {vss rng ap an outp outn} {
-  dict lappend reach $net [expr {$xc_a - 6.0}] [expr {$xc_b + 6.0}]
+foreach {xc p n} [list $xc_a ap an $xc_b outp outn] {
+  foreach net [list vss rng $p $n] offset {-6.0 6.0 -3.0 3.0} { dict lappend reach $net [expr {$xc + $offset}] }
 }
-foreach net $globals {
-  set y [dict get $channel $net]
+dict for {net y} $channel {
+  if {$net eq "pcm"} continue
   set xs [dict get $reach $net]
   set left [tcl::mathfunc::min {*}$xs]
   hwire metal3 $y [expr {$left - 1.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] 0.5
-  if {$net ni {ap an}} {
-    box [on_grid [expr {$left - 1.5}]] [on_grid [expr {$y - 0.25}]] [on_grid [expr {$left - 0.5}]] [on_grid [expr {$y + 0.25}]]
-    label $net c metal3
-    port make
-  }
+  if {$net in {ap an}} continue
+  box [on_grid [expr {$left - 1.5}]] [on_grid [expr {$y - 0.25}]] [on_grid [expr {$left - 0.5}]] [on_grid [expr {$y + 0.25}]]
+  label $net c metal3
+  # The twins of each cell are alike, so the extraction can name a pcm net
+  # only from its label; the stability bench breaks each loop by that name.
+  if {![string match pcm_* $net]} { port make }
 }
+
+# ------------------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------------------
+select top cell
+lassign [box values] llx lly urx ury
+select clear
+set width [expr {$urx - $llx}]
+set height [expr {$ury - $lly}]
+set area [expr {$width * $height}]
+puts [format "bq2 bounding box: %.1f x %.1f um = %.0f um^2" $width $height $area]
+puts [format "bq2 MIM plate area: %.0f um^2 in use, %.0f um^2 with dummies" $plate_area(active) $plate_area(drawn)]
+puts [format "bq2 box over plate area: %.2f in use, %.2f with dummies" \
+  [expr {$area / $plate_area(active)}] [expr {$area / $plate_area(drawn)}]]
 
 # ------------------------------------------------------------------------------
 # Output
