@@ -28,18 +28,18 @@ set sizes {
   cmfb_sense   sky130_fd_pr__res_high_po_0p35    0.35    500   1   20
   cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    28.5  1   2
   cap_unit     sky130_fd_pr__cap_mim_m3_1        7       7     1   1
-  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        6.83    6.83  1   1
-  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        3.4     3.4   1   1
+  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        4.15    4.15  1   1
+  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        2.85    2.85  1   1
   sw_bank      sky130_fd_pr__nfet_01v8           4       0.15  1   1
   sw_pad       sky130_fd_pr__nfet_01v8           1.5     0.15  1   1
 }
 
 # Instances of bq2.spice on each node
-set banks_a 24
-set pads_a  90
+set banks_a 33
+set pads_a  86
 set trims_a 2
 set banks_b 12
-set pads_b  36
+set pads_b  32
 set trims_b 2
 
 # ------------------------------------------------------------------------------
@@ -47,12 +47,12 @@ set trims_b 2
 # ------------------------------------------------------------------------------
 set mos_gap     0.6     ;# between transistor units
 set res_gap     1.2     ;# between resistor segments
-set track       1.5     ;# bus pitch beside a row
-set spine_pitch 1.6     ;# block spine, one metal4 line a net
-set spine_width 34.0    ;# room left of the rows for the spine
+set track       1.0     ;# bus pitch beside a row
+set spine_pitch 1.1     ;# block spine, one metal4 line a net
+set spine_width 24.0    ;# room left of the rows for the spine
 set short_gap   1.4     ;# after a short-channel unit, whose source is jogged out
 set channel_pitch 2.0   ;# channel track pitch
-set cap_rows    8       ;# active rows of a capacitor array
+set cap_rows    12      ;# active rows of a capacitor array
 set cap_row     8.6     ;# row pitch, capm.11 wants 1.34 um to the next plate
 set cap_lane    5.4     ;# wiring gap on the outer side of a column
 
@@ -422,20 +422,19 @@ proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
     set right [expr {max($right, [lindex $box 2])}]
   }
 
-  # loads: checkerboard over two rows, the common-mode devices in the first,
-  # the cmfb loads in the second
-  set units [size gm_load units]
-  foreach first {a b} {
+  # loads over three rows, both sides on one centroid across the rows; the
+  # common-mode devices go in the first, the cmfb loads in the second
+  if {[size gm_load units] != 7} { error "gm_load: the load pattern is drawn for 7 units a side" }
+  foreach pattern {{a b a b a} {b a b a b} {b a a b}} extra {cm cmfb {}} {
     set items [list {mos gm_load vdd vdd vdd}]
-    for {set i 0} {$i < $units} {incr i} {
-      set a [expr {($i % 2 == 0) == ($first eq "a")}]
-      if {$a} { lappend items [list mos gm_load $outn pbias vdd] } else { lappend items [list mos gm_load $outp pbias vdd] }
+    foreach unit $pattern {
+      if {$unit eq "a"} { lappend items [list mos gm_load $outn pbias vdd] } else { lappend items [list mos gm_load $outp pbias vdd] }
     }
     lappend items {mos gm_load vdd vdd vdd}
-    if {$first eq "a"} {
+    if {$extra eq "cm"} {
       lappend items {mos gm_cm vdd vdd vdd} [list mos gm_cm $outn $pcm vdd] \
                     [list mos gm_cm $outp $pcm vdd] {mos gm_cm vdd vdd vdd}
-    } else {
+    } elseif {$extra eq "cmfb"} {
       lappend items {mos cmfb_load vdd vdd vdd} [list mos cmfb_load $dd $dd vdd] \
                     [list mos cmfb_load $pcm $pcm vdd] {mos cmfb_load vdd vdd vdd}
     }

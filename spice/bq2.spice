@@ -33,11 +33,11 @@ xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
 xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 5.07 pF a side in the wide range
+* Node a capacitance, 6.31 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
-* node, so the narrow range is exactly four times slower. The trim unit and
-* the wiring are part of the node that the pads cover.
+* node, so the narrow range is four times slower. The trim units and the
+* wiring are part of the node that the pads cover.
 xbank_a0   ap an rng vss capbank
 xbank_a1   ap an rng vss capbank
 xbank_a2   ap an rng vss capbank
@@ -62,6 +62,15 @@ xbank_a20  ap an rng vss capbank
 xbank_a21  ap an rng vss capbank
 xbank_a22  ap an rng vss capbank
 xbank_a23  ap an rng vss capbank
+xbank_a24  ap an rng vss capbank
+xbank_a25  ap an rng vss capbank
+xbank_a26  ap an rng vss capbank
+xbank_a27  ap an rng vss capbank
+xbank_a28  ap an rng vss capbank
+xbank_a29  ap an rng vss capbank
+xbank_a30  ap an rng vss capbank
+xbank_a31  ap an rng vss capbank
+xbank_a32  ap an rng vss capbank
 xpad_a0    ap an rng vss cpad
 xpad_a1    ap an rng vss cpad
 xpad_a2    ap an rng vss cpad
@@ -148,21 +157,17 @@ xpad_a82   ap an rng vss cpad
 xpad_a83   ap an rng vss cpad
 xpad_a84   ap an rng vss cpad
 xpad_a85   ap an rng vss cpad
-xpad_a86   ap an rng vss cpad
-xpad_a87   ap an rng vss cpad
-xpad_a88   ap an rng vss cpad
-xpad_a89   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
-xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
-xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 2.69 pF a side in the wide range
+* Node b capacitance, 2.41 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
-* node, so the narrow range is exactly four times slower. The trim unit and
-* the wiring are part of the node that the pads cover.
+* node, so the narrow range is four times slower. The trim units and the
+* wiring are part of the node that the pads cover.
 xbank_b0   outp outn rng vss capbank
 xbank_b1   outp outn rng vss capbank
 xbank_b2   outp outn rng vss capbank
@@ -207,13 +212,9 @@ xpad_b28   outp outn rng vss cpad
 xpad_b29   outp outn rng vss cpad
 xpad_b30   outp outn rng vss cpad
 xpad_b31   outp outn rng vss cpad
-xpad_b32   outp outn rng vss cpad
-xpad_b33   outp outn rng vss cpad
-xpad_b34   outp outn rng vss cpad
-xpad_b35   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 
 .ends bq2
