@@ -422,10 +422,12 @@ proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
     set right [expr {max($right, [lindex $box 2])}]
   }
 
-  # loads over three rows, both sides on one centroid across the rows; the
-  # common-mode devices go in the first, the cmfb loads in the second
+  # loads over rows of 5, 4 and 5 units: seven a side cannot be checkerboarded
+  # on one centroid, but this order puts both sides on one centroid in x and in
+  # row order. The common-mode devices go in the first row, the cmfb loads in
+  # the second.
   if {[size gm_load units] != 7} { error "gm_load: the load pattern is drawn for 7 units a side" }
-  foreach pattern {{a b a b a} {b a b a b} {b a a b}} extra {cm cmfb {}} {
+  foreach pattern {{b a b b a} {a a a b} {b a b b a}} extra {cm cmfb {}} {
     set items [list {mos gm_load vdd vdd vdd}]
     foreach unit $pattern {
       if {$unit eq "a"} { lappend items [list mos gm_load $outn pbias vdd] } else { lappend items [list mos gm_load $outp pbias vdd] }
