@@ -664,12 +664,10 @@ set blocks {
   gint2  ap   an   outp outn pcm_int
 }
 set x 0.0
-set block_top 0.0
 set spans {}
 foreach {tag inp inn outp outn pcm} $blocks {
   set box [transconductor $tag $x [expr {$channel_top + 2.0}] $channel $inp $inn $outp $outn $pcm]
   lappend spans [lindex $box 0] [lindex $box 2]
-  set block_top [expr {max($block_top, [lindex $box 3])}]
   set x [expr {[lindex $box 2] + 4.0}]
 }
 
