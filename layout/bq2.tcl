@@ -17,11 +17,11 @@ set sizes {
   gm_pair      sky130_fd_pr__nfet_01v8_lvt       12      1     3   3
   gm_tail      sky130_fd_pr__nfet_01v8           48      2     8   8
   gm_bridge    sky130_fd_pr__res_high_po_0p35    0.35    8.35  1   1
-  gm_fixed     sky130_fd_pr__res_high_po_0p35    0.35    3.48  1   1
-  gm_sw3       sky130_fd_pr__nfet_01v8           8       0.15  1   1
-  gm_sw2       sky130_fd_pr__nfet_01v8           4       0.15  1   1
-  gm_sw1       sky130_fd_pr__nfet_01v8           2       0.15  1   1
-  gm_sw0       sky130_fd_pr__nfet_01v8           1       0.15  1   1
+  gm_fixed     sky130_fd_pr__res_high_po_0p69    0.69    8.27  1   1
+  gm_sw3       sky130_fd_pr__nfet_01v8           10      0.15  1   1
+  gm_sw2       sky130_fd_pr__nfet_01v8           5       0.15  1   1
+  gm_sw1       sky130_fd_pr__nfet_01v8           2.5     0.15  1   1
+  gm_sw0       sky130_fd_pr__nfet_01v8           1.25    0.15  1   1
   cmfb_load    sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   cmfb_in      sky130_fd_pr__nfet_01v8_lvt       2       2     1   1
   cmfb_tail    sky130_fd_pr__nfet_01v8           6       2     1   1
