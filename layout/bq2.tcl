@@ -36,10 +36,10 @@ set sizes {
 
 # Instances of bq2.spice on each node
 set banks_a 33
-set pads_a  86
+set pads_a  70
 set trims_a 2
 set banks_b 12
-set pads_b  32
+set pads_b  38
 set trims_b 2
 
 # ------------------------------------------------------------------------------

@@ -33,7 +33,7 @@ xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
 xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 6.31 pF a side in the wide range
+* Node a capacitance, 6.29 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is four times slower. The trim units and the
@@ -141,22 +141,6 @@ xpad_a66   ap an rng vss cpad
 xpad_a67   ap an rng vss cpad
 xpad_a68   ap an rng vss cpad
 xpad_a69   ap an rng vss cpad
-xpad_a70   ap an rng vss cpad
-xpad_a71   ap an rng vss cpad
-xpad_a72   ap an rng vss cpad
-xpad_a73   ap an rng vss cpad
-xpad_a74   ap an rng vss cpad
-xpad_a75   ap an rng vss cpad
-xpad_a76   ap an rng vss cpad
-xpad_a77   ap an rng vss cpad
-xpad_a78   ap an rng vss cpad
-xpad_a79   ap an rng vss cpad
-xpad_a80   ap an rng vss cpad
-xpad_a81   ap an rng vss cpad
-xpad_a82   ap an rng vss cpad
-xpad_a83   ap an rng vss cpad
-xpad_a84   ap an rng vss cpad
-xpad_a85   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
@@ -212,6 +196,12 @@ xpad_b28   outp outn rng vss cpad
 xpad_b29   outp outn rng vss cpad
 xpad_b30   outp outn rng vss cpad
 xpad_b31   outp outn rng vss cpad
+xpad_b32   outp outn rng vss cpad
+xpad_b33   outp outn rng vss cpad
+xpad_b34   outp outn rng vss cpad
+xpad_b35   outp outn rng vss cpad
+xpad_b36   outp outn rng vss cpad
+xpad_b37   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
