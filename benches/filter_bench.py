@@ -36,6 +36,7 @@ def differential(data):
 def ac_both_ranges(point, folder, code, title="suband ac", sweep=AC_SWEEP):
     """Wide and narrow AC of the filter at one code, as wrdata tables by range."""
     control = f"""
+save v(outp) v(outn)
 {sweep}
 wrdata ac_wide.txt v(outp) v(outn)
 alter vrng dc = {point.vdd:g}
@@ -68,7 +69,7 @@ def bench_tran(point, folder, code):
     body = body.replace(f"vsn  sn  0 dc {sim.INPUT_CM} ac -0.5",
                         f"vsn  sn  sn2 dc {sim.INPUT_CM} ac -0.5 sin({sim.INPUT_CM} {-TONE_IN_PK / 2:g} {TONE_LOW:g})\n"
                         f"vsn2 sn2 0 dc 0 sin(0 {-TONE_IN_PK / 2:g} {TONE_HIGH:g})")
-    control = f"{TRAN}\nwrdata tran.txt v(outp) v(outn)"
+    control = f"save v(outp) v(outn)\n{TRAN}\nwrdata tran.txt v(outp) v(outn)"
     text = sim.deck("suband two-tone transient", point, folder, body, control)
     sim.run(folder, "tran", text, ["tran.txt"])
     data = measure.read_wrdata(folder / "tran.txt", ["v(outp)", "v(outn)"])
@@ -108,6 +109,7 @@ def bench_hd3(point, folder, code, narrow=False, tone=TONE_LOW):
     body = sim.fixture(code, narrow, f"sin({sim.INPUT_CM} {{sign}}0.05 {tone:g})")
     # The drive is scaled from this corner's own gain at 3 MHz, so the output is 200 mVpp.
     control = f"""
+save v(outp) v(outn)
 {scaled_drive(HD3_OUT_PK, sim.INPUT_CM, tone)}
 {TRAN}
 wrdata hd3.txt v(outp) v(outn)

@@ -31,7 +31,9 @@ def search(point, folder):
     sweeps = []
     for code in sim.CODES:
         sweeps += [sim.set_code(code, sim.TRIM_VDD), AC_SWEEP, f"wrdata {response_files(code)} v(outp) v(outn)"]
-    control = "\n".join([f"option temp={sim.TRIM_TEMP}", f"alter vdd dc = {sim.TRIM_VDD}", "alter vrng dc = 0", *sweeps])
+    # Only the outputs are kept: a full save of 16 sweeps of the extracted filter takes over 1 GB a run.
+    control = "\n".join(["save v(outp) v(outn)", f"option temp={sim.TRIM_TEMP}", f"alter vdd dc = {sim.TRIM_VDD}",
+                          "alter vrng dc = 0", *sweeps])
     text = sim.deck("suband trim search", point, folder, sim.fixture(0, False), control)
     sim.run(folder, "trim", text, [response_files(code) for code in sim.CODES])
     table = corner_by_code(folder)

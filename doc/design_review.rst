@@ -268,3 +268,200 @@ cells changed. Its findings and what was done about each follow.
      - minor
      - No row limits it. The README states it with the output common mode.
      - README
+
+5. Review of the second landing
+===============================
+
+The landed circuit (every row but HD3 met at five corners, bq2 drawn and
+extracted) was read and run: the leaf netlists of gm and bias, the
+headroom, crossing and trim records, the drawn core's GDS for its
+bounding box and MIM area, and a clean clone's `.ci/run` on a machine
+that had only the tools that `.ci/run` installs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - HD3 misses at ff (-37.1 dBc, code 2) and ss_rc_low (-30.7 dBc,
+       code 2): the code acted on g alone, so r fell near 0.5 at the low
+       codes and the pair ran at gm/Id 17 to 20.
+     - serious
+     - The code switches a bridge in every cell's degeneration together
+       with the same bridge as Rb (section 7), so r stays near 1.5 at
+       every code. Results are in the README's table.
+     - hd3, hd3_slow_hot, make crossings
+   * - RV8
+     - A clean clone without matplotlib stopped at test collection, exit 2,
+       because `.ci/run` installed numpy and pytest only.
+     - serious
+     - Every Python package that a bench, test or make target imports is
+       listed once in requirements.txt, and `make deps`, which `.ci/run`
+       and every Python target call, installs them where one does not
+       import.
+     - `.ci/run` on a clean clone with a fresh Python environment
+   * - RV9
+     - bq2's bounding box was 241,400 um^2 for 19,500 um^2 of MIM plate,
+       twelve times.
+     - moderate
+     - The redrawn bq2 places each cell above the array that it drives,
+       but its eight cells with their bridges take about 200,000 um^2
+       alone. The box is 368,800 um^2, 13.0 times its 28,300 um^2 of plate
+       in use. Not met, listed (doc/design_failures.md, entry 33).
+     - make layout prints both areas
+   * - RV10
+     - The corner's drift beyond the resistor's own coefficient read
+       -2.07 % to -2.84 % against a budget of 1.5 %.
+     - moderate
+     - Measured again with the bridge by the drift bench. At tt, code 5,
+       85 C alone moves the corner -3.45 % (the resistor gives about
+       -2.9 %) and 1.62 V alone -1.6 %, of which the gm cell gives -0.9 %
+       through its tail current.
+     - f3db_die, drift bench's res_drift_excess_pct
+
+6. Review of the plan's trimmed degeneration
+============================================
+
+Section 12 of the plan (the code trims the degeneration too) was reviewed
+by one reader given the specification, the plan and the landed records,
+before any cell changed. Its findings and what became of each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - r held at 1 leaves ss_rc_low near -37 dBc at its trimmed code.
+     - serious
+     - r near 1.5: the bias's M2 is 5.8 times M1 and Rb is four times the
+       cell's Rdeg at every code, which gives r = g/Gm - 1 of 1.41 to 1.66
+       over every code, corner and point of the one-cell prototype.
+     - hd3 at ss_rc_low and ff, make crossings
+   * - TR2
+     - A pair at gm/Id 10 cannot be biased at 1.62 V.
+     - serious
+     - The gm/Id budget is dropped and the pair stays W = 12 um, L = 1 um.
+       The current budgets are 2 times at the trimmed code and 6 times
+       over every code (doc/headroom.md).
+     - make headroom, f3db_wide, hd3_slow_hot
+   * - TR3
+     - The tails' noise at r = 1.5 takes the fast dies near 410 to
+       425 uVrms.
+     - serious
+     - bq2 runs at half impedance as bq1 does: each of its cells is placed
+       twice with its own cmfb and every node capacitor is doubled.
+     - noise at every corner
+   * - TR4
+     - Capacitance on the sources leads the cell's phase and moves the
+       wide corner, the range ratio and bq2's Q with the code.
+     - serious
+     - Bridge branches of the 0.35 um unit with their switches at the
+       midpoints. The extraction still puts about 44 fF from each source
+       to vss and 23 fF between the sources, mostly wiring, so the
+       capacitor plan was derived again for both ranges (entry 32).
+     - range_ratio, range_ratio_mismatch, bq2_q
+   * - TR5
+     - Equal conductance steps break a 3 % to 4.5 % step budget.
+     - serious
+     - The linear law is kept and the budget restated per end: at most
+       3.6 % over codes 11 to 15 and 6 % over codes 0 to 4. The extracted
+       filter's steps (doc/trim_table.md) run 6.3 % to 6.7 % from code 0
+       to 1 and up to 3.95 % over codes 11 to 15, so both are missed.
+     - make trim, f3db_die
+
+7. Review of the bridge cell and ladder
+=======================================
+
+The concrete cell and ladder (branch values, switch sizes and r, with the
+one-cell and whole-filter prototype figures) were reviewed by one reader
+given only the specification and Section 12 with that cell, before the
+cells changed. The reader worked by python arithmetic and single-device
+and single-bridge ngspice decks on the kit's models; no filter, loop or
+start-up was simulated. Its findings and what became of each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - No capacitor plan gives two spare codes at each end: the passive
+       spread at code 0 is 1.755, codes 1 to 14 span 1.735, and two spare
+       codes need Gu/Gfix of at least 0.080, a first step of 8 %.
+     - moderate
+     - BR3's fix lowered the spread to 1.718. The extracted filter trims
+       ff and ss_rc_low to code 2, tt to 7, ss to 13 and ff_rc_high to 14,
+       so ff_rc_high keeps one spare code. Listed as spare-codes
+       (doc/design_failures.md, entry 31).
+     - make trim at every corner
+   * - BR2
+     - The specification describes degeneration that halves the code's
+       leverage and a span of +-25 %. The bridge gives full leverage and
+       a span of 1.9 from code 0 to 15, about +-31 %, which the kit's
+       spread of +-27 % at code 0 needs. r = g/Gm - 1 is near 1.5, where
+       the specification gives gm·Rs near 1.
+     - moderate
+     - The README and the datasheet state the full leverage, the span
+       and r, and why. The specification's trim (a constant-gm bias
+       against a trimmed res_high_po matched to the degeneration, one
+       4-bit code, the corner tracking R·C) stands.
+     - doc/trim_table.md (codes 0 and 15 at every corner)
+   * - BR3
+     - The 0.35 um unit's effective width follows the transistor
+       corner's poly width, +-3.4 % of R, so the crossings spread 1.422
+       in R against 1.376 with the 0.69 um unit.
+     - moderate
+     - The fixed resistors of the cell and of Rb are on the 0.69 um unit
+       (L = 8.27 um, 4.43 kOhm). The branches stay on the 0.35 um unit for
+       their low capacitance.
+     - make trim at the crossings
+   * - BR4
+     - The pair current over every code and point spans 6.4 times against
+       the budget of 6.
+     - minor
+     - Recorded by `make headroom` (doc/headroom.md, sections 4 and 5) and
+       listed where missed.
+     - make headroom
+   * - BR5
+     - The prototype's steps are 6.2 % at code 0 and up to 3.7 % over
+       codes 11 to 15, against 6 % and 3.6 %.
+     - minor
+     - Kept, because a smaller Gu/Gfix costs the range that the spread
+       needs. Listed with TR5.
+     - make trim
+   * - BR6
+     - The prototype's r = g/Gm - 1 includes gmb·Rdeg; the literal g·Rdeg
+       is 1.32 to 1.40 at tt.
+     - minor
+     - r is g/Gm - 1, the figure that sets the cell's linearity, in every
+       project record.
+     - make crossings (Gm and HD3 of one cell)
+   * - BR7
+     - The 8 um MSB switch is 1.19 % of its branch at ss with R low,
+       85 C, 1.62 V.
+     - minor
+     - The switches are 10, 5, 2.5 and 1.25 um in the cell and half that
+       in Rb.
+     - bq2 LVS of the switch sizes, f3db_die
+   * - BR8
+     - The kit's resistor model and Magic's extraction carry no fringe
+       capacitance of the bridge, about 14 fF a side, about 0.2 degree
+       more phase lead at code 0.
+     - minor
+     - No fix: the lead is small against the extracted wiring of TR4,
+       which the capacitor plan absorbs.
+     - range_ratio, bq2_q

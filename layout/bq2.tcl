@@ -36,10 +36,10 @@ set sizes {
 
 # Instances of bq2.spice on each node
 set banks_a 33
-set pads_a  70
+set pads_a  76
 set trims_a 2
 set banks_b 12
-set pads_b  38
+set pads_b  41
 set trims_b 2
 
 # ------------------------------------------------------------------------------

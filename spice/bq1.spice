@@ -96,6 +96,9 @@ xpad_a35   ap an rng vss cpad
 xpad_a36   ap an rng vss cpad
 xpad_a37   ap an rng vss cpad
 xpad_a38   ap an rng vss cpad
+xpad_a39   ap an rng vss cpad
+xpad_a40   ap an rng vss cpad
+xpad_a41   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
 xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
@@ -188,6 +191,13 @@ xpad_b17   outp outn rng vss cpad
 xpad_b18   outp outn rng vss cpad
 xpad_b19   outp outn rng vss cpad
 xpad_b20   outp outn rng vss cpad
+xpad_b21   outp outn rng vss cpad
+xpad_b22   outp outn rng vss cpad
+xpad_b23   outp outn rng vss cpad
+xpad_b24   outp outn rng vss cpad
+xpad_b25   outp outn rng vss cpad
+xpad_b26   outp outn rng vss cpad
+xpad_b27   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06

@@ -141,6 +141,12 @@ xpad_a66   ap an rng vss cpad
 xpad_a67   ap an rng vss cpad
 xpad_a68   ap an rng vss cpad
 xpad_a69   ap an rng vss cpad
+xpad_a70   ap an rng vss cpad
+xpad_a71   ap an rng vss cpad
+xpad_a72   ap an rng vss cpad
+xpad_a73   ap an rng vss cpad
+xpad_a74   ap an rng vss cpad
+xpad_a75   ap an rng vss cpad
 xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
@@ -202,6 +208,9 @@ xpad_b34   outp outn rng vss cpad
 xpad_b35   outp outn rng vss cpad
 xpad_b36   outp outn rng vss cpad
 xpad_b37   outp outn rng vss cpad
+xpad_b38   outp outn rng vss cpad
+xpad_b39   outp outn rng vss cpad
+xpad_b40   outp outn rng vss cpad
 xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85

@@ -8,12 +8,17 @@ output (150 Ohm and 1.6 pF per side, 1.1 V common mode) directly and drives
 2 pF per output side.
 
 A constant-gm bias sets every transconductor's gm against a trimmed
-res_high_po ladder of the same kind as the source degeneration, so Gm tracks
-1/R and the corner tracks R·C. A 4-bit resistor code is the only trim, and the
+res_high_po bridge of the same kind as the source degeneration, so Gm tracks
+1/R and the corner tracks R·C. A 4-bit resistor code is the only trim. It
+switches the bias resistor and every cell's degeneration together, branch for
+branch from one 0.35 um unit, so the degeneration factor r = g/Gm - 1 stays
+near 1.5 at every code and the code acts on the corner at full leverage. The
 range bank switches capacitance alone. The integrator nodes sit at two
 thirds of the supply (nodecm), which gives the tail sinks the supply's
-headroom above 1.62 V. The second biquad, bq2, is drawn with its capacitor
-banks and simulated from its extracted layout in every run of the filter.
+headroom above 1.62 V. Both biquads run at half impedance, each cell placed
+twice with its own common-mode amplifier. The second biquad, bq2, is drawn
+with its capacitor banks and simulated from its extracted layout in every
+run of the filter.
 
 ```
  inp ──┬──►┌──────────┐    ┌──────────┐    ┌────────┐──► outp
@@ -29,6 +34,7 @@ banks and simulated from its extracted layout in every run of the filter.
       │  │ 2/3 vdd│       └───────────────────────┘
       │  └────────┘                 ▲
       └─────────────────────────────┘   rng: range bank in bq1 and bq2
+                                          t3..t0: bias and every gm cell
 ```
 
 ## 1. Results
@@ -154,14 +160,14 @@ levels above them hand-written SPICE.
 
 | cell | view | contents |
 |---|---|---|
-| gm | cells/gm.sch | nfet_01v8_lvt pair W=12 L=1 with split tails and res_high_po degeneration, PMOS loads shared between pbias and the cell's own pcm |
+| gm | cells/gm.sch | nfet_01v8_lvt pair W=12 L=1 with split tails, a res_high_po degeneration bridge with one switched branch a code bit, PMOS loads shared between pbias and the cell's own pcm |
 | cmfb | cells/cmfb.sch | resistive-sense common-mode amplifier, one for each gm cell |
 | capbank, cpad | cells/capbank.sch, cells/cpad.sch | range bank units of cap_mim_m3_1 with NMOS switches |
-| bias | cells/bias.sch | constant-gm core, nested res_high_po trim ladder, start-up leg, nbias and pbias |
+| bias | cells/bias.sch | constant-gm core whose resistor is the cells' bridge, branch for branch, start-up leg, nbias and pbias |
 | cmref | cells/cmref.sch | input common mode, held for the bias core's cascode |
 | nodecm | cells/nodecm.sch | three like res_high_po units that set the integrator nodes to 2/3 vdd |
 | buffer | cells/buffer.sch | two NMOS source followers in deep n-well with their sinks |
-| bq1, bq2, suband | spice/ | Tow-Thomas biquads (bq1 with each cell placed twice in parallel) and the top level |
+| bq1, bq2, suband | spice/ | Tow-Thomas biquads (each cell placed twice in parallel) and the top level |
 | bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
 | model | model/ | real-number SystemVerilog model (biquad.sv, suband_model.sv) and its testbench |
 

@@ -8,30 +8,30 @@ The crossings are the corners of the specification's ranges that the locked corn
 
 | crossing | models | temperature (C) | supply (V) | trimmed code |
 |---|---|---:|---:|---:|
-| reference | tt, typical res and cap | 27 | 1.8 | 8 |
+| reference | tt, typical res and cap | 27 | 1.8 | 7 |
 | slow cold | ss, res and cap high as in the locked ss corner | -40 | 1.62 | 13 |
 | fast hot, low supply | ff, res and cap low as in the locked ff corner | 85 | 1.62 | 2 |
 | ss, passives low | ss, res and cap low | -40 | 1.62 | 2 |
-| ff, passives high | ff, res and cap high | 85 | 1.98 | 13 |
+| ff, passives high | ff, res and cap high | 85 | 1.98 | 14 |
 
 ## 2. gm cell
 
-The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own cmfb. Gm is read at 14 MHz from AC, and HD3 is that of the output current for a 3 MHz input of 122 mV peak, differential. The node swing is the differential output at that input.
+The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own cmfb. Gm is read at 14 MHz from AC, and HD3 is that of the output current for a 3 MHz tone scaled from the cell's own gain so that its node swings 125 mV peak differential, as bq2's output node does at 200 mVpp behind the followers. The node swing column gives the swing reached.
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| Gm (uS), code 0 | 115.2 | 103.0 | 127.1 | 135.4 | 100.1 |
-| Gm (uS), code 15 | 214.9 | 196.3 | 238.0 | 258.5 | 183.4 |
-| Gm (uS), trimmed code | 159.1 | 179.3 | 137.2 | 146.7 | 168.5 |
-| HD3 of the output current (dBc), code 0 | **-32.4 miss** | **-28.5 miss** | **-35.6 miss** | **-29.5 miss** | **-34.2 miss** |
-| HD3 of the output current (dBc), code 15 | **-42.3 miss** | -60.6 | **-23.6 miss** | **-33.2 miss** | -51.7 |
-| HD3 of the output current (dBc), trimmed code | **-44.4 miss** | -53.0 | **-38.0 miss** | **-31.5 miss** | -65.1 |
-| node swing (mV peak), code 0 | 282 | 225 | 345 | 353 | 230 |
-| node swing (mV peak), code 15 | 530 | 441 | 614 | 703 | 412 |
-| node swing (mV peak), trimmed code | 396 | 404 | 374 | 387 | 382 |
-| output common mode less vcmi (mV), code 0 | 0.3 | -11.7 | 6.9 | -12.4 | 13.1 |
-| output common mode less vcmi (mV), code 15 | -20.8 | -31.7 | -46.6 | -40.9 | 1.6 |
-| output common mode less vcmi (mV), trimmed code | -3.4 | -24.0 | 6.2 | -13.2 | 7.7 |
+| Gm (uS), code 0 | 119.1 | 108.9 | 130.3 | 143.1 | 101.6 |
+| Gm (uS), code 15 | 219.1 | 203.7 | 235.9 | 266.7 | 184.5 |
+| Gm (uS), trimmed code | 166.2 | 191.2 | 144.7 | 159.8 | 179.1 |
+| HD3 of the output current (dBc), code 0 | -55.9 | -54.1 | -59.9 | -57.9 | -55.7 |
+| HD3 of the output current (dBc), code 15 | -57.9 | -54.8 | -59.4 | -63.5 | -55.3 |
+| HD3 of the output current (dBc), trimmed code | -56.0 | -54.6 | -60.7 | -58.2 | -55.2 |
+| node swing (mV peak), code 0 | 141 | 144 | 133 | 134 | 145 |
+| node swing (mV peak), code 15 | 132 | 136 | 126 | 128 | 136 |
+| node swing (mV peak), trimmed code | 136 | 137 | 132 | 133 | 137 |
+| output common mode less vcmi (mV), code 0 | -3.2 | -16.0 | 2.6 | -17.6 | 11.7 |
+| output common mode less vcmi (mV), code 15 | -14.1 | -26.9 | -20.5 | -32.8 | 6.4 |
+| output common mode less vcmi (mV), trimmed code | -7.4 | -25.2 | 1.0 | -19.2 | 7.0 |
 
 ## 3. Common-mode loop
 
@@ -39,12 +39,12 @@ The loop of the same gm cell is broken at its pcm gate with the probe pair of th
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 23.64 | 20.54 | 21.24 | 21.14 | 25.82 |
-| loop gain at DC, code 15 | 8.49 | 10.83 | 2.51 | 8.83 | 8.59 |
-| loop gain at DC, trimmed code | 18.79 | 13.53 | 19.78 | 20.58 | 12.86 |
-| phase margin (deg), code 0 | 88.9 | 89.9 | 88.7 | 89.2 | 88.7 |
-| phase margin (deg), code 15 | 92.4 | 91.1 | 107.7 | 91.0 | 92.6 |
-| phase margin (deg), trimmed code | 89.1 | 90.3 | 88.8 | 89.2 | 90.4 |
+| loop gain at DC, code 0 | 19.00 | 17.85 | 13.58 | 17.53 | 20.58 |
+| loop gain at DC, code 15 | 10.90 | 12.39 | 4.29 | 10.75 | 11.58 |
+| loop gain at DC, trimmed code | 14.90 | 13.05 | 11.85 | 16.53 | 12.09 |
+| phase margin (deg), code 0 | 89.1 | 89.8 | 89.8 | 89.2 | 88.9 |
+| phase margin (deg), code 15 | 91.0 | 90.6 | 98.7 | 90.4 | 90.9 |
+| phase margin (deg), trimmed code | 89.7 | 90.4 | 90.4 | 89.3 | 90.7 |
 
 ## 4. Bias
 
@@ -52,18 +52,18 @@ The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Curren
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| core current (uA), code 0 | 2.48 | 1.88 | 3.23 | 2.65 | 2.29 |
-| core current (uA), code 15 | 18.30 | 12.12 | 27.10 | 19.64 | 16.09 |
-| core current (uA), trimmed code | 5.44 | 8.10 | 3.82 | 3.13 | 10.40 |
-| nbias current (uA), code 0 | 5.01 | 3.78 | 6.52 | 5.33 | 4.66 |
-| nbias current (uA), code 15 | 36.70 | 24.24 | 54.26 | 39.24 | 32.36 |
-| nbias current (uA), trimmed code | 10.95 | 16.23 | 7.71 | 6.28 | 20.97 |
-| pbias current (uA), code 0 | 10.02 | 7.33 | 12.97 | 10.32 | 9.52 |
-| pbias current (uA), code 15 | 71.91 | 46.63 | 104.85 | 75.22 | 64.39 |
-| pbias current (uA), trimmed code | 21.71 | 31.27 | 15.29 | 12.15 | 41.94 |
-| settling (us), code 0 | 8.80 | 11.62 | 7.54 | 8.93 | 8.78 |
-| settling (us), code 15 | 2.88 | 3.33 | 2.68 | 2.55 | 3.29 |
-| settling (us), trimmed code | 5.50 | 4.22 | 6.91 | 7.92 | 4.07 |
+| core current (uA), code 0 | 5.29 | 3.94 | 6.99 | 5.75 | 4.75 |
+| core current (uA), code 15 | 13.71 | 9.61 | 19.14 | 15.09 | 11.81 |
+| core current (uA), trimmed code | 8.68 | 8.72 | 8.21 | 6.73 | 11.22 |
+| nbias current (uA), code 0 | 10.66 | 7.90 | 14.08 | 11.52 | 9.62 |
+| nbias current (uA), code 15 | 27.52 | 19.23 | 38.36 | 30.16 | 23.79 |
+| nbias current (uA), trimmed code | 17.46 | 17.45 | 16.51 | 13.48 | 22.62 |
+| pbias current (uA), code 0 | 21.13 | 15.26 | 27.77 | 22.22 | 19.42 |
+| pbias current (uA), code 15 | 54.07 | 37.04 | 74.76 | 57.95 | 47.50 |
+| pbias current (uA), trimmed code | 34.46 | 33.61 | 32.51 | 25.99 | 45.19 |
+| settling (us), code 0 | 7.39 | 8.87 | 6.74 | 6.86 | 7.91 |
+| settling (us), code 15 | 4.38 | 4.98 | 4.09 | 3.84 | 4.99 |
+| settling (us), trimmed code | 5.60 | 5.28 | 6.23 | 6.20 | 5.12 |
 
 ## 5. Buffer
 
@@ -71,15 +71,15 @@ The followers take their inputs at the node common mode, two thirds of the suppl
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| gain (V/V), code 0 | 0.983 | 0.982 | 0.983 | 0.982 | 0.984 |
-| gain (V/V), code 15 | 0.979 | 0.979 | 0.962 | 0.974 | 0.981 |
-| gain (V/V), trimmed code | 0.983 | 0.981 | 0.983 | 0.982 | 0.983 |
-| output common mode (V), code 0 | 0.630 | 0.464 | 0.545 | 0.448 | 0.806 |
-| output common mode (V), code 15 | 0.472 | 0.351 | 0.335 | 0.306 | 0.645 |
-| output common mode (V), trimmed code | 0.581 | 0.382 | 0.534 | 0.439 | 0.692 |
-| HD3 (dBc), code 0 | -95.5 | -89.2 | -104.6 | -100.0 | -92.7 |
-| HD3 (dBc), code 15 | -97.2 | -91.8 | -68.8 | -79.9 | -108.2 |
-| HD3 (dBc), trimmed code | -128.5 | -98.9 | -114.2 | -106.9 | -114.6 |
+| gain (V/V), code 0 | 0.983 | 0.982 | 0.982 | 0.982 | 0.984 |
+| gain (V/V), code 15 | 0.981 | 0.980 | 0.974 | 0.978 | 0.982 |
+| gain (V/V), trimmed code | 0.982 | 0.981 | 0.982 | 0.981 | 0.982 |
+| output common mode (V), code 0 | 0.583 | 0.427 | 0.488 | 0.405 | 0.758 |
+| output common mode (V), code 15 | 0.504 | 0.369 | 0.384 | 0.332 | 0.679 |
+| output common mode (V), trimmed code | 0.546 | 0.377 | 0.475 | 0.395 | 0.684 |
+| HD3 (dBc), code 0 | -130.9 | -115.4 | -104.9 | -104.5 | -114.0 |
+| HD3 (dBc), code 15 | -102.8 | -96.1 | -82.7 | -87.0 | -112.7 |
+| HD3 (dBc), trimmed code | -110.3 | -97.8 | -102.1 | -101.8 | -113.5 |
 
 ## 6. Capacitor bank
 
@@ -97,16 +97,4 @@ One capbank cell is driven on each side at vcm from AC. The capacitance is that 
 
 A bold figure above is marked. The gm cell is held to -46 dBc of HD3 at every code, since that is the budget at the trimmed code of every corner and crossing. Every common-mode loop is held to a loop gain of at least 1 and 50 degrees of margin, a gm cell's output common mode to 100 mV of vcmi, and the bias to settling within 20 us. A bench that could not run or be measured shows **fail**.
 
-The following figures miss.
-
-- reference, gm cell, code 0: HD3 -32.4 dBc above -46 dBc
-- reference, gm cell, code 8 (trimmed): HD3 -44.4 dBc above -46 dBc
-- reference, gm cell, code 15: HD3 -42.3 dBc above -46 dBc
-- slow cold, gm cell, code 0: HD3 -28.5 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 0: HD3 -35.6 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 2 (trimmed): HD3 -38.0 dBc above -46 dBc
-- fast hot, low supply, gm cell, code 15: HD3 -23.6 dBc above -46 dBc
-- ss, passives low, gm cell, code 0: HD3 -29.5 dBc above -46 dBc
-- ss, passives low, gm cell, code 2 (trimmed): HD3 -31.5 dBc above -46 dBc
-- ss, passives low, gm cell, code 15: HD3 -33.2 dBc above -46 dBc
-- ff, passives high, gm cell, code 0: HD3 -34.2 dBc above -46 dBc
+No result is marked.

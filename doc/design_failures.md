@@ -502,3 +502,72 @@ reads -37.1 dBc and -30.7 dBc.
   reads 7.35 mV, where the edited extraction of the old layout read
   8.04 mV: the redrawn layout's extraction is another netlist, and the
   draw of each sample changes with it.
+
+## 31. Two spare trim codes with the code on every degeneration
+
+The code now switches the bias bridge and every cell's degeneration
+together, so the corner follows R(code)·C in full. Figures below come from
+prototype runs of the whole filter with bq2 from its schematic and an
+estimated wire load on each of its nodes, with the shared trim search at
+27 C and 1.8 V, unless they say otherwise.
+
+- **Failed:** at code 0 ss_rc_low gave 14.34 MHz and ff_rc_high 8.17 MHz,
+  a spread of 1.755, while codes 2 to 13 span 1.59 at tt. ff and ss_rc_low
+  trimmed to code 0, with no code to spare.
+- **Cause:** with full leverage the res_high_po corner (body 325 Ohm/sq
+  +-13.8 %, head +-12.5 %) and the MIM corner (+-11.5 %) both reach the
+  corner frequency, about 1.72 together. The half leverage of the landed
+  design had halved the resistor's share, and its trim table spread 1.62.
+  The 0.35 um unit also carries the transistor corner's poly width into R
+  (+-3.4 %, design review BR3).
+- **Attempt 1:** the planned law, Gu/Gfix = 0.06 with every resistor on the
+  0.35 um unit. Codes 1 to 14 span 1.733 at tt against the spread of
+  1.755, so one die at least stays at an end code.
+- **Attempt 2:** the fixed resistors of the cell and of Rb on the 0.69 um
+  unit (L = 8.27 um, the same resistance), as BR3 proposed. The spread at
+  code 0 fell to 1.718 (13.81 MHz against 8.04 MHz). With bq2 extracted,
+  tt trims to code 7 at 14.00 MHz (`signoff sim signoff/suband.toml ac
+  --corner tt`).
+- **Attempt 3:** two spare codes at each end need (1+13k)/(1+2k) of at
+  least 1.72 with k = Gu/Gfix, so k of at least 0.075, a first step of
+  7.5 % and 4.1 % at code 11, against the step budgets of 6 % and 3.6 %.
+  The fast dies trim near code 2, where f3db_die allows a local step of
+  about 5.5 % with their -5.4 % drift at 85 C and 1.62 V, so this law was
+  worked out and not simulated.
+- **Left:** one spare code at each end. The two-code budget and the step
+  budgets cannot both hold with a linear law over the kit's passive spread;
+  the step budgets are kept, because f3db_die depends on them. Listed in
+  signoff/pending as spare-codes.
+
+## 32. Range ratio of the redrawn core above 0.26
+
+- **Failed:** with the first capacitor plan of the redrawn bq2, the whole
+  filter at tt gave a range ratio of 0.2611 against 0.240 to 0.260
+  (`signoff sim signoff/suband.toml ac --corner tt`), though bq2 alone
+  gave 0.2513 and bq1 alone 0.2500 at code 8.
+- **Cause:** the extraction puts about 44 fF from each source node of a gm
+  cell to vss and 23 fF between the two sources, most of it the bridge's
+  interleaved wiring. At 14 MHz the source capacitance leads the cell's
+  phase by about 1 degree, which lowers bq2's Q in the wide range only, and
+  the first plan restored it with node a's fixed capacitance (33 capbanks
+  instead of 24). bq2's narrow-range Q then read 1.398 against 1.314 in the
+  wide range, and the narrow filter's extra peaking raised its corner.
+- **Fix:** sixteen cpads moved from node a to node b (70 and 38), so the
+  switched capacitance sets the narrow range's own Q. The extracted bq2
+  then gives Q 1.297 in the wide range and 1.316 in the narrow one at
+  code 8, and a ratio of 0.2522 (`signoff sim signoff/bq2.toml q --corner
+  tt` and the same deck with the range pin high). The source capacitance
+  stays over the 40 fF budget and is listed in signoff/pending.
+
+## 33. Drawn core over its area budget
+
+- **Failed:** the redrawn bq2 is 931.6 um by 395.9 um (368,800 um^2), 13.0
+  times its 28,300 um^2 of MIM plate in use (10.0 times with the dummy
+  ring), against the budget of 5 times.
+- **Cause:** the eight gm cells with their bridges and the eight cmfbs take
+  about 107 um by 234 um each, about 200,000 um^2 together, which is more
+  than the whole budget of about 142,000 um^2. The cells stand in one row
+  above the two arrays, each beside the array that it drives.
+- **Fix:** none yet. Reaching the budget needs the gm devices under the MIM
+  arrays, with their wiring on metal1 and metal2, or much denser cells.
+  Listed in signoff/pending as bq2-area.
