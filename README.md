@@ -39,64 +39,61 @@ run of the filter.
 
 ## 1. Results
 
-The table below gives the worst value of each row of the specification at
-each corner, from the run of `.ci/run` on a clean clone of this version
-(`signoff run signoff/suband.toml`), which `make test` also makes. bq2 is
-simulated from its extracted layout (capacitance only); bq1, the bias, the
-references and the buffer are simulated from their schematics with junction
-areas and estimated wire loads. Each bench trims the code at 27 C and 1.8 V
-first (codes 8 at tt, 13 at ss and ff_rc_high, 2 at ff and ss_rc_low). The
-margin is the worst value's distance to its limit.
+The figures below come from the run of `.ci/run` on a clean clone of
+commit 27b89f6 with an empty HOME and a fresh Python environment
+(`signoff run signoff/suband.toml`, read from its bench logs), except where
+a row says otherwise. bq2 is simulated from its extracted layout
+(capacitance only); bq1, the bias, the references and the buffer are
+simulated from their schematics with junction areas and estimated wire
+loads. Each bench trims the code at 27 C and 1.8 V first (codes 7 at tt, 13
+at ss, 14 at ff_rc_high, 2 at ff and ss_rc_low). That run had not finished
+the noise, hd3, stability, start-up, power, drift, model and offset benches
+when this table was written; their rows give the earlier scratch run of the
+same circuit before the last pad change (narrow-range capacitance only),
+marked s, where one was made.
 
-| row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin |
-|---|---|---|---|---|---|---|---|
-| function_typical: 28 MHz below 3 MHz tone | at least 20 dB | 23.6 | | | | | 3.6 dB |
-| function | at least 20 dB | 23.6 | 22.6 | 24.8 | 24.4 | 24.2 | 2.6 dB |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.43 to 14.84 | 13.01 to 14.55 | 13.52 to 14.86 | 13.46 to 14.82 | 13.07 to 14.60 | 0.13 MHz |
-| range_ratio | 0.240 to 0.260 | 0.2475 | 0.2441 | 0.2544 | 0.2562 | 0.2421 | 0.0021 |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2475 to 0.2480 | | | | | 0.0075 |
-| atten_28mhz | at least 20 dB | 23.6 | 22.7 | 24.7 | 24.0 | 24.2 | 2.7 dB |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 301.6 | 297.6 | 314.8 | 238.4 | 394.6 | 5.4 uVrms |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -43.2 | -50.5 | -37.1 | -30.7 | -57.9 | missed at ff and ss_rc_low |
-| cm_phase_margin (deg) | at least 50 | 82.9 | 82.0 | 80.6 | 82.0 | 82.6 | 30.6 deg |
-| startup (us), 1 us and 100 us ramps | at most 20 | 11.9 | 16.4 | 9.2 | 12.9 | 12.9 | 3.6 us |
-| power (mW) | at most 9 | 1.38 | | | | | 7.62 mW |
-| model_agreement (%), model against transistors | at most 3 | 0.43 | 0.32 | 0.46 | 0.51 | 0.28 | 2.49 % |
-| offset (stretch), sigma of 30 samples | at most 8 mV | 7.35 | | | | | 0.65 mV |
+| row | limit | tt | ss | ff | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| function_typical, function: 28 MHz below 3 MHz tone (dB) | at least 20 | 24.4 | 22.9 | 25.0 | 22.9 | 24.6 |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.15 to 14.58 | 13.35 to 14.90 | 13.12 to 14.53 | 13.37 to 14.80 | 13.36 to 14.93 s |
+| range_ratio | 0.240 to 0.260 | 0.2496 (-40 C) | 0.2435 | 0.2587 | 0.2619, missed | 0.2478 s (before the pad change) |
+| atten_28mhz (dB) | at least 20 | 23.6 (-40 C) | 22.9 | 25.0 | 22.8 | 24.6 s |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 286.4 s | 231.9 s | 329.6 s | 247.2 s | 307.6 s |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | not yet read | | | -48.3 (prototype) | |
+| cm_phase_margin (deg) | at least 50 | 84.5 (prototype) | | 82.4 (prototype) | | |
+| startup (us) | at most 20 | 8.4 (prototype) | 13.0 (prototype) | | | |
+| power (mW) | at most 9 | 2.74 (prototype, code 7) | | | | |
 
-The project's own rows give the following. hd3_slow_hot (ss at 85 C and
-1.62 V) is -58.0 dBc. f3db_die, the worst die trimmed half a local step
-away from 14 MHz, runs from 13.01 to 14.98 MHz at tt, 12.93 to 15.02 MHz at
-ss, 13.04 to 14.96 MHz at ff, 13.03 to 14.96 MHz at ss_rc_low and 12.94 to
-15.03 MHz at ff_rc_high, within 12.88 to 15.12 MHz at every corner. The
-drawn core's own configuration (`signoff run signoff/bq2.toml`) passes DRC,
-LVS and its row, the extracted bq2's pole Q at code 8 (1.320 at tt, 1.309
-at ss, 1.330 at ff, against 1.241 to 1.372), and ends in `SIGNOFF PASS`. Its layout is 241,400 um^2
-(doc/bq2_layout.png).
+The prototype figures come from `signoff sim` with bq2 from its schematic
+and an estimated wire load on its nodes. The gm cell alone, with its real
+load at each crossing's trimmed code (`make crossings`, doc/crossings.md),
+gives HD3 of its output current from -54.6 to -60.7 dBc, and from -54.1 to
+-63.5 dBc at codes 0 and 15. The drawn core's own configuration
+(`signoff run signoff/bq2.toml`) ended in `SIGNOFF PASS` in the same
+clean-clone run: DRC, LVS, its row (the extracted bq2's pole Q at code 8
+within 1.241 to 1.372) and its planted fault. Its layout is 931.6 um by
+395.9 um, 368,900 um^2 (doc/bq2_layout.png), 13 times its MIM plate in use.
 
-Three changes bought the noise and worst-die margins (doc/design_failures.md,
-entries 22, 27 and 29). bq1 runs at half the impedance of bq2: each of its
-cells is placed twice in parallel and its node capacitors are doubled, which
-halves its share of the output noise for about 0.35 mW more supply power.
-Every nbias unit is L=2 instead of L=4, so the tail sinks stay clear of
-triode at 85 C and 1.62 V. The trim ladder lifts its top three codes 1 %, so
-ss and ff_rc_high trim to code 13 and two codes are left at each end of every
-corner. The offset stretch row moves with the draw of its 30 fixed-seed
-samples: it read 8.07 mV with bq1 doubled and the L=4 units, where 300
-samples gave 6.36 mV (entry 30).
+The trim code switches the bias bridge and every cell's degeneration
+together, so the corner follows R(code)·C at full leverage. The code spans
+1.9 times from code 0 to 15 (doc/trim_table.md), about +-31 %, because the
+kit's resistor and MIM corners together spread the corner 1.72 times. This
+departs from the specification's wording of a half-leverage trim of +-25 %
+(design review BR2), and it is what lets every corner keep r near 1.5 and
+meet HD3. The range ratio now moves with the code through the phase lead of
+the cells' source capacitance, and misses at ss_rc_low (doc/design_failures.md,
+entry 34).
 
-The model (model/suband_model.sv) is real-number SystemVerilog run in Icarus
-Verilog. The model bench fits each section's pole frequency and Q and the
-followers' pole and gain from block simulations at the corner, runs the
-model, and compares its wide-range -3 dB frequency with the whole transistor
-filter's at the same code (doc/datasheet.md, section 8). Three planted
-faults stand in the configurations, and the run above caught each one:
-bq1's range pin on vss fails range_ratio, bq1's damping cell placed a third
-time fails f3db_wide (and moves the model's bq1 Q from 0.54 to 0.38), and bq2's
-n-side range switches drawn unmirrored fail bq2's LVS.
+The model (model/suband_model.sv) is real-number SystemVerilog run in
+Icarus Verilog; its bench fits each section's pole frequency and Q from
+block simulations at the corner and compares its -3 dB frequency with the
+transistors'. Three planted faults stand in the configurations: bq1's range
+pin on vss fails range_ratio, bq1's damping cell placed a third time fails
+f3db_wide (the trimmed filter reaches only 10.7 MHz at code 15 at tt), and
+bq2's n-side range switches drawn unmirrored fail bq2's LVS.
 
-Rows and parts that miss or are not built are listed in `signoff/pending`
-with their reasons.
+Rows, budgets and records that miss or are not built are listed in
+`signoff/pending` with their reasons.
 
 ## 2. Set-up and use
 

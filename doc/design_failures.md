@@ -557,7 +557,8 @@ estimated wire load on each of its nodes, with the shared trim search at
   then gives Q 1.297 in the wide range and 1.316 in the narrow one at
   code 8, and a ratio of 0.2522 (`signoff sim signoff/bq2.toml q --corner
   tt` and the same deck with the range pin high). The source capacitance
-  stays over the 40 fF budget and is listed in signoff/pending.
+  stays over the 40 fF budget and is listed in signoff/pending. The ratio
+  still moves with the code, which entry 34 takes up.
 
 ## 33. Drawn core over its area budget
 
@@ -571,3 +572,29 @@ estimated wire load on each of its nodes, with the shared trim search at
 - **Fix:** none yet. Reaching the budget needs the gm devices under the MIM
   arrays, with their wiring on metal1 and metal2, or much denser cells.
   Listed in signoff/pending as bq2-area.
+
+## 34. Range ratio moves with the trimmed code
+
+- **Failed:** with the pads of entry 32, a `signoff run signoff/suband.toml`
+  in a scratch clone (cut off after its ac bench) gave the range ratio
+  0.2478 at ff_rc_high (code 14), 0.2498 at ss (code 13), 0.2566 at tt
+  (code 7), 0.2655 at ff and 0.2682 at ss_rc_low (code 2), against 0.240
+  to 0.260.
+- **Cause:** the phase lead of each cell's source capacitance grows with
+  Rdeg, which is largest at the low codes, and lowers only the wide
+  range's Q, so the narrow corner gains on the wide one at the low codes.
+  An off t0 branch also hangs its long wiring on the sources (the
+  odd-even pattern of doc/trim_table.md). The spread, 0.0204, is wider
+  than the band, so no capacitor plan centres every corner.
+- **Attempt 1:** sixteen pads from node a to node b of bq2 (entry 32),
+  which set bq2's narrow Q but not the spread.
+- **Attempt 2:** the switched capacitance of both biquads lowered by
+  about 4 % (bq2 63 and 35 pads, bq1 36 and 13) was the wrong direction:
+  a direct run of the ac bench at each corner gave 0.2554 (ff_rc_high) to
+  0.2762 (ss_rc_low).
+- **Attempt 3:** the switched capacitance raised instead, by about 3.5 %
+  from attempt 1 (bq2 76 and 41 pads, bq1 42 and 28), which lowers every
+  ratio by about 0.007. The figures of `.ci/run` are in the README.
+- **Left:** the spread itself needs less capacitance on the sources
+  (shorter, separated sp and sn wiring in the bridge, or the switched
+  branches drawn away from the source buses). Listed in signoff/pending.
