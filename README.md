@@ -47,7 +47,7 @@ a row says otherwise. bq2 is simulated from its extracted layout
 simulated from their schematics with junction areas and estimated wire
 loads. Each bench trims the code at 27 C and 1.8 V first (codes 7 at tt, 13
 at ss, 14 at ff_rc_high, 2 at ff and ss_rc_low). That run had not finished
-the noise, hd3, stability, start-up, power, drift, model and offset benches
+the hd3, stability, start-up, power, drift, model and offset benches
 when this table was written; their rows give the earlier scratch run of the
 same circuit before the last pad change (narrow-range capacitance only),
 marked s, where one was made.
@@ -58,7 +58,7 @@ marked s, where one was made.
 | f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.15 to 14.58 | 13.35 to 14.90 | 13.12 to 14.53 | 13.37 to 14.80 | 13.36 to 14.93 s |
 | range_ratio | 0.240 to 0.260 | 0.2498 | 0.2435 | 0.2587 | 0.2619, missed | 0.2478 s (before the pad change) |
 | atten_28mhz (dB) | at least 20 | 24.4 | 22.9 | 25.0 | 22.8 | 24.6 s |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 286.4 s | 231.9 s | 329.6 s | 247.2 s | 307.6 s |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 286.9 | 232.3 | 330.1 | 247.6 | 307.9 |
 | hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | not yet read | | | -48.3 (prototype) | |
 | cm_phase_margin (deg) | at least 50 | 84.5 (prototype) | | 82.4 (prototype) | | |
 | startup (us) | at most 20 | 8.4 (prototype) | 13.0 (prototype) | | | |
