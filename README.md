@@ -59,7 +59,7 @@ marked s, where one was made.
 | range_ratio | 0.240 to 0.260 | 0.2498 | 0.2435 | 0.2587 | 0.2619, missed | 0.2478 s (before the pad change) |
 | atten_28mhz (dB) | at least 20 | 24.4 | 22.9 | 25.0 | 22.8 | 24.6 s |
 | noise (uVrms), 10 kHz to 14 MHz | at most 400 | 286.9 | 232.3 | 330.1 | 247.6 | 307.9 |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | not yet read | | | -48.3 (prototype) | |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.0 (prototype) | -50.6 | -53.9 (prototype) | -48.6 | not yet read |
 | cm_phase_margin (deg) | at least 50 | 84.5 (prototype) | | 82.4 (prototype) | | |
 | startup (us) | at most 20 | 8.4 (prototype) | 13.0 (prototype) | | | |
 | power (mW) | at most 9 | 2.74 (prototype, code 7) | | | | |
