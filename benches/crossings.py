@@ -193,6 +193,8 @@ def bias_text():
 BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "vcm": "vcm", "vcmi": "vcmi", "nbias": "nbias",
              "pbias": "pbias", "vdd": "vdd", "vss": "vss"}
 NODECM_NETS = {"vdd": "vdd", "vcmi": "vcmi", "vss": "vss"}
+GATE_NETS = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
+             "vdd": "vdd", "vss": "vss"}
 NODE_CM_RATIO = 2 / 3         # nodecm divides the supply to the integrator common mode
 
 
@@ -229,8 +231,7 @@ def held(net):
 
 def gm_netlist():
     """One gm cell, its cmfb with the pcm break of stab_bench, and its node load."""
-    gate = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
-            "vdd": "vdd", "vss": "vss"}
+    gate = GATE_NETS
     lines = [".subckt gmcell inp inn vcm pbias nbias t3 t2 t1 t0 vdd vss",
              instance("xgin", "gm", {**gate, "inp": "inp", "inn": "inn", "outp": "dp", "outn": "dn",
                                      "pcm": f"pcm_{LOOP}_g"}),
@@ -325,8 +326,7 @@ def bias_netlist():
     gm_count, cmfb_count = instances_of("gm", filter_text), instances_of("cmfb", filter_text)
     if gm_count == 0 or gm_count != cmfb_count:
         raise sim.SimError(f"the filter has {gm_count} gm cells and {cmfb_count} cmfb cells")
-    gate = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
-            "vdd": "vdd", "vss": "vss"}
+    gate = GATE_NETS
     lines = [".subckt biasbench t3 t2 t1 t0 vcm vdd vss", instance("xbias", "bias", BIAS_NETS),
              instance("xnodecm", "nodecm", NODECM_NETS), held("vcmi")]
     for index in range(gm_count):
