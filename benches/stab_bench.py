@@ -128,7 +128,10 @@ def plan():
 
 
 def measure_loops(point, folder):
-    lines, expected, reads = [], [], []
+    # Only the probe vectors are kept: a full save of 80 sweeps of the
+    # extracted filter held every node of it and ran out of memory.
+    kept = " ".join(vectors(section, loop) for section in SECTIONS for loop in LOOPS)
+    lines, expected, reads = [f"save {kept}"], [], []
     for code, narrow in sim.EXTREMES:
         label = sim.condition_label(code, narrow)
         lines += [sim.set_code(code, point.vdd), f"alter vrng dc = {point.vdd * narrow:g}"]
