@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 540 50 0 1 {name=l8 sig_type=std_logic lab=swp}
 T {unit, switched in
 for narrow range} 500 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=Mswp
-W=4
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -62,8 +62,9 @@ N 740 0 720 0 {lab=rng}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l11 sig_type=std_logic lab=rng}
 N 780 0 880 0 {lab=vss}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W=4 puts the switch
-zero near 2.3 GHz} 720 80 0 0 0.25 0.25 {}
+T {W=1.26: three pad switches,
+the same Ron C per unit; a small
+off junction on the wide range} 720 80 0 0 0.25 0.25 {}
 T {Side n} -40 130 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Cn0 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 0 230 0 210 {lab=n}
@@ -94,7 +95,7 @@ C {devices/lab_pin.sym} 540 310 0 1 {name=l20 sig_type=std_logic lab=swn}
 T {unit, switched in
 for narrow range} 500 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 260 0 0 {name=Mswn
-W=4
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -115,5 +116,6 @@ N 740 260 720 260 {lab=rng}
 C {devices/lab_pin.sym} 720 260 0 0 {name=l23 sig_type=std_logic lab=rng}
 N 780 260 880 260 {lab=vss}
 C {devices/lab_pin.sym} 880 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {W=4 puts the switch
-zero near 2.3 GHz} 720 340 0 0 0.25 0.25 {}
+T {W=1.26: three pad switches,
+the same Ron C per unit; a small
+off junction on the wide range} 720 340 0 0 0.25 0.25 {}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 0 50 0 1 {name=l2 sig_type=std_logic lab=swp}
 T {one unit of padding,
 switched with range} -40 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=Mswp
-W=1.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -41,8 +41,8 @@ N 200 0 180 0 {lab=rng}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=rng}
 N 240 0 340 0 {lab=vss}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {W=1.5 matches the
-capbank Ron C per unit} 180 80 0 0 0.25 0.25 {}
+T {W=0.42, the least: the off
+junction adds to the wide range} 180 80 0 0 0.25 0.25 {}
 T {Side n} -40 130 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Cn1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 0 230 0 210 {lab=n}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 0 310 0 1 {name=l8 sig_type=std_logic lab=swn}
 T {one unit of padding,
 switched with range} -40 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 260 0 0 {name=Mswn
-W=1.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -73,5 +73,5 @@ N 200 260 180 260 {lab=rng}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l11 sig_type=std_logic lab=rng}
 N 240 260 340 260 {lab=vss}
 C {devices/lab_pin.sym} 340 260 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W=1.5 matches the
-capbank Ron C per unit} 180 340 0 0 0.25 0.25 {}
+T {W=0.42, the least: the off
+junction adds to the wide range} 180 340 0 0 0.25 0.25 {}

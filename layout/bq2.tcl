@@ -28,16 +28,16 @@ set sizes {
   cmfb_sense   sky130_fd_pr__res_high_po_0p35    0.35    500   1   20
   cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    28.5  1   2
   cap_unit     sky130_fd_pr__cap_mim_m3_1        7       7     1   1
-  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        4.15    4.15  1   1
-  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        2.85    2.85  1   1
-  sw_bank      sky130_fd_pr__nfet_01v8           4       0.15  1   1
-  sw_pad       sky130_fd_pr__nfet_01v8           1.5     0.15  1   1
+  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        6.8     6.8   1   1
+  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        6.1     6.1   1   1
+  sw_bank      sky130_fd_pr__nfet_01v8           1.26    0.15  1   1
+  sw_pad       sky130_fd_pr__nfet_01v8           0.42    0.15  1   1
 }
 
 # Instances of bq2.spice on each node
 set banks_a 33
-set pads_a  76
-set trims_a 2
+set pads_a  75
+set trims_a 4
 set banks_b 12
 set pads_b  41
 set trims_b 2
@@ -49,7 +49,7 @@ set mos_gap     0.6     ;# between transistor units
 set res_gap     1.2     ;# between resistor segments
 set track       1.0     ;# bus pitch beside a row
 set spine_pitch 1.1     ;# block spine, one metal4 line a net
-set spine_width 24.0    ;# room left of the rows for the spine
+set spine_width 25.0    ;# room left of the rows for the spine
 set short_gap   1.4     ;# after a short-channel unit, whose source is jogged out
 set channel_pitch 2.0   ;# channel track pitch
 set cap_rows    12      ;# active rows of a capacitor array
@@ -153,6 +153,77 @@ proc mos_offsets {key} {
 }
 
 # ------------------------------------------------------------------------------
+# Source nets kept apart
+# ------------------------------------------------------------------------------
+# The two sources of a cell carry opposite signals, and capacitance between
+# them counts twice in the differential mode, where it shunts the degeneration
+# and leads the cell's phase by more at the low codes (larger Rdeg). Each
+# source bus therefore runs beside nets that follow it (its own half of a
+# bridge branch, d?a for sp and d?b for sn) or stay still (code, bias, tail
+# nets), never beside the other source or the body bus.
+proc source_side {net} {
+  if {[string match *.sp $net] || [string match {*.d[0-9]a} $net]} { return p }
+  if {[string match *.sn $net] || [string match {*.d[0-9]b} $net]} { return n }
+  return z
+}
+
+proc sources_apart {nets {body ""}} {
+  set sp [lsearch -inline -glob $nets *.sp]
+  set sn [lsearch -inline -glob $nets *.sn]
+  if {$sp eq "" || $sn eq ""} { return $nets }
+  set p {}; set n {}; set z {}
+  foreach net $nets {
+    if {$net eq $body} continue
+    switch [source_side $net] { p { lappend p $net } n { lappend n $net } z { lappend z $net } }
+  }
+  # sp inside its group, away from the body bus; sn last
+  set p [lsearch -all -inline -exact -not $p $sp]
+  set p [linsert $p [expr {min(1, [llength $p])}] $sp]
+  set n [concat [lsearch -all -inline -exact -not $n $sn] [list $sn]]
+  set first {}
+  if {[llength $p] == 1 && [llength $z] > 0} { set first [lindex $z 0]; set z [lrange $z 1 end] }
+  set ordered [concat $first $p $z $n]
+  if {$body ne "" && $body in $nets} { set ordered [linsert $ordered 0 $body] }
+  return $ordered
+}
+
+# The two sides of any differential net of the block (::pairs, set by the
+# block) never take neighbouring tracks either, and a side's bus does not run
+# beside the body bus: a free track (_gap) goes between where no other net
+# can. Capacitance between the sides counts twice in the differential mode,
+# and on the wide range's nodes every such femtofarad is capacitance that the
+# MIM corner does not move, which widens the range ratio's spread.
+set pairs {}
+set rails {vss vdd}
+proc pair_of {net} {
+  foreach pair $::pairs { if {$net in $pair} { return $pair } }
+  return ""
+}
+proc crowds {last net} {
+  if {$last eq ""} { return 0 }
+  set pair [pair_of $last]
+  if {$pair ne "" && $net ne $last && $net in $pair} { return 1 }
+  if {$last in $::rails && [pair_of $net] ne ""} { return 1 }
+  if {$net in $::rails && $pair ne ""} { return 1 }
+  return 0
+}
+proc bus_order {nets {body ""}} {
+  set rest [sources_apart $nets $body]
+  set out {}
+  while {[llength $rest]} {
+    set last [expr {[llength $out] ? [lindex $out end] : ""}]
+    set pick -1
+    for {set i 0} {$i < [llength $rest]} {incr i} {
+      if {![crowds $last [lindex $rest $i]]} { set pick $i; break }
+    }
+    if {$pick < 0} { lappend out _gap; set pick 0 }
+    lappend out [lindex $rest $pick]
+    set rest [lreplace $rest $pick $pick]
+  }
+  return $out
+}
+
+# ------------------------------------------------------------------------------
 # Rows: units side by side, every terminal on a bus above or below
 # ------------------------------------------------------------------------------
 # An item is {mos KEY drain gate source}, {res KEY a b}, {rdum KEY} or
@@ -197,6 +268,8 @@ proc row {tag x0 ybase items body} {
       } elseif {[lsearch -exact $above $net] < 0} { lappend above $net }
     }
   }
+  set below [bus_order $below $body]
+  set above [bus_order $above]
   set tap_y [expr {$ybase + 0.3 + [llength $below] * $track}]
   set device_y [expr {$tap_y + 0.6 + 0.7}]
 
@@ -348,10 +421,12 @@ proc spine {tag x0 channel} {
   dict for {net buses} $count {
     if {$buses > 1 || [dict exists $channel $net]} { lappend nets $net }
   }
+  set nets [bus_order $nets vss]
   set index 0
   foreach net $nets {
     set x [expr {$x0 + 0.6 + $index * $spine_pitch}]
     incr index
+    if {$net eq "_gap"} continue
     set ys {}
     foreach bus $::buses {
       lassign $bus btag bnet y xmin xmax
@@ -375,6 +450,8 @@ proc spine {tag x0 channel} {
 # ------------------------------------------------------------------------------
 proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
   set sp $tag.sp; set sn $tag.sn; set mid $tag.mid
+  set ::pairs [list [list $sp $sn] [list $inp $inn] [list $outp $outn]]
+  foreach k {0 1 2 3} { lappend ::pairs [list $tag.d${k}a $tag.d${k}b] }
   set sense $tag.sense; set dd $tag.dd; set cs1 $tag.cs1; set cs2 $tag.cs2
   set rows_x [expr {$x0 + $::spine_width}]
   set right $rows_x

@@ -99,15 +99,17 @@ xpad_a38   ap an rng vss cpad
 xpad_a39   ap an rng vss cpad
 xpad_a40   ap an rng vss cpad
 xpad_a41   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
+* The 8.88 um trim units, with node b's, lower the wide corner so that the
+* corners trim near the middle of the code range (doc/design_failures.md, entry 35).
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88
 cwire_ap     ap vss 40f
 cwire_an     an vss 40f
 
 * ------------------------------------------------------------------------------
-* Node b capacitance, 6.776 pF a side in the wide range
+* Node b capacitance, 6.675 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is exactly four times slower. The trim unit and
@@ -195,13 +197,11 @@ xpad_b21   outp outn rng vss cpad
 xpad_b22   outp outn rng vss cpad
 xpad_b23   outp outn rng vss cpad
 xpad_b24   outp outn rng vss cpad
-xpad_b25   outp outn rng vss cpad
-xpad_b26   outp outn rng vss cpad
-xpad_b27   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
+* The 11.5 um trim units, with node a's, lower the wide corner.
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 cwire_bp     outp vss 40f
 cwire_bn     outn vss 40f
 

@@ -33,7 +33,7 @@ xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
 xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
-* Node a capacitance, 6.29 pF a side in the wide range
+* Node a capacitance, 6.25 pF a side in the wide range
 * ------------------------------------------------------------------------------
 * The cpad count pads the switched share to three times the whole wide-range
 * node, so the narrow range is four times slower. The trim units and the
@@ -146,11 +146,16 @@ xpad_a71   ap an rng vss cpad
 xpad_a72   ap an rng vss cpad
 xpad_a73   ap an rng vss cpad
 xpad_a74   ap an rng vss cpad
-xpad_a75   ap an rng vss cpad
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
-xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+* Four 6.8 um trim units a side lower the wide corner so that the corners
+* trim near the middle of the code range (doc/design_failures.md, entry 35).
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_ap3    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_ap4    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_an3    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xtrim_an4    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 
 * ------------------------------------------------------------------------------
 * Node b capacitance, 2.41 pF a side in the wide range
@@ -211,9 +216,10 @@ xpad_b37   outp outn rng vss cpad
 xpad_b38   outp outn rng vss cpad
 xpad_b39   outp outn rng vss cpad
 xpad_b40   outp outn rng vss cpad
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+* Two 6.1 um trim units a side, with node a's, lower the wide corner.
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 
 .ends bq2

@@ -598,3 +598,58 @@ estimated wire load on each of its nodes, with the shared trim search at
 - **Left:** the spread itself needs less capacitance on the sources
   (shorter, separated sp and sn wiring in the bridge, or the switched
   branches drawn away from the source buses). Listed in signoff/pending.
+
+## 35. Range ratio spread comes from the MIM corner, not the code
+
+Figures marked "direct" come from ngspice runs of the signoff ac bench's
+deck at each corner's trimmed code (tt 7, ss 13, ff 2, ss_rc_low 2,
+ff_rc_high 14), with bq2 from its extraction, run in a scratch folder.
+
+- **Failed:** `.ci/run` on a clean clone gave the range ratio 0.2619 at
+  ss_rc_low and 0.2413 at ff_rc_high against 0.240 to 0.260, so
+  `signoff run signoff/suband.toml` failed, and the fault
+  bq1_range_pin_on_vss could catch nothing.
+- **Cause (entry 34's is revised):** at one corner the ratio hardly moves
+  with the code: ss_rc_low, direct, 0.2606 at code 2, 0.2605 at code 8 and
+  0.2591 at code 14, while the wide corner moves from 14.5 to 23.9 MHz. It
+  moves with the MIM corner: ff and ss_rc_low (MIM low) read 0.259 to 0.262,
+  ss and ff_rc_high (MIM high) 0.241 to 0.244. For one node, with A its
+  fixed MIM, S its switched MIM (three times A + P), P every other
+  capacitance it has in the wide range (device junctions and overlaps,
+  wiring, and the node of each off range switch) and k the MIM corner, the
+  ratio is (kA + P) / (kA + P + kS), whose slope in k is
+  -(3/16) P / (A + P). The MIM corner of +-11.5 % therefore moves the ratio
+  by about +-0.0216 P / (A + P). In the extracted bq2, P is near half of the
+  wide node: node a alone carries 2.3 pF of wiring, and each off range
+  switch adds about 4 fF (its junction and its bottom plate's wiring).
+- **Attempt 1:** the gm cells' source buses drawn apart (never on
+  neighbouring tracks, nor beside the body bus or each other on the
+  spine): capacitance between the sources 23.1 fF to 2.8 fF. Spread 0.0206
+  to 0.0199 (`signoff sim signoff/suband.toml ac --samples 0` in a scratch
+  clone: 0.2606 at ss_rc_low, 0.2407 at ff_rc_high).
+- **Attempt 2:** every differential pair of a cell apart in the same way,
+  with a free track where no other net fits: ap to an 154 fF to 88 fF, outp
+  to outn 70 fF to 32 fF. Spread 0.0194 (direct).
+- **Attempt 3:** the range switches at the least width that keeps their
+  Ron C per unit equal (pad 1.5 um to 0.42 um, bank 4 um to 1.26 um): the
+  narrow corner moved by under 0.5 %, and the spread fell to 0.0172
+  (direct). The ratio fell with P, so the switched share was recentred:
+  bq2 66 and 37 pads (from 76 and 41), bq1 38 and 16 (from 42 and 28).
+  `signoff sim signoff/suband.toml ac --corner ss_rc_low` then read 0.2586,
+  but with the lighter nodes ss_rc_low trimmed to code 1 and ff_rc_high to
+  code 12, and f3db_die at ss_rc_low read 12.884 to 15.118 MHz against
+  12.88 to 15.12 (`signoff sim signoff/suband.toml drift --corner
+  ss_rc_low`), because code 1 steps by 6.1 %.
+- **Fix:** about 5 % more wide-range capacitance on every node, in the
+  fixed trim units (bq2 four 6.8 um units a side on node a and two 6.1 um
+  on node b, bq1 8.88 um and 11.5 um), with the switched share raised in
+  step (bq2 75 and 41 pads, bq1 42 and 25), so that the corners trim near
+  the middle of the code range again at the same ratio. Direct runs of this
+  plan gave a spread of 0.0170, 0.2580 (ss_rc_low) to 0.2410 (ff_rc_high).
+- **Result:** `signoff sim signoff/suband.toml ac --samples 0` at each
+  corner: range ratio 0.2487 (tt, code 7), 0.2429 (ss, code 13), 0.2566
+  (ff, code 2), 0.2588 (ss_rc_low, code 2) and 0.2417 (ff_rc_high, code
+  14; its 85 C, 1.98 V point), a spread of 0.0172 inside the band of 0.020.
+  `signoff sim signoff/suband.toml drift` gave f3db_die within its limits at
+  every corner, closest at ss_rc_low (12.899 to 15.113 MHz against 12.88 to
+  15.12).
