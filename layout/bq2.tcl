@@ -157,8 +157,7 @@ proc mos_offsets {key} {
 # ------------------------------------------------------------------------------
 # The two sources of a cell carry opposite signals, and capacitance between
 # them counts twice in the differential mode, where it shunts the degeneration
-# and leads the cell's phase by more at the low codes (larger Rdeg). Each
-# source bus therefore runs beside nets that follow it (its own half of a
+# and leads the cell's phase. Each source bus therefore runs beside nets that follow it (its own half of a
 # bridge branch, d?a for sp and d?b for sn) or stay still (code, bias, tail
 # nets), never beside the other source or the body bus.
 proc source_side {net} {
