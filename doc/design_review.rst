@@ -366,9 +366,12 @@ before any cell changed. Its findings and what became of each follow.
        wide corner, the range ratio and bq2's Q with the code.
      - serious
      - Bridge branches of the 0.35 um unit with their switches at the
-       midpoints. The extraction still puts about 44 fF from each source
-       to vss and 23 fF between the sources, mostly wiring, so the
-       capacitor plan was derived again for both ranges (entry 32).
+       midpoints. The extraction put about 44 fF from each source to vss
+       and 23 fF between the sources, mostly wiring, so the capacitor plan
+       was derived again for both ranges (entry 32). The source buses are
+       now drawn apart (34 fF to vss, 3 fF between). At one corner the
+       range ratio moves by 0.0015 from code 2 to code 14; its spread over
+       the corners comes from the MIM corner (entry 35).
      - range_ratio, range_ratio_mismatch, bq2_q
    * - TR5
      - Equal conductance steps break a 3 % to 4.5 % step budget.

@@ -40,49 +40,54 @@ run of the filter.
 ## 1. Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit 27b89f6 with an empty HOME and a fresh Python environment
-(`signoff run signoff/suband.toml`, read from its bench logs), except where
-a row says otherwise. bq2 is simulated from its extracted layout
-(capacitance only); bq1, the bias, the references and the buffer are
-simulated from their schematics with junction areas and estimated wire
-loads. Each bench trims the code at 27 C and 1.8 V first (codes 7 at tt, 13
-at ss, 14 at ff_rc_high, 2 at ff and ss_rc_low). That run had not finished
-the hd3, stability, start-up, power, drift, model and offset benches
-when this table was written; their rows give the earlier scratch run of the
-same circuit before the last pad change (narrow-range capacitance only),
-marked s, where one was made.
+commit 0f2180b with an empty HOME and a fresh Python environment
+(`signoff run signoff/suband.toml`, read from its bench logs). bq2 is
+simulated from its extracted layout (capacitance only); bq1, the bias, the
+references and the buffer are simulated from their schematics with junction
+areas and estimated wire loads. Each bench trims the code at 27 C and 1.8 V
+first (codes 7 at tt, 13 at ss, 2 at ff and ss_rc_low, 14 at ff_rc_high).
+ss and ff_rc_high carry the high MIM and resistor corner, ff and ss_rc_low
+the low one.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| function_typical, function: 28 MHz below 3 MHz tone (dB) | at least 20 | 24.4 | 22.9 | 25.0 | 22.9 | 24.6 |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.15 to 14.58 | 13.35 to 14.90 | 13.12 to 14.53 | 13.37 to 14.80 | 13.36 to 14.93 s |
-| range_ratio | 0.240 to 0.260 | 0.2498 | 0.2435 | 0.2587 | 0.2619, missed | 0.2478 s (before the pad change) |
-| atten_28mhz (dB) | at least 20 | 24.4 | 22.9 | 25.0 | 22.8 | 24.6 s |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 286.9 | 232.3 | 330.1 | 247.6 | 307.9 |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.0 (prototype) | -50.6 | -53.9 (prototype) | -48.6 | not yet read |
-| cm_phase_margin (deg) | at least 50 | 84.5 (prototype) | | 82.4 (prototype) | | |
-| startup (us) | at most 20 | 8.4 (prototype) | 13.0 (prototype) | | | |
-| power (mW) | at most 9 | 2.74 (prototype, code 7) | | | | |
+| function_typical, function: 28 MHz below 3 MHz tone (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 23.0 | 25.2 |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.10 to 14.52 | 13.26 to 14.77 | 13.17 to 14.53 | 13.46 to 14.88 | 13.20 to 14.69 |
+| range_ratio | 0.240 to 0.260 | 0.2487 | 0.2429 | 0.2566 | 0.2588 | 0.2417 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2486 to 0.2500 | | | | |
+| atten_28mhz (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 22.9 | 25.3 |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 288.6 | 233.5 | 332.4 | 248.9 | 309.9 |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.5 | -50.5 | -54.9 | -48.5 | -57.6 |
+| hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 | | -57.7 | | | |
+| cm_phase_margin (deg), every loop, codes 0 and 15, both ranges | at least 50 | 82.6 | 82.3 | 81.7 | 82.5 | 82.5 |
+| startup (us), slowest node | at most 20 | 8.6 | 13.2 | 8.8 | 8.1 | 10.1 |
+| power (mW) | at most 9 | 2.75 | | | | |
+| model_agreement: f3db error of the model against the transistors (%) | at most 3 | 0.23 | 0.11 | 0.38 | 0.47 | 0.08 |
+| f3db_die (MHz) | 12.88 to 15.12 | 12.98 to 15.03 | 12.97 to 15.00 | 12.94 to 15.09 | 12.90 to 15.11 | 12.99 to 14.98 |
+| offset (mV), sigma of 30 samples, stretch row | at most 8 | 5.94 | | | | |
 
-The prototype figures come from `signoff sim` with bq2 from its schematic
-and an estimated wire load on its nodes. The gm cell alone, with its real
-load at each crossing's trimmed code (`make crossings`, doc/crossings.md),
-gives HD3 of its output current from -54.6 to -60.7 dBc, and from -54.1 to
--63.5 dBc at codes 0 and 15. The drawn core's own configuration
+The gm cell alone, with its real load at each crossing's trimmed code
+(`make crossings`, doc/crossings.md, run on the circuit before the range
+switches and trim units of doc/design_failures.md entry 35), gives HD3 of
+its output current from -54.6 to -60.7 dBc, and from -54.1 to -63.5 dBc at
+codes 0 and 15. The drawn core's own configuration
 (`signoff run signoff/bq2.toml`) ended in `SIGNOFF PASS` in the same
 clean-clone run: DRC, LVS, its row (the extracted bq2's pole Q at code 8
-within 1.241 to 1.372) and its planted fault. Its layout is 931.6 um by
-395.9 um, 368,900 um^2 (doc/bq2_layout.png), 13 times its MIM plate in use.
+within 1.241 to 1.372) and its planted fault. Its layout is 937.6 um by
+403.9 um, 378,700 um^2 (doc/bq2_layout.png), 12.8 times its MIM plate in use.
 
 The trim code switches the bias bridge and every cell's degeneration
 together, so the corner follows R(code)·C at full leverage. The code spans
-1.9 times from code 0 to 15 (doc/trim_table.md), about +-31 %, because the
-kit's resistor and MIM corners together spread the corner 1.72 times. This
-departs from the specification's wording of a half-leverage trim of +-25 %
-(design review BR2), and it is what lets every corner keep r near 1.5 and
-meet HD3. The range ratio now moves with the code through the phase lead of
-the cells' source capacitance, and misses at ss_rc_low (doc/design_failures.md,
-entry 34).
+about 1.9 times from code 0 to 15 (doc/trim_table.md, `make trim`), about +-31 %, because the kit's resistor
+and MIM corners together spread the corner 1.72 times. This departs from the
+specification's wording of a half-leverage trim of +-25 % (design review
+BR2), and it is what lets every corner keep r near 1.5 and meet HD3. The
+range ratio hardly moves with the code; the MIM corner moves it, through the
+share of each wide-range node that is not MIM (device junctions, wiring and
+the off range switches). The differential nets of the drawn cells are kept
+apart and the range switches are at their least width so that this share
+stays small, and the ratio spreads by 0.0172 over the five corners
+(doc/design_failures.md, entry 35).
 
 The model (model/suband_model.sv) is real-number SystemVerilog run in
 Icarus Verilog; its bench fits each section's pole frequency and Q from
