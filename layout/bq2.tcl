@@ -157,9 +157,9 @@ proc mos_offsets {key} {
 # ------------------------------------------------------------------------------
 # The two sources of a cell carry opposite signals, and capacitance between
 # them counts twice in the differential mode, where it shunts the degeneration
-# and leads the cell's phase. Each source bus therefore runs beside nets that follow it (its own half of a
-# bridge branch, d?a for sp and d?b for sn) or stay still (code, bias, tail
-# nets), never beside the other source or the body bus.
+# and leads the cell's phase. Each source bus runs beside nets that follow it
+# (its own half of a bridge branch, d?a for sp and d?b for sn) or stay still
+# (code, bias, tail nets), never beside the other source or the body bus.
 proc source_side {net} {
   if {[string match *.sp $net] || [string match {*.d[0-9]a} $net]} { return p }
   if {[string match *.sn $net] || [string match {*.d[0-9]b} $net]} { return n }
