@@ -22,7 +22,7 @@ PLOTS    ?= 1
 
 export PDK_ROOT
 
-.PHONY: all deps netlist sch trim mc crossings curves headroom test unit signoff clean layout drc lvs pex png model
+.PHONY: all deps netlist sch trim mc crossings curves linearity headroom test unit signoff clean layout drc lvs pex png model
 
 all: netlist
 
@@ -70,6 +70,9 @@ crossings: deps netlist $(EXTRACTED)
 curves: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/curves.py --out doc/curves.md
 
+linearity: deps netlist $(EXTRACTED)
+	$(PYTHON) benches/linearity.py --out doc/linearity.md
+
 # Fits every code in both ranges, so it runs well beyond CI's bench.
 model: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/model_records.py --corner $(CORNER) --plots $(PLOTS) --out doc/model_$(CORNER).md
@@ -83,12 +86,24 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, all at once, each into its own log; the logs
+# are printed in turn once all have ended, and any failure fails the target.
 signoff: deps netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log build/logs/signoff_$$name.log)"; \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  code=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo 1); \
+	  [ "$$code" = 0 ] || { echo "signoff run $$config exited with $$code"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

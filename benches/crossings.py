@@ -27,6 +27,7 @@ EDGE_CODES    = (0, 15)
 # gm cell
 GM_FREQ       = 14e6            # Hz, Gm is read at the wide corner
 TONE          = 3e6
+HD3_WINDOW, HD3_TRAN = filter_bench.window(filter_bench.HD3_PERIODS / TONE, filter_bench.HD3_STEP)
 TONE_IN_PK    = 0.122           # V differential, first guess of the drive
 NODE_PK       = 0.125           # V differential, bq2 node b at 200 mVpp out behind the followers
 NODE_MIM_UM   = 35.36           # cap_mim_m3_1 side for 2.5 pF at 2 fF/um^2
@@ -277,7 +278,7 @@ def gm_deck(point, folder, code):
              f"alter @vinn[sin] = [ {common:.6g} $&drive {TONE:g} 0 0 90 ]",
              "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0",
              *stab_bench.measurement(SECTION, (LOOP,), "loop"),
-             filter_bench.TRAN, f"wrdata hd3.txt i(v.{base}.vop) i(v.{base}.von) v({base}.outp) v({base}.outn)"]
+             HD3_TRAN, f"wrdata hd3.txt i(v.{base}.vop) i(v.{base}.von) v({base}.outp) v({base}.outn)"]
     return sim.deck("suband gm cell at a crossing", point, folder, body, "\n".join(lines), netlist=gm_netlist())
 
 
@@ -297,9 +298,9 @@ def gm_block(point, folder, code):
 
     tran = measure.read_wrdata(folder / "hd3.txt", names + [f"v({base}.outp)", f"v({base}.outn)"])
     current = tran[names[0]] - tran[names[1]]
-    figures["hd3_dbc"] = measure.hd3_dbc(tran["time"], current, TONE, *filter_bench.WINDOW)
+    figures["hd3_dbc"] = measure.hd3_dbc(tran["time"], current, TONE, *HD3_WINDOW)
     swing = tran[f"v({base}.outp)"] - tran[f"v({base}.outn)"]
-    figures["swing_mv"] = 1e3 * measure.tone_amplitude(tran["time"], swing, TONE, *filter_bench.WINDOW)
+    figures["swing_mv"] = 1e3 * measure.tone_amplitude(tran["time"], swing, TONE, *HD3_WINDOW)
     if figures["hd3_dbc"] > HD3_LIMIT:
         misses.append(("hd3_dbc", f"HD3 {figures['hd3_dbc']:.1f} dBc above {HD3_LIMIT:g} dBc"))
 
@@ -407,7 +408,7 @@ print v(outp) v(outn)
 ac dec 10 {GAIN_FREQ:g} 100meg
 wrdata buffer_ac.txt v(outp) v(outn) v(inp) v(inn)
 {filter_bench.scaled_drive(BUFFER_OUT_PK, common, TONE, ("vinp", "vinn"))}
-{filter_bench.TRAN}
+{HD3_TRAN}
 wrdata buffer_tran.txt v(outp) v(outn)
 """
     log = sim.run(folder, "buffer", sim.deck("suband buffer at a crossing", point, folder, body, control,
@@ -418,7 +419,7 @@ wrdata buffer_tran.txt v(outp) v(outn)
     output = tran["v(outp)"] - tran["v(outn)"]
     figures = {"gain": magnitude_at(ac["frequency"], ratio, GAIN_FREQ),
                "out_cm_v": 0.5 * (sim.printed(log, "v(outp)") + sim.printed(log, "v(outn)")),
-               "hd3_dbc": measure.hd3_dbc(tran["time"], output, TONE, *filter_bench.WINDOW)}
+               "hd3_dbc": measure.hd3_dbc(tran["time"], output, TONE, *HD3_WINDOW)}
     return {"buffer": (figures, [])}
 
 

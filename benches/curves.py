@@ -34,6 +34,7 @@ NOISE_BAND    = filter_bench.NOISE_BAND
 NOISE_LIMIT   = 400e-6                # Vrms
 HD3_MVPP      = (50, 100, 200, 300, 400)
 TONE          = filter_bench.TONE_LOW
+HD3_WINDOW, HD3_TRAN = filter_bench.window(filter_bench.HD3_PERIODS / TONE, filter_bench.HD3_STEP)
 PASSBAND_FREQ = 100e3
 DENSITY_FREQS = (1e6, 10e6)
 LIMITS_MHZ    = (12.88, 15.12)
@@ -65,7 +66,8 @@ def folder_of(name):
 
 
 def run_trim(corner):
-    return trim.search(sim.Point.named(corner), folder_of(f"trim_{corner}"))
+    """Every code, for the trim curve; sweep_all picks the code that the benches' bisection picks (make trim)."""
+    return trim.sweep_all(sim.Point.named(corner), folder_of(f"trim_{corner}"))
 
 
 def run_ac(corner, code):
@@ -85,15 +87,15 @@ def run_hd3(corner, code, mvpp):
     body = sim.fixture(code, False, f"sin({sim.INPUT_CM} {{sign}}0.05 {TONE:g})")
     control = f"""
 {filter_bench.scaled_drive(mvpp / 2e3, sim.INPUT_CM, TONE)}
-{filter_bench.TRAN}
+{HD3_TRAN}
 wrdata hd3.txt v(outp) v(outn)
 """
     text = sim.deck("suband third harmonic, typical curves", point, folder, body, control)
     sim.run(folder, "hd3", text, ["hd3.txt"])
     data = measure.read_wrdata(folder / "hd3.txt", ["v(outp)", "v(outn)"])
     output = data["v(outp)"] - data["v(outn)"]
-    out_mvpp = 2e3 * measure.tone_amplitude(data["time"], output, TONE, *filter_bench.WINDOW)
-    return out_mvpp, measure.hd3_dbc(data["time"], output, TONE, *filter_bench.WINDOW)
+    out_mvpp = 2e3 * measure.tone_amplitude(data["time"], output, TONE, *HD3_WINDOW)
+    return out_mvpp, measure.hd3_dbc(data["time"], output, TONE, *HD3_WINDOW)
 
 
 def attempt(job):
@@ -388,7 +390,8 @@ def record(results, figures, drawn):
     lines += ["", "## 4. Third harmonic", "",
               "curve_hd3.png shows HD3 of a 3 MHz tone in the wide range against the measured differential "
               "output amplitude. As in the hd3 bench, each run scales its drive from the corner's own gain at "
-              "3 MHz to the requested amplitude, and the harmonic is read over 1 us to 2 us of a 2 us transient. "
+              "3 MHz to the requested amplitude, and the harmonic is read over "
+              f"{HD3_WINDOW[0] * 1e6:g} us to {HD3_WINDOW[1] * 1e6:.4g} us, two periods of the tone after the filter has settled. "
               "The table below gives HD3 in dBc, with the measured amplitude in mVpp in parentheses.", "",
               "| requested (mVpp) | " + " | ".join(f"{corner}, code {results.codes.get(corner, '-')}"
                                                    for corner in CORNERS) + " |",
@@ -403,7 +406,7 @@ def record(results, figures, drawn):
     # trim
     lines += ["", "## 5. Trim curve", "",
               "curve_trim.png shows the wide-range -3 dB frequency of every code at 27 C and 1.8 V at the five "
-              "corners, from the trim searches above, with the f3db_wide limits of 12.88 and 15.12 MHz and "
+              "corners, from a sweep of all 16 codes, with the f3db_wide limits of 12.88 and 15.12 MHz and "
               "the 14 MHz target. A ring marks the chosen code. The ends of each curve are given below.", "",
               "| corner | code 0 (MHz) | code 8 (MHz) | code 15 (MHz) | trimmed code | at the trimmed code (MHz) |",
               "|---|---:|---:|---:|---:|---:|"]

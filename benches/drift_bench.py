@@ -50,7 +50,16 @@ def response(folder, name):
 
 
 def drift_run(point, folder):
-    code, table = trim.search(point, folder)
+    # The trim search and the drift points share one ngspice session of the fixture with the lone resistor.
+    body = sim.fixture(0, False) + lone_resistor()
+    session = sim.Session(folder, "drift", sim.deck("suband -3 dB drift at the trimmed code", point, folder, body,
+                                                    "\n".join(trim.SETUP)))
+    with session:
+        code, table = trim.search_in(session, folder)
+        drift_points(session, point, folder, code, table)
+
+
+def drift_points(session, point, folder, code, table):
     neighbours = [each for each in (code - 1, code + 1) if each in table]
     print(f"trim code {code}: {table[code] / 1e6:.3f} MHz at {sim.TRIM_TEMP} C, {sim.TRIM_VDD:g} V; "
           + ", ".join(f"code {each} {table[each] / 1e6:.3f} MHz" for each in neighbours))
@@ -60,13 +69,11 @@ def drift_run(point, folder):
 
     # reference, then the four corners of the range
     conditions = [(sim.TRIM_TEMP, sim.TRIM_VDD)] + POINTS
-    lines = []
+    lines = ["save v(rlone)"]
     for temp, vdd in conditions:
         lines += [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}", sim.set_code(code, vdd),
                   "alter vrng dc = 0", trim.AC_SWEEP, f"wrdata {point_file(temp, vdd)} v(outp) v(outn) v(rlone)"]
-    body = sim.fixture(code, False) + lone_resistor()
-    text = sim.deck("suband -3 dB drift at the trimmed code", point, folder, body, "\n".join(lines))
-    sim.run(folder, "drift", text, [point_file(temp, vdd) for temp, vdd in conditions])
+    session.send(lines, [point_file(temp, vdd) for temp, vdd in conditions])
 
     reference, reference_ohm = response(folder, point_file(sim.TRIM_TEMP, sim.TRIM_VDD))
     corners, ohms = {}, {}

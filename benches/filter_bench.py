@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 
 import measure
 import sim
@@ -13,12 +14,27 @@ import trim
 AC_SWEEP    = "ac dec 40 100k 100meg"
 TONE_LOW    = 3e6
 TONE_HIGH   = 28e6
-WINDOW      = (1e-6, 2e-6)        # whole periods of 3 MHz and 28 MHz
-TRAN        = "tran 0.25n 2u 0 0.25n"
+# The slowest pole of the wide range (Q 1.31 at 14 MHz) decays with 30 ns, so
+# 0.5 us leaves e^-16 of the start; the narrow range's poles are four times slower.
+SETTLE      = 0.5e-6              # s, wide range
+NARROW_SLOW = 4
+# Time steps: the 28 MHz tone moves by 0.1 dB at 1 ns steps and by 0.02 dB at
+# 0.5 ns against 0.25 ns (tt); HD3 moves by under 0.002 dB at 1 ns.
+ACR_STEP    = 0.5e-9              # s, 71 steps a period of 28 MHz
+HD3_STEP    = 1e-9                # s, 111 steps a period of the 9 MHz harmonic
+ACR_SPAN    = 1e-6                # s, whole periods of 3 MHz and 28 MHz
+HD3_PERIODS = 2                   # of the tone
 HD3_OUT_PK  = 0.1                 # V differential, 200 mVpp
 TONE_IN_PK  = 0.05                # V differential, each tone of the two-tone test
 NOISE_SWEEP = "dec 20 10k 20meg"
 NOISE_BAND  = (10e3, 14e6)        # Hz
+
+
+def window(span, step, narrow=False):
+    """Measurement window after the filter has settled, and the transient that covers it."""
+    start = SETTLE * (NARROW_SLOW if narrow else 1)
+    stop = start + span
+    return (start, stop), f"tran {step:g} {stop:g} 0 {step:g}"
 
 
 def emit(name, value):
@@ -35,21 +51,26 @@ def differential(data):
 
 def ac_both_ranges(point, folder, code, title="suband ac", sweep=AC_SWEEP):
     """Wide and narrow AC of the filter at one code, as wrdata tables by range."""
-    control = f"""
-save v(outp) v(outn)
-{sweep}
-wrdata ac_wide.txt v(outp) v(outn)
-alter vrng dc = {point.vdd:g}
-{sweep}
-wrdata ac_narrow.txt v(outp) v(outn)
-"""
+    control = "\n".join(["save v(outp) v(outn)", *ac_lines(point, sweep)])
     text = sim.deck(title, point, folder, sim.fixture(code, False), control)
-    sim.run(folder, "ac", text, ["ac_wide.txt", "ac_narrow.txt"])
+    sim.run(folder, "ac", text, AC_FILES)
+    return ac_read(point, folder)
+
+
+AC_FILES = ["ac_wide.txt", "ac_narrow.txt"]
+
+
+def ac_lines(point, sweep=AC_SWEEP):
+    return [sweep, "wrdata ac_wide.txt v(outp) v(outn)", f"alter vrng dc = {point.vdd:g}", sweep,
+            "wrdata ac_narrow.txt v(outp) v(outn)"]
+
+
+def ac_read(point, folder):
     return {name: measure.read_wrdata(folder / f"ac_{name}.txt", ["v(outp)", "v(outn)"]) for name in ("wide", "narrow")}
 
 
-def bench_ac(point, folder, code):
-    responses = ac_both_ranges(point, folder, code)
+def ac_figures(point, folder):
+    responses = ac_read(point, folder)
     wide, narrow = responses["wide"], responses["narrow"]
     f_wide = measure.f3db(wide["frequency"], differential(wide))
     f_narrow = measure.f3db(narrow["frequency"], differential(narrow))
@@ -60,8 +81,8 @@ def bench_ac(point, folder, code):
     emit("gain_db", measure.gain_db_at(wide["frequency"], differential(wide), 100e3))
 
 
-def bench_tran(point, folder, code):
-    body = sim.fixture(code, False)
+def two_tone_body(code, narrow=False):
+    body = sim.fixture(code, narrow)
     # Two tones of equal size: a second source in series on each side carries the 28 MHz tone.
     body = body.replace(f"vsp  sp  0 dc {sim.INPUT_CM} ac 0.5",
                         f"vsp  sp  sp2 dc {sim.INPUT_CM} ac 0.5 sin({sim.INPUT_CM} {TONE_IN_PK / 2:g} {TONE_LOW:g})\n"
@@ -69,19 +90,25 @@ def bench_tran(point, folder, code):
     body = body.replace(f"vsn  sn  0 dc {sim.INPUT_CM} ac -0.5",
                         f"vsn  sn  sn2 dc {sim.INPUT_CM} ac -0.5 sin({sim.INPUT_CM} {-TONE_IN_PK / 2:g} {TONE_LOW:g})\n"
                         f"vsn2 sn2 0 dc 0 sin(0 {-TONE_IN_PK / 2:g} {TONE_HIGH:g})")
-    control = f"save v(outp) v(outn)\n{TRAN}\nwrdata tran.txt v(outp) v(outn)"
-    text = sim.deck("suband two-tone transient", point, folder, body, control)
-    sim.run(folder, "tran", text, ["tran.txt"])
+    return body
+
+
+def two_tone_lines(point):
+    return [window(ACR_SPAN, ACR_STEP)[1], "wrdata tran.txt v(outp) v(outn)"]
+
+
+def two_tone_figures(point, folder):
+    span = window(ACR_SPAN, ACR_STEP)[0]
     data = measure.read_wrdata(folder / "tran.txt", ["v(outp)", "v(outn)"])
     output = differential(data)
-    emit("acr_db", measure.tone_ratio_db(data["time"], output, TONE_LOW, TONE_HIGH, *WINDOW))
-    emit("tone3_mv", 1e3 * measure.tone_amplitude(data["time"], output, TONE_LOW, *WINDOW))
+    emit("acr_db", measure.tone_ratio_db(data["time"], output, TONE_LOW, TONE_HIGH, *span))
+    emit("tone3_mv", 1e3 * measure.tone_amplitude(data["time"], output, TONE_LOW, *span))
 
 
 def noise_spectrum(point, folder, code, narrow=False, title="suband output noise", sweep=NOISE_SWEEP):
     """Differential output noise density of the filter, as frequency and V/rtHz."""
     control = f"noise v(outp,outn) vsp {sweep}\nsetplot noise1\nwrdata noise.txt onoise_spectrum"
-    text = sim.deck(title, point, folder, sim.fixture(code, narrow), control)
+    text = sim.deck(title, point, folder, sim.fixture(code, narrow), control, solver="sparse")
     sim.run(folder, "noise", text, ["noise.txt"])
     data = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     return data["frequency"], data["onoise_spectrum"]
@@ -105,27 +132,36 @@ let drive = -drive
 alter @{negative}[sin] = [ {common:g} $&drive {tone:g} ]"""
 
 
-def bench_hd3(point, folder, code, narrow=False, tone=TONE_LOW):
-    body = sim.fixture(code, narrow, f"sin({sim.INPUT_CM} {{sign}}0.05 {tone:g})")
-    # The drive is scaled from this corner's own gain at 3 MHz, so the output is 200 mVpp.
-    control = f"""
-save v(outp) v(outn)
-{scaled_drive(HD3_OUT_PK, sim.INPUT_CM, tone)}
-{TRAN}
-wrdata hd3.txt v(outp) v(outn)
-"""
-    text = sim.deck("suband third harmonic", point, folder, body, control)
-    sim.run(folder, "hd3", text, ["hd3.txt"])
+def hd3_body(code, narrow=False, tone=TONE_LOW):
+    return sim.fixture(code, narrow, f"sin({sim.INPUT_CM} {{sign}}0.05 {tone:g})")
+
+
+def hd3_lines(point, narrow=False, tone=TONE_LOW):
+    # The drive is scaled from this corner's own gain at the tone, so the output is 200 mVpp.
+    return [scaled_drive(HD3_OUT_PK, sim.INPUT_CM, tone), window(HD3_PERIODS / tone, HD3_STEP, narrow)[1],
+            "wrdata hd3.txt v(outp) v(outn)"]
+
+
+def hd3_figures(point, folder, narrow=False, tone=TONE_LOW):
+    span = window(HD3_PERIODS / tone, HD3_STEP, narrow)[0]
     data = measure.read_wrdata(folder / "hd3.txt", ["v(outp)", "v(outn)"])
     output = differential(data)
-    emit("hd3_dbc", measure.hd3_dbc(data["time"], output, tone, *WINDOW))
-    emit("out_mvpp", 2e3 * measure.tone_amplitude(data["time"], output, tone, *WINDOW))
+    emit("hd3_dbc", measure.hd3_dbc(data["time"], output, tone, *span))
+    emit("out_mvpp", 2e3 * measure.tone_amplitude(data["time"], output, tone, *span))
 
 
-def bench_power(point, folder, code):
-    control = "tran 1n 1u 0 1n\nwrdata supply.txt i(vdd)"
-    text = sim.deck("suband supply power", point, folder, sim.fixture(code, False), control)
-    sim.run(folder, "power", text, ["supply.txt"])
+def bench_hd3(point, folder, code, narrow=False, tone=TONE_LOW):
+    control = "\n".join(["save v(outp) v(outn)", *hd3_lines(point, narrow, tone)])
+    text = sim.deck("suband third harmonic", point, folder, hd3_body(code, narrow, tone), control)
+    sim.run(folder, "hd3", text, ["hd3.txt"])
+    hd3_figures(point, folder, narrow, tone)
+
+
+def power_lines(point):
+    return ["save i(vdd)", "tran 1n 1u 0 1n", "wrdata supply.txt i(vdd)"]
+
+
+def power_figures(point, folder):
     data = measure.read_wrdata(folder / "supply.txt", ["i(vdd)"])
     current = -measure.window_mean(data["time"], data["i(vdd)"], 0.5e-6, 1e-6)
     emit("p_mw", 1e3 * point.vdd * current)
@@ -144,24 +180,60 @@ def run_all(point, folder, code, narrow):
     bench_hd3(point, folder, code, narrow, TONE_LOW / 3 if narrow else TONE_LOW)
 
 
-BENCHES = {"ac": bench_ac, "tran": bench_tran, "noise": bench_noise, "hd3": bench_hd3, "power": bench_power}
+# A bench that runs in the session of its own trim search: its title, the
+# body of its deck at a code, its control lines at the point, the files they
+# write and what it reads from them.
+@dataclass
+class Trimmed:
+    title: str
+    body: object
+    lines: object
+    outputs: list
+    figures: object
+
+
+BENCHES = {
+    "ac":    Trimmed("suband ac", lambda code: sim.fixture(code, False), ac_lines, AC_FILES, ac_figures),
+    "tran":  Trimmed("suband two-tone transient", two_tone_body, two_tone_lines, ["tran.txt"], two_tone_figures),
+    "hd3":   Trimmed("suband third harmonic", hd3_body, hd3_lines, ["hd3.txt"], hd3_figures),
+    "power": Trimmed("suband supply power", lambda code: sim.fixture(code, False), power_lines, ["supply.txt"],
+                     power_figures),
+}
+NAMES = sorted([*BENCHES, "noise"])
 
 
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
-def trimmed(point, folder, name):
-    code, table = trim.search(point, folder)
+def report_trim(code, table):
     for each in sorted(table):
-        print(f"trim code {each:2d}: {table[each] / 1e6:.3f} MHz at 27 C, 1.8 V")
+        print(f"trim code {each:2d}: {table[each] / 1e6:.3f} MHz at {sim.TRIM_TEMP} C, {sim.TRIM_VDD:g} V")
     emit("trim_code", code)
-    BENCHES[name](point, folder, code)
+
+
+def trimmed(point, folder, name):
+    """Trim at 27 C and 1.8 V, then run the bench at the point in the same ngspice session.
+
+    The noise bench needs the Sparse solver, so it runs in a deck of its own after the search.
+    """
+    if name == "noise":
+        code, table = trim.search(point, folder)
+        report_trim(code, table)
+        bench_noise(point, folder, code)
+        return
+    bench = BENCHES[name]
+    text = sim.deck(bench.title, point, folder, bench.body(0), "\n".join(trim.SETUP))
+    with sim.Session(folder, name, text) as session:
+        code, table = trim.search_in(session, folder)
+        report_trim(code, table)
+        session.send(trim.at_point(point, code) + bench.lines(point), bench.outputs)
+    bench.figures(point, folder)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Suband whole-filter bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=NAMES)
     args = parser.parse_args(argv)
     point = sim.Point.from_signoff()
     return sim.exit_code(args.bench, trimmed, point, sim.work_folder(args.bench), args.bench)

@@ -483,3 +483,48 @@ def worst(values, limit_min=None, limit_max=None):
     if limit_min is not None and limit_max is not None and limit_min > limit_max:
         raise MeasureError("limit_min is above limit_max")
     return float(values[np.argmin(margin)])
+
+
+# ------------------------------------------------------------------------------
+# Large-signal linearity
+# ------------------------------------------------------------------------------
+
+def intercept_amplitude(a_in, a_fundamental, a_im3):
+    """Input third-order intercept, in the units of a_in, from one two-tone run.
+
+    With each tone at a_in, the output holds each fundamental at a_fundamental
+    and each third-order product at a_im3; the intercept is where the two
+    extrapolate to equal size, a_in * sqrt(a_fundamental / a_im3).
+    """
+    a_in = _positive("a_in", a_in)
+    a_fundamental = _positive("a_fundamental", a_fundamental)
+    a_im3 = _positive("a_im3", a_im3)
+    if a_im3 >= a_fundamental:
+        raise MeasureError("the third-order product is not below the fundamental")
+    return float(a_in * math.sqrt(a_fundamental / a_im3))
+
+
+def compression_point(a_in, gains, small_signal, drop_db=1.0):
+    """Input amplitude at which the gain has fallen drop_db below small_signal.
+
+    a_in rises strictly; gains are the fundamental's output over input at each
+    amplitude. The crossing is interpolated in dB against log amplitude
+    between the two amplitudes around it.
+    """
+    a_in = _increasing("a_in", a_in)
+    if a_in[0] <= 0.0:
+        raise MeasureError("amplitudes must be positive")
+    gains = _real_vector("gains", gains, a_in.size)
+    if np.any(gains <= 0.0):
+        raise MeasureError("gains must be positive")
+    small_signal = _positive("small_signal", small_signal)
+    drop_db = _positive("drop_db", drop_db)
+    level = _db(gains / small_signal)
+    if level[0] <= -drop_db:
+        raise MeasureError(f"the gain is already {-level[0]:.2f} dB down at the least amplitude")
+    below = np.flatnonzero(level <= -drop_db)
+    if below.size == 0:
+        raise MeasureError(f"the gain falls by only {-level.min():.2f} dB up to the greatest amplitude")
+    index = below[0]
+    _, crossing = _log_crossing(a_in[index - 1], a_in[index], level[index - 1], level[index], -drop_db)
+    return float(crossing)

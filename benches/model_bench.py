@@ -110,8 +110,19 @@ def error_pct(modelled, simulated):
     return 100.0 * abs(modelled - simulated) / simulated
 
 
+def trimmed_filter(point, folder):
+    """Trim search, then the filter's AC at the code in both ranges, in one ngspice session."""
+    text = sim.deck("suband filter ac", point, folder, sim.fixture(0, False), "\n".join(trim.SETUP))
+    with sim.Session(folder, "filter", text) as session:
+        code, table = trim.search_in(session, folder)
+        session.send(trim.at_point(point, code) + [sweep_lines([code], model.RANGES, point.vdd, filter_file,
+                                                               FILTER_NODES)],
+                     [filter_file(range_name, code) for range_name in model.RANGES])
+    return code, table
+
+
 def model_run(point, folder):
-    code, table = trim.search(point, folder)
+    code, table = trimmed_filter(point, folder)
     print(f"trim code {code}: {table[code] / 1e6:.3f} MHz at {sim.TRIM_TEMP} C, {sim.TRIM_VDD:g} V")
     emit("trim_code", code)
 
@@ -131,7 +142,6 @@ def model_run(point, folder):
 
     # model and transistors at the same code
     image = model.build(folder / "icarus")
-    run_filter(point, folder, [code], model.RANGES)
     for range_name in model.RANGES:
         modelled = model_f3db(image, params, range_name, code)
         simulated = transistor_f3db(folder, range_name, code)

@@ -21,6 +21,10 @@ xdut inp inn outp outn rng t3 t2 t1 t0 vdd 0 suband
 cldp outp 0 2p
 cldn outn 0 2p
 
+* KLU factors the filter's matrix several times faster than Sparse; the direct
+* Newton iteration from zero does not converge here, so gmin stepping starts at once.
+.option klu noopiter
+
 .control
 set num_threads=1
 op

@@ -3,9 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -197,6 +200,22 @@ cldn outn 0 {LOAD_CAP}
 """
 
 
+# The filter's own nodes between its blocks: nodesets on them start a direct
+# Newton iteration close enough to converge in tens of iterations instead of
+# the hundreds of gmin stepping.
+HINT_NODES = ("outp", "outn", "xdut.mid1p", "xdut.mid1n", "xdut.mid2p", "xdut.mid2n",
+              "xdut.nbias", "xdut.pbias", "xdut.vcm", "xdut.vcmi")
+
+
+def nodesets(log):
+    """.nodeset lines from an operating point that printed every hint node."""
+    return "\n".join(f".nodeset v({node})={printed(log, f'v({node})'):.6g}" for node in HINT_NODES) + "\n"
+
+
+def hint_control():
+    return "op\nprint " + " ".join(f"v({node})" for node in HINT_NODES)
+
+
 # Codes 0 and 15 in both ranges bound the current and the node capacitance that a
 # common-mode loop or a start-up sees.
 EXTREMES = [(0, False), (15, False), (0, True), (15, True)]
@@ -206,9 +225,19 @@ def condition_label(code, narrow):
     return f"c{code:02d}_{'narrow' if narrow else 'wide'}"
 
 
-def deck(title, point, folder, body, control, netlist=None, files=None):
+# Solver options of a deck. KLU factors the filter's matrix several times faster
+# than Sparse, but breaks .noise (its runs keep Sparse). The direct Newton
+# iteration from zero does not converge on this filter (tried up to 400
+# iterations), so every operating point starts at gmin stepping.
+# A deck with nodesets near its answer keeps the direct iteration ("klu-nodeset").
+SOLVERS = {"klu": ".option klu noopiter", "sparse": ".option noopiter", "klu-nodeset": ".option klu"}
+
+
+def deck(title, point, folder, body, control, netlist=None, files=None, solver="klu"):
+    if solver not in SOLVERS:
+        raise SimError(f"unknown solver {solver!r}; use one of {', '.join(SOLVERS)}")
     includes = [header_file(point, folder), *(netlist_files() if files is None else files)]
-    lines = [f"* {title}", *(f".include {path}" for path in includes), filter_netlist(netlist), body,
+    lines = [f"* {title}", *(f".include {path}" for path in includes), filter_netlist(netlist), body, SOLVERS[solver],
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -244,6 +273,92 @@ def run(folder, name, text, outputs=()):
     if absent:
         raise SimError(f"ngspice wrote no {', '.join(absent)}; see {log}")
     return log.read_text()
+
+
+class Session:
+    """One ngspice process in pipe mode: the deck is parsed once, then fed
+    control lines a batch at a time, each batch ending at an echoed marker.
+
+    A bench that decides its next analysis from the last one's result (a trim
+    search) pays the parse of the filter once instead of once a run.
+    """
+
+    MARKER = "@@suband batch"
+
+    def __init__(self, folder, name, text, timeout=3600):
+        self.folder, self.timeout, self.count = Path(folder), timeout, 0
+        if not in_signoff():
+            (self.folder / ".spiceinit").write_text(SPICE_INIT)
+        self.path = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.path.write_text(text)
+        self.lines = queue.Queue()
+        self.transcript = []
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        threading.Thread(target=self._read, daemon=True).start()
+        self.send([])                      # the deck's own .control lines
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands, outputs=()):
+        """Run control lines; every file in outputs must exist afterwards. Returns their printout."""
+        self.count += 1
+        marker = f"{self.MARKER} {self.count}"
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (OSError, ValueError) as error:
+            raise SimError(f"ngspice on {self.path} has ended: {error}") from error
+        printout, deadline = [], time.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.0))
+            except queue.Empty:
+                self.close()
+                raise SimError(f"ngspice on {self.path} gave no result in {self.timeout} s") from None
+            if line is None:
+                self._keep(printout)
+                raise SimError(f"ngspice on {self.path} ended before batch {self.count}; see {self.log}")
+            if line.strip() == marker:
+                break
+            printout.append(line)
+        text = self._keep(printout)
+        problems = FAILURE.findall(text)
+        if problems:
+            raise SimError(f"ngspice failed on {self.path}: " + "; ".join(line.strip() for line in problems[:3]))
+        absent = [output for output in outputs if not (self.folder / output).exists()]
+        if absent:
+            raise SimError(f"ngspice wrote no {', '.join(absent)}; see {self.log}")
+        return text
+
+    def _keep(self, printout):
+        text = "".join(printout)
+        self.transcript.append(text)
+        self.log.write_text("".join(self.transcript))
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
 
 
 def printed(log, name):

@@ -139,8 +139,13 @@ def measure_loops(point, folder):
             lines += measurement(section, group, f"{label}_{tag}")
             expected += [f"{label}_{tag}_v.txt", f"{label}_{tag}_i.txt"]
             reads += [(label, section, loop, f"{label}_{tag}", len(group) > 1) for loop in group]
-    text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False), "\n".join(lines),
-                    netlist=broken_netlist(), files=broken_files(folder))
+    netlist, files = broken_netlist(), broken_files(folder)
+    # Every sweep solves its operating point again; nodesets from one first
+    # operating point (code 0, wide range) start each of the 80 near its answer.
+    hint = sim.run(folder, "hint", sim.deck("suband operating point for the nodesets", point, folder,
+                                            sim.fixture(0, False), sim.hint_control(), netlist=netlist, files=files))
+    text = sim.deck("suband common-mode loops", point, folder, sim.fixture(0, False) + sim.nodesets(hint),
+                    "\n".join(lines), netlist=netlist, files=files, solver="klu-nodeset")
     sim.run(folder, "stab", text, expected)
     for label, section, loop, tag, joint in reads:
         freq, gain = loop_gain(folder, section, loop, tag)

@@ -15,6 +15,11 @@ CURRENT_TOL  = 0.02           # of the reference supply current
 BIAS_TOL     = 5e-3           # V, nbias and pbias
 CM_TOL       = 10e-3          # V, node and output common modes
 CM_WINDOW    = 0.1            # V, largest node common-mode error at the operating point
+# Largest time step of each ramp's run. After the fast ramp the node common
+# modes settle on slow tails whose settling time moves by 0.26 us with 100 ns
+# steps and by under 0.1 us from 13 ns to 50 ns (tt, code 0, narrow range);
+# the slow ramp keeps the filter near its operating point all along.
+STEP_MAX     = {1e-6: 50e-9, 100e-6: 100e-9}
 
 PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
          "bq1 node b": ("xdut.mid1p", "xdut.mid1n"),
@@ -35,7 +40,7 @@ def control(ramp, tag):
         "op",
         f"print i(vdd) {probes}",
         f"save i(vdd) {probes}",
-        f"tran {stop / 20000:.4g} {stop:.4g} 0 {min(stop / 2000, 50e-9):.4g}",
+        f"tran {stop / 20000:.4g} {stop:.4g} 0 {STEP_MAX[ramp]:.4g}",
         f"wrdata {tag}.txt i(vdd) {probes}"])
 
 
@@ -75,16 +80,32 @@ def settling(folder, tag, ramp, ref):
     return worst, which
 
 
+def ramp_lines(code, narrow, ramp, vdd):
+    """Control lines that set every ramped source of the session's deck to one condition.
+
+    The deck is the fixture with every pin ramped; a pin held low ramps from 0 to 0.
+    """
+    levels = {f"vt{bit}": vdd * value for bit, value in enumerate(sim.code_bits(code))}
+    levels["vrng"] = vdd * narrow
+    lines = [f"alter @vdd[pwl] = [ 0 0 {ramp:g} {vdd:g} ]"]
+    for source, level in levels.items():
+        lines += [f"alter @{source}[dc] = {level:g}", f"alter @{source}[pwl] = [ 0 0 {ramp:g} {level:g} ]"]
+    lines += [f"alter @{source}[pwl] = [ 0 0 {ramp:g} {sim.INPUT_CM:g} ]" for source in ("vsp", "vsn")]
+    return lines
+
+
 def ramp_all(point, folder):
-    for code, narrow in sim.EXTREMES:
-        for ramp in RAMPS:
-            tag = f"{sim.condition_label(code, narrow)}_{ramp * 1e6:g}us"
-            text = sim.deck("suband start-up", point, folder, sim.fixture(code, narrow, ramp=ramp),
-                            control(ramp, tag))
-            log = sim.run(folder, tag, text, [f"{tag}.txt"])
-            seconds, which = settling(folder, tag, ramp, reference(log))
-            print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
-            print(f"settle_us = {seconds * 1e6:.4g}")
+    # One session for the eight runs: code 15 in the narrow range ramps every pin.
+    body = sim.fixture(15, True, ramp=RAMPS[0])
+    with sim.Session(folder, "startup", sim.deck("suband start-up", point, folder, body, "")) as session:
+        for code, narrow in sim.EXTREMES:
+            for ramp in RAMPS:
+                tag = f"{sim.condition_label(code, narrow)}_{ramp * 1e6:g}us"
+                lines = ramp_lines(code, narrow, ramp, point.vdd) + control(ramp, tag).splitlines()
+                log = session.send(lines, [f"{tag}.txt"])
+                seconds, which = settling(folder, tag, ramp, reference(log))
+                print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
+                print(f"settle_us = {seconds * 1e6:.4g}")
 
 
 def main():

@@ -13,12 +13,15 @@ import sim
 import trim
 
 CORNERS       = ("tt", "ss", "ff", "ss_rc_low", "ff_rc_high")
-PARALLEL_RUNS = 2             # ngspice sessions at once
+PARALLEL_RUNS = 2             # corners at once, each a sweep then a search
 
 
 def sweep(corner):
+    """The full sweep of one corner, then the bisection that every bench runs, in a folder of its own."""
     point = sim.Point.named(corner)
-    return corner, trim.search(point, sim.work_folder(f"trim_{corner}"))
+    chosen, table = trim.sweep_all(point, sim.work_folder(f"trim_{corner}"))
+    found, evaluated = trim.search(point, sim.work_folder(f"trim_search_{corner}"))
+    return corner, (chosen, table, found, evaluated)
 
 
 def table_text(results):
@@ -31,7 +34,7 @@ def table_text(results):
     for code in sim.CODES:
         cells = []
         for corner in CORNERS:
-            chosen, table = results[corner]
+            chosen, table = results[corner][:2]
             mark = " *" if code == chosen else ""
             cells.append(f"{table[code] / 1e6:.3f}{mark}")
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
@@ -40,6 +43,20 @@ def table_text(results):
     for code in list(sim.CODES)[1:]:
         steps = [100.0 * (results[corner][1][code] / results[corner][1][code - 1] - 1.0) for corner in CORNERS]
         lines.append(f"| {code - 1} to {code} | " + " | ".join(f"{step:.2f}" for step in steps) + " |")
+    lines += ["", "## Bisection", "",
+              "Every bench finds its code by the bisection of benches/trim.py, in one ngspice session that "
+              "evaluates only the codes below; this table compares it with the full sweep above, each corner "
+              "in a run of its own.", "",
+              "| corner | full sweep | bisection | codes evaluated | largest difference at an evaluated code (MHz) |",
+              "|---|---:|---:|---|---:|"]
+    for corner in CORNERS:
+        chosen, table, found, evaluated = results[corner]
+        difference = max(abs(evaluated[code] - table[code]) for code in evaluated) / 1e6
+        lines.append(f"| {corner} | {chosen} | {found} | {', '.join(str(code) for code in sorted(evaluated))} "
+                     f"| {difference:.2g} |")
+    agree = all(results[corner][0] == results[corner][2] for corner in CORNERS)
+    lines += ["", "The bisection picks the full sweep's code at every corner." if agree
+              else "THE BISECTION AND THE FULL SWEEP DISAGREE at a corner above."]
     return "\n".join(lines) + "\n"
 
 
@@ -57,7 +74,7 @@ def main(argv=None):
     print(text)
     if args.out:
         Path(args.out).write_text(text)
-    return 0
+    return 0 if all(results[corner][0] == results[corner][2] for corner in CORNERS) else 1
 
 
 if __name__ == "__main__":

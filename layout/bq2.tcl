@@ -127,15 +127,26 @@ proc unit_params {key} {
 
 set serial 0
 
+# Generated device cell of each table entry. The first unit of an entry is
+# generated; every later unit is a new use of that cell, since the generator
+# draws the device again on each call, and more slowly as the layout grows.
+array set device_cells {}
+
 # Places a generated device with its lower left corner at x y; returns its box
 proc place {key x y {flip 0}} {
-  set params [unit_params $key]
-  set device [lindex $params 0]
-  set values [sky130::${device}_defaults]
-  foreach {name value} [lrange $params 1 end] { dict set values $name $value }
   set name "u[incr ::serial]"
   box 0 0 0 0
-  magic::gencell sky130::$device $name {*}$values
+  if {[info exists ::device_cells($key)]} {
+    getcell $::device_cells($key)
+    identify $name
+  } else {
+    set params [unit_params $key]
+    set device [lindex $params 0]
+    set values [sky130::${device}_defaults]
+    foreach {field value} [lrange $params 1 end] { dict set values $field $value }
+    magic::gencell sky130::$device $name {*}$values
+    set ::device_cells($key) [instance list celldef $name]
+  }
   select cell $name
   if {$flip} { sideways }
   move to [on_grid $x]um [on_grid $y]um
@@ -712,6 +723,7 @@ proc switch_at {key side edge yc lane_b lane_c} {
 # ------------------------------------------------------------------------------
 units microns
 drc off
+undo disable
 load bq2
 box 0 0 0 0
 set buses {}

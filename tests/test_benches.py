@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import filter_bench  # noqa: E402
 import measure       # noqa: E402
 import sim           # noqa: E402
 import stab_bench    # noqa: E402
@@ -69,6 +70,63 @@ def test_trim_choice_nearest_both_orders():
     assert trim.choose(falling) == 12
     assert trim.choose({3: 13.9e6, 4: 14.2e6}) == 3
     assert trim.choose({3: 14.2e6, 4: 13.9e6}) == 4
+
+
+def counted(table):
+    """An evaluate function over a known table that records the codes it was asked for."""
+    asked = []
+
+    def evaluate(code):
+        asked.append(code)
+        return table[code]
+    return evaluate, asked
+
+
+@pytest.mark.parametrize("target", [8.9e6, 10.0e6, 13.9e6, 14.0e6, 14.1e6, 17.3e6, 22.4e6, 30e6])
+def test_bisection_picks_the_full_sweeps_code_on_a_rising_table(target):
+    rising = {code: 9.0e6 * 1.05 ** code for code in sim.CODES}
+    evaluate, asked = counted(rising)
+    code, table = trim.bisect(evaluate, sim.CODES, target)
+    assert code == trim.choose(rising, target)
+    assert len(asked) == len(set(asked)) <= 6
+    assert all(table[each] == rising[each] for each in table)
+    for neighbour in (code - 1, code + 1):
+        assert neighbour not in sim.CODES or neighbour in table
+
+
+@pytest.mark.parametrize("target", [5e6, 12.2e6, 14.0e6, 19.9e6, 40e6])
+def test_bisection_on_a_falling_table(target):
+    falling = {code: 20e6 - 0.55e6 * code for code in sim.CODES}
+    evaluate, _ = counted(falling)
+    code, _ = trim.bisect(evaluate, sim.CODES, target, rising=False)
+    assert code == trim.choose(falling, target)
+
+
+def test_bisection_at_both_ends():
+    rising = {code: 10e6 + 1e6 * code for code in sim.CODES}
+    assert trim.bisect(counted(rising)[0], sim.CODES, 1e6)[0] == 0
+    assert trim.bisect(counted(rising)[0], sim.CODES, 99e6)[0] == 15
+    code, table = trim.bisect(counted(rising)[0], sim.CODES, 10.4e6)
+    assert code == 0 and 1 in table and -1 not in table
+    code, table = trim.bisect(counted(rising)[0], sim.CODES, 24.6e6)
+    assert code == 15 and 14 in table and 16 not in table
+
+
+def test_bisection_takes_the_nearer_code_from_either_side_and_the_lower_on_a_tie():
+    assert trim.bisect(counted({3: 13.9e6, 4: 14.2e6})[0], [3, 4])[0] == 3
+    assert trim.bisect(counted({3: 13.7e6, 4: 14.2e6})[0], [3, 4])[0] == 4
+    assert trim.bisect(counted({3: 13.8e6, 4: 14.2e6})[0], [3, 4])[0] == 3
+
+
+def test_bisection_refuses_a_table_out_of_order():
+    table = {code: 10e6 + 1e6 * code for code in sim.CODES}
+    table[3] = 18e6                                    # above code 7's 17 MHz
+    with pytest.raises(measure.MeasureError):
+        trim.bisect(counted(table)[0], sim.CODES)
+    with pytest.raises(measure.MeasureError):
+        trim.bisect(counted({code: 14e6 for code in sim.CODES})[0], sim.CODES)
+    with pytest.raises(measure.MeasureError):
+        trim.bisect(counted({})[0], [])
 
 
 def test_trim_missing_code_fails(tmp_path):
@@ -258,6 +316,64 @@ def test_reference_refuses_a_latched_node():
 # Printed values
 # ------------------------------------------------------------------------------
 
+RC_DECK = """* rc low-pass
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def test_session_runs_batches_on_one_parse(tmp_path):
+    with sim.Session(tmp_path, "rc", RC_DECK, timeout=60) as session:
+        session.send(["ac dec 10 1k 10meg", "wrdata first.txt v(out)"], ["first.txt"])
+        session.send(["alter r1 2k", "ac dec 10 1k 10meg", "wrdata second.txt v(out)"], ["second.txt"])
+    first = measure.read_wrdata(tmp_path / "first.txt", ["v(out)"])
+    second = measure.read_wrdata(tmp_path / "second.txt", ["v(out)"])
+    # A single pole at 1/(2 pi R C): 159.2 kHz, then half that
+    assert measure.f3db(first["frequency"], first["v(out)"]) == pytest.approx(159.15e3, rel=0.02)
+    assert measure.f3db(second["frequency"], second["v(out)"]) == pytest.approx(79.58e3, rel=0.02)
+
+
+def test_session_fails_on_an_error_or_a_missing_output(tmp_path):
+    with sim.Session(tmp_path, "rc", RC_DECK, timeout=60) as session:
+        with pytest.raises(sim.SimError):
+            session.send(["ac dec 10 1k 10meg", "wrdata out.txt v(nosuchnode)"], ["out.txt"])
+    with sim.Session(tmp_path, "rc", RC_DECK, timeout=60) as session:
+        with pytest.raises(sim.SimError):
+            session.send(["echo nothing written"], ["never.txt"])
+        session.close()
+        with pytest.raises(sim.SimError):
+            session.send(["ac dec 10 1k 10meg"])
+
+
+def test_nodesets_come_from_the_printed_operating_point():
+    log = "\n".join(f"v({node}) = {0.5 + 0.01 * index:.6e}" for index, node in enumerate(sim.HINT_NODES))
+    lines = sim.nodesets(log).splitlines()
+    assert lines[0] == f".nodeset v({sim.HINT_NODES[0]})=0.5"
+    assert lines[-1] == f".nodeset v({sim.HINT_NODES[-1]})={0.5 + 0.01 * (len(sim.HINT_NODES) - 1):.6g}"
+    assert len(lines) == len(sim.HINT_NODES)
+    with pytest.raises(sim.SimError):
+        sim.nodesets(log.replace(f"v({sim.HINT_NODES[3]})", "v(elsewhere)"))
+
+
+def test_windows_hold_whole_periods_after_the_settling():
+    (start, stop), tran = filter_bench.window(filter_bench.ACR_SPAN, filter_bench.ACR_STEP)
+    assert (start, stop) == pytest.approx((0.5e-6, 1.5e-6))
+    assert tran == "tran 5e-10 1.5e-06 0 5e-10"
+    for tone in (filter_bench.TONE_LOW, filter_bench.TONE_HIGH):
+        assert (stop - start) * tone == pytest.approx(round((stop - start) * tone))
+    (start, stop), tran = filter_bench.window(filter_bench.HD3_PERIODS / 3e6, filter_bench.HD3_STEP)
+    assert (stop - start) * 3e6 == pytest.approx(2.0) and start == pytest.approx(0.5e-6)
+    assert tran.startswith("tran 1e-09 1.16667e-06 ")
+    (start, stop), _ = filter_bench.window(2 / 1e6, filter_bench.HD3_STEP, narrow=True)
+    assert (start, stop) == pytest.approx((2e-6, 4e-6))
+
+
 def test_printed_reads_the_last_value():
     log = "onoise_total = 1.0e-04\nonoise_total = 2.85e-04\n"
     assert sim.printed(log, "onoise_total") == pytest.approx(2.85e-4)
@@ -286,9 +402,51 @@ def test_exit_code_reports_a_failed_run(capsys):
     assert sim.exit_code("ac", lambda: None) == 0
 
 
+def test_ramp_lines_set_every_pin_of_the_session():
+    lines = startup_bench.ramp_lines(9, True, 1e-4, 1.62)
+    assert lines[0] == "alter @vdd[pwl] = [ 0 0 0.0001 1.62 ]"
+    assert "alter @vt0[dc] = 1.62" in lines and "alter @vt3[pwl] = [ 0 0 0.0001 1.62 ]" in lines
+    assert "alter @vt1[dc] = 0" in lines and "alter @vt2[pwl] = [ 0 0 0.0001 0 ]" in lines
+    assert "alter @vrng[dc] = 1.62" in lines
+    assert lines[-1] == f"alter @vsn[pwl] = [ 0 0 0.0001 {sim.INPUT_CM:g} ]"
+    assert "alter @vrng[dc] = 0" in startup_bench.ramp_lines(0, False, 1e-6, 1.8)
+    ramped = [line.split()[0] for line in sim.fixture(15, True, ramp=1e-6).splitlines() if "pwl(0 0 1e-06" in line]
+    assert sorted(ramped) == ["vdd", "vrng", "vsn", "vsp", "vt0", "vt1", "vt2", "vt3"]
+
+
 def test_ramped_fixture_raises_every_high_source_together():
     text = sim.fixture(9, True, ramp=1e-6)
     ramped = [line.split()[0] for line in text.splitlines() if "pwl(0 0 1e-06" in line]
     assert sorted(ramped) == ["vdd", "vrng", "vsn", "vsp", "vt0", "vt3"]
     assert "vt1 t1 0 {vdd*0}" in text and "vt2 t2 0 {vdd*0}" in text
     assert "pwl" not in sim.fixture(9, True)
+
+
+# ------------------------------------------------------------------------------
+# Linearity figures
+# ------------------------------------------------------------------------------
+
+def test_linearity_figures_from_known_laws(tmp_path):
+    import linearity
+    gain, c, a0 = 0.9, 0.4, 1.2
+    im3_window, _ = filter_bench.window(linearity.IM3_SPAN, linearity.STEP)
+    p1db_window, _ = filter_bench.window(filter_bench.HD3_PERIODS / linearity.P1DB_TONE, linearity.STEP)
+    t = np.linspace(0.0, im3_window[1], 50001)
+    for index, level in enumerate(linearity.IM3_LEVELS):
+        x = level * (np.sin(2 * np.pi * linearity.TONES[0] * t) + np.sin(2 * np.pi * linearity.TONES[1] * t))
+        y = gain * (x - c * x ** 3)
+        write_tran(tmp_path / linearity.im3_file(index), t, {"v(outp)": y / 2, "v(outn)": -y / 2})
+    t = np.linspace(0.0, p1db_window[1], 20001)
+    for index, level in enumerate(linearity.P1DB_LEVELS):
+        y = gain * level / (1 + (level / a0) ** 2) * np.sin(2 * np.pi * linearity.P1DB_TONE * t)
+        write_tran(tmp_path / linearity.p1db_file(index), t, {"v(outp)": y / 2, "v(outn)": -y / 2})
+    result = linearity.figures(tmp_path, 7, gain, im3_window, p1db_window)
+    assert result["code"] == 7 and result["gain3_db"] == pytest.approx(20 * math.log10(gain))
+    for entry in result["im3"]:
+        assert entry["iip3"] == pytest.approx(math.sqrt(4 / (3 * c)), rel=0.02)
+    assert result["slope"] == pytest.approx(3.0, abs=0.05)
+    assert result["p1db_in"] == pytest.approx(0.3493 * a0, rel=0.02)
+    assert result["p1db_out"] == pytest.approx(0.3493 * a0 * gain * 10 ** (-1 / 20), rel=0.02)
+    (tmp_path / linearity.p1db_file(3)).write_text("garbled\n")
+    with pytest.raises(measure.MeasureError):
+        linearity.figures(tmp_path, 7, gain, im3_window, p1db_window)

@@ -16,6 +16,7 @@ from measure import (MeasureError, attenuation_db, window_mean, f3db, gain_db_at
                      hd3_dbc, middlebrook, nearest_code, phase_margin,
                      read_wrdata, settle_time, tone_amplitude, tone_ratio_db,
                      worst)
+import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -357,3 +358,59 @@ def test_window_mean_bad_inputs():
         window_mean(t, t[:-1], 0.1, 0.5)
     with pytest.raises(MeasureError):
         window_mean(t[::-1], t, 0.1, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Large-signal linearity
+# ------------------------------------------------------------------------------
+
+def cubic_two_tone(amplitude, c, f1=2e6, f2=2.5e6):
+    """y = x - c x^3 driven by two equal tones; whole periods of 0.5 MHz over 2 us."""
+    t = np.linspace(0.0, 2e-6, 40001)
+    x = amplitude * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
+    return t, x - c * x ** 3
+
+
+@pytest.mark.parametrize("amplitude", [0.01, 0.03])
+def test_intercept_of_a_cubic_is_its_textbook_value(amplitude):
+    c = 0.1
+    t, y = cubic_two_tone(amplitude, c)
+    fundamental = measure.tone_amplitude(t, y, 2e6, 0.0, 2e-6)
+    im3 = measure.tone_amplitude(t, y, 1.5e6, 0.0, 2e-6)
+    # IM3 = 3/4 c A^3 against A: the intercept is sqrt(4 / (3 c)) = 3.651
+    assert measure.intercept_amplitude(amplitude, fundamental, im3) == pytest.approx(math.sqrt(4 / (3 * c)), rel=0.01)
+
+
+def test_intercept_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.intercept_amplitude(0.1, 0.1, 0.2)
+    for args in [(0.0, 1.0, 0.01), (0.1, -1.0, 0.01), (0.1, 1.0, 0.0), (float("nan"), 1.0, 0.01)]:
+        with pytest.raises(measure.MeasureError):
+            measure.intercept_amplitude(*args)
+
+
+def test_compression_point_of_a_known_law():
+    # gain 1 / (1 + (A / A0)^2) is 1 dB down where A = A0 sqrt(10^0.05 - 1) = 0.3493 A0
+    a0 = 2.0
+    a_in = np.geomspace(0.05, 2.0, 25)
+    gains = 1.0 / (1.0 + (a_in / a0) ** 2)
+    assert measure.compression_point(a_in, gains, 1.0) == pytest.approx(0.3493 * a0, rel=0.01)
+    # 3 dB down where 1 + (A / A0)^2 = 10^0.15, at A = 0.6423 A0
+    assert measure.compression_point(a_in, gains, 1.0, drop_db=3.0) == pytest.approx(0.6423 * a0, rel=0.01)
+    assert measure.compression_point(a_in, 2 * gains, 2.0) == pytest.approx(0.3493 * a0, rel=0.01)
+
+
+def test_compression_point_refuses_bad_input():
+    a_in = np.array([0.1, 0.2, 0.4, 0.8])
+    gains = np.array([1.0, 0.99, 0.9, 0.7])
+    assert 0.4 < measure.compression_point(a_in, gains, 1.0) < 0.8        # 0.915 dB down at 0.4
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(a_in[::-1], gains[::-1], 1.0)           # falling amplitudes
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(a_in, np.array([1.0, 0.99, 0.98, 0.97]), 1.0)   # never 1 dB down
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(a_in, gains, 1.2)                      # already down at the start
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(a_in, gains[:3], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(a_in, np.array([1.0, 0.0, 0.9, 0.7]), 1.0)
