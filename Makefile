@@ -81,7 +81,9 @@ model: deps netlist $(EXTRACTED)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+# The unit tests run beside the sign-off, which takes far longer.
+test: deps netlist
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

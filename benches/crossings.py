@@ -27,7 +27,11 @@ EDGE_CODES    = (0, 15)
 # gm cell
 GM_FREQ       = 14e6            # Hz, Gm is read at the wide corner
 TONE          = 3e6
-HD3_WINDOW, HD3_TRAN = filter_bench.window(filter_bench.HD3_PERIODS / TONE, filter_bench.HD3_STEP)
+# A lone gm cell into its node capacitors settles far more slowly than the
+# filter: read from 0.5 us to 1.17 us, its node swing came out a third lower
+# and its HD3 about 10 dB higher than over the second microsecond, where it is read.
+HD3_WINDOW    = (1e-6, 2e-6)    # s, three periods of 3 MHz
+HD3_TRAN      = "tran 0.25n 2u 0 0.25n"
 TONE_IN_PK    = 0.122           # V differential, first guess of the drive
 NODE_PK       = 0.125           # V differential, bq2 node b at 200 mVpp out behind the followers
 NODE_MIM_UM   = 35.36           # cap_mim_m3_1 side for 2.5 pF at 2 fF/um^2
@@ -516,8 +520,8 @@ TABLES = (
      (("Gm (uS)", "gm_us", ".1f"), ("HD3 of the output current (dBc)", "hd3_dbc", ".1f"),
       ("node swing (mV peak)", "swing_mv", ".0f"), ("output common mode less vcmi (mV)", "cm_mv", ".1f"))),
     ("cmfb", "Common-mode loop", "The loop of the same gm cell is broken at its pcm gate with the probe pair "
-     "of the stability bench. The loop gain is taken at 1 Hz.",
-     (("loop gain at DC", "loop_dc", ".2f"), ("phase margin (deg)", "pm_deg", ".1f"))),
+     "of the stability bench. The low-frequency loop gain is taken at the sweep's first point, 1 kHz.",
+     (("loop gain at 1 kHz", "loop_dc", ".2f"), ("phase margin (deg)", "pm_deg", ".1f"))),
     ("bias", "Bias", "The bias feeds the gates of every gm cell, cmfb and buffer of the filter. Currents come "
      "from the operating point, and settling is counted from the end of a 1 us supply ramp from 0 V.",
      (("core current (uA)", "core_ua", ".2f"), ("nbias current (uA)", "nbias_ua", ".2f"),

@@ -45,8 +45,12 @@ def ratios(values, reference):
     return {key: _positive(f"value at {key}", value) / reference for key, value in values.items()}
 
 
-def die_bounds(target, step, drift):
-    """Lowest and highest corner of a die trimmed to within half a step of target."""
+def die_bounds(target, step, drift, trimmed=None):
+    """Lowest and highest corner of a die trimmed to within half a step of target.
+
+    A die whose code range ends short of target keeps its own trimmed corner,
+    so that corner widens the bounds where it lies outside the half step.
+    """
     target = _positive("target", target)
     try:
         step = float(step)
@@ -57,7 +61,11 @@ def die_bounds(target, step, drift):
     if not drift:
         raise MeasureError("no drift ratio")
     factors = [_positive(f"drift ratio at {key}", value) for key, value in drift.items()]
-    return target * (1.0 - step / 2.0) * min(factors), target * (1.0 + step / 2.0) * max(factors)
+    low, high = target * (1.0 - step / 2.0), target * (1.0 + step / 2.0)
+    if trimmed is not None:
+        trimmed = _positive("trimmed corner", trimmed)
+        low, high = min(low, trimmed), max(high, trimmed)
+    return low * min(factors), high * max(factors)
 
 
 def resistor_excess(drift, resistance, reference_resistance):

@@ -85,7 +85,7 @@ def drift_points(session, point, folder, code, table):
         print(f"{key[0]:4g} C {key[1]:4g} V: {corners[key] / 1e6:.3f} MHz, ratio {ratio[key]:.4f}, "
               f"resistor alone {reference_ohm / ohms[key]:.4f}")
 
-    low, high = drift.die_bounds(sim.TARGET_HZ, step, ratio)
+    low, high = drift.die_bounds(sim.TARGET_HZ, step, ratio, table[code])
     emit("die_f3db_mhz", low / 1e6)
     emit("die_f3db_mhz", high / 1e6)
     where, excess = drift.resistor_excess(ratio, ohms, reference_ohm)

@@ -12,7 +12,10 @@ import sim
 LOOPS      = ("in", "fb", "damp", "int")
 NODE_A     = ("in", "fb", "damp")          # three loops share node a
 SECTIONS   = ("bq1", "bq2")
-SWEEP      = "ac dec 20 1 1g"
+# The lowest crossover of every loop, code, range and corner is 100 kHz (ff_rc_high,
+# code 0, narrow) and no loop gain is below 4.7 at 10 kHz, so the sweep starts two
+# decades below it, on the same grid as from 1 Hz.
+SWEEP      = "ac dec 20 1k 1g"
 
 
 def probe_pair(loop):

@@ -16,10 +16,11 @@ BIAS_TOL     = 5e-3           # V, nbias and pbias
 CM_TOL       = 10e-3          # V, node and output common modes
 CM_WINDOW    = 0.1            # V, largest node common-mode error at the operating point
 # Largest time step of each ramp's run. After the fast ramp the node common
-# modes settle on slow tails whose settling time moves by 0.26 us with 100 ns
-# steps and by under 0.1 us from 13 ns to 50 ns (tt, code 0, narrow range);
-# the slow ramp keeps the filter near its operating point all along.
-STEP_MAX     = {1e-6: 50e-9, 100e-6: 100e-9}
+# modes settle on slow tails: at ss, code 0, narrow range, the settling time
+# reads 13.23 us with 13 ns steps, 13.37 and 13.36 us with 25 and 35 ns, and
+# 13.45 us with 50 ns. The slow ramp keeps the filter near its operating point
+# all along, and its runs settle within about 1.3 us of its end.
+STEP_MAX     = {1e-6: 35e-9, 100e-6: 200e-9}
 
 PAIRS = {"bq1 node a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
          "bq1 node b": ("xdut.mid1p", "xdut.mid1n"),
@@ -33,15 +34,21 @@ def nodes():
     return [node for pair in PAIRS.values() for node in pair] + list(SINGLES)
 
 
-def control(ramp, tag):
+def probes():
+    return " ".join(f"v({node})" for node in nodes())
+
+
+def operating_point():
+    """Control lines that print the reference: the operating point at the full supply."""
+    return ["op", f"print i(vdd) {probes()}"]
+
+
+def ramp_run(ramp, tag):
+    """Control lines of one ramp from 0 V and the time after it."""
     stop = ramp + AFTER_RAMP
-    probes = " ".join(f"v({node})" for node in nodes())
-    return "\n".join([
-        "op",
-        f"print i(vdd) {probes}",
-        f"save i(vdd) {probes}",
-        f"tran {stop / 20000:.4g} {stop:.4g} 0 {STEP_MAX[ramp]:.4g}",
-        f"wrdata {tag}.txt i(vdd) {probes}"])
+    return [f"save i(vdd) {probes()}",
+            f"tran {stop / 20000:.4g} {stop:.4g} 0 {STEP_MAX[ramp]:.4g}",
+            f"wrdata {tag}.txt i(vdd) {probes()}"]
 
 
 def reference(log):
@@ -97,13 +104,14 @@ def ramp_lines(code, narrow, ramp, vdd):
 def ramp_all(point, folder):
     # One session for the eight runs: code 15 in the narrow range ramps every pin.
     body = sim.fixture(15, True, ramp=RAMPS[0])
+    # The operating point of a condition is the same for both ramps, so it is solved once.
     with sim.Session(folder, "startup", sim.deck("suband start-up", point, folder, body, "")) as session:
         for code, narrow in sim.EXTREMES:
+            ref = reference(session.send(ramp_lines(code, narrow, RAMPS[0], point.vdd) + operating_point()))
             for ramp in RAMPS:
                 tag = f"{sim.condition_label(code, narrow)}_{ramp * 1e6:g}us"
-                lines = ramp_lines(code, narrow, ramp, point.vdd) + control(ramp, tag).splitlines()
-                log = session.send(lines, [f"{tag}.txt"])
-                seconds, which = settling(folder, tag, ramp, reference(log))
+                session.send(ramp_lines(code, narrow, ramp, point.vdd) + ramp_run(ramp, tag), [f"{tag}.txt"])
+                seconds, which = settling(folder, tag, ramp, ref)
                 print(f"{tag}: settled {seconds * 1e6:.2f} us after the ramp, last {which}")
                 print(f"settle_us = {seconds * 1e6:.4g}")
 

@@ -16,12 +16,24 @@ CORNERS       = ("tt", "ss", "ff", "ss_rc_low", "ff_rc_high")
 PARALLEL_RUNS = 2             # corners at once, each a sweep then a search
 
 
+def narrow_at(point, folder, code):
+    """Narrow-range -3 dB frequency at one code, at 27 C and 1.8 V."""
+    lines = [sim.set_code(code, sim.TRIM_VDD), f"alter vrng dc = {sim.TRIM_VDD:g}", trim.AC_SWEEP,
+             "wrdata narrow.txt v(outp) v(outn)"]
+    text = sim.deck("suband narrow range at the trimmed code", point, folder, sim.fixture(0, False),
+                    "\n".join([*trim.SETUP, *lines]))
+    sim.run(folder, "narrow", text, ["narrow.txt"])
+    data = measure.read_wrdata(folder / "narrow.txt", ["v(outp)", "v(outn)"])
+    return measure.f3db(data["frequency"], data["v(outp)"] - data["v(outn)"])
+
+
 def sweep(corner):
-    """The full sweep of one corner, then the bisection that every bench runs, in a folder of its own."""
+    """The full sweep of one corner, the bisection that every bench runs, and the narrow range at its code."""
     point = sim.Point.named(corner)
     chosen, table = trim.sweep_all(point, sim.work_folder(f"trim_{corner}"))
     found, evaluated = trim.search(point, sim.work_folder(f"trim_search_{corner}"))
-    return corner, (chosen, table, found, evaluated)
+    narrow = narrow_at(point, sim.work_folder(f"trim_narrow_{corner}"), chosen)
+    return corner, (chosen, table, found, evaluated, narrow)
 
 
 def table_text(results):
@@ -50,13 +62,21 @@ def table_text(results):
               "| corner | full sweep | bisection | codes evaluated | largest difference at an evaluated code (MHz) |",
               "|---|---:|---:|---|---:|"]
     for corner in CORNERS:
-        chosen, table, found, evaluated = results[corner]
+        chosen, table, found, evaluated, _ = results[corner]
         difference = max(abs(evaluated[code] - table[code]) for code in evaluated) / 1e6
         lines.append(f"| {corner} | {chosen} | {found} | {', '.join(str(code) for code in sorted(evaluated))} "
                      f"| {difference:.2g} |")
     agree = all(results[corner][0] == results[corner][2] for corner in CORNERS)
     lines += ["", "The bisection picks the full sweep's code at every corner." if agree
               else "THE BISECTION AND THE FULL SWEEP DISAGREE at a corner above."]
+    lines += ["", "## Narrow range at the trimmed code", "",
+              "The narrow range (rng high) needs no trim of its own. At the code chosen above, at 27 C and 1.8 V, "
+              "the two ranges give the following -3 dB frequencies.", "",
+              "| corner | code | wide (MHz) | narrow (MHz) | narrow over wide |", "|---|---:|---:|---:|---:|"]
+    for corner in CORNERS:
+        chosen, table, _, _, narrow = results[corner]
+        lines.append(f"| {corner} | {chosen} | {table[chosen] / 1e6:.3f} | {narrow / 1e6:.3f} | "
+                     f"{narrow / table[chosen]:.4f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -59,6 +59,19 @@ def test_die_bounds_in_both_orders():
         assert (low, high) == (pytest.approx(12.6e6), pytest.approx(15.4e6))
 
 
+def test_die_bounds_keep_a_trimmed_corner_outside_the_half_step():
+    ratio = {"cold": 1.05, "hot": 0.95}
+    # inside the half step the bounds are those of the target
+    assert drift.die_bounds(14e6, 0.04, ratio, 14.2e6) == drift.die_bounds(14e6, 0.04, ratio)
+    # a die left at 10.7 MHz by its top code, and one left at 16 MHz by code 0
+    low, high = drift.die_bounds(14e6, 0.04, ratio, 10.7e6)
+    assert low == pytest.approx(10.7e6 * 0.95) and high == pytest.approx(14e6 * 1.02 * 1.05)
+    low, high = drift.die_bounds(14e6, 0.04, ratio, 16e6)
+    assert low == pytest.approx(14e6 * 0.98 * 0.95) and high == pytest.approx(16e6 * 1.05)
+    with pytest.raises(MeasureError):
+        drift.die_bounds(14e6, 0.04, ratio, 0.0)
+
+
 def test_ratios_and_bounds_refuse_bad_input():
     with pytest.raises(MeasureError):
         drift.ratios({}, 14e6)

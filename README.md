@@ -40,41 +40,37 @@ run of the filter.
 ## 1. Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit 0f2180b with an empty HOME and a fresh Python environment
-(`signoff run signoff/suband.toml`, read from its bench logs). bq2 is
-simulated from its extracted layout (capacitance only); bq1, the bias, the
-references and the buffer are simulated from their schematics with junction
-areas and estimated wire loads. Each bench trims the code at 27 C and 1.8 V
-first (codes 7 at tt, 13 at ss, 2 at ff and ss_rc_low, 14 at ff_rc_high).
-ss and ff_rc_high carry the high MIM and resistor corner, ff and ss_rc_low
-the low one.
+commit RUNREF with an empty HOME and a fresh Python environment
+(`signoff run signoff/suband.toml`, read from its bench logs), which took
+CITIME on 8 cores. Every row is simulated in ngspice from the schematic of
+bq1, the bias, the references and the buffer (with junction areas and
+estimated wire loads) and from the extracted layout of bq2 (capacitance
+only); model_agreement compares the model with those transistors. Each
+bench trims the code at 27 C and 1.8 V first (code 7 at tt, 13 at ss, 2 at
+ff and ss_rc_low, 14 at ff_rc_high). ss and ff_rc_high carry the high MIM
+and resistor corner, ff and ss_rc_low the low one. The margin is the least
+over the corners.
 
-| row | limit | tt | ss | ff | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|---|
-| function_typical, function: 28 MHz below 3 MHz tone (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 23.0 | 25.2 |
-| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.10 to 14.52 | 13.26 to 14.77 | 13.17 to 14.53 | 13.46 to 14.88 | 13.20 to 14.69 |
-| range_ratio | 0.240 to 0.260 | 0.2487 | 0.2429 | 0.2566 | 0.2588 | 0.2417 |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2486 to 0.2500 | | | | |
-| atten_28mhz (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 22.9 | 25.3 |
-| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 288.6 | 233.5 | 332.4 | 248.9 | 309.9 |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.5 | -50.5 | -54.9 | -48.5 | -57.6 |
-| hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 | | -57.7 | | | |
-| cm_phase_margin (deg), every loop, codes 0 and 15, both ranges | at least 50 | 82.6 | 82.3 | 81.7 | 82.5 | 82.5 |
-| startup (us), slowest node | at most 20 | 8.6 | 13.2 | 8.8 | 8.1 | 10.1 |
-| power (mW) | at most 9 | 2.75 | | | | |
-| model_agreement: f3db error of the model against the transistors (%) | at most 3 | 0.23 | 0.11 | 0.38 | 0.47 | 0.08 |
-| f3db_die (MHz) | 12.88 to 15.12 | 12.98 to 15.03 | 12.97 to 15.00 | 12.94 to 15.09 | 12.90 to 15.11 | 12.99 to 14.98 |
-| offset (mV), sigma of 30 samples, stretch row | at most 8 | 5.94 | | | | |
+| row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin | from |
+|---|---|---|---|---|---|---|---|---|
+RESULTROWS
 
 The gm cell alone, with its real load at each crossing's trimmed code
-(`make crossings`, doc/crossings.md, run on the circuit before the range
-switches and trim units of doc/design_failures.md entry 35), gives HD3 of
-its output current from -54.6 to -60.7 dBc, and from -54.1 to -63.5 dBc at
-codes 0 and 15. The drawn core's own configuration
-(`signoff run signoff/bq2.toml`) ended in `SIGNOFF PASS` in the same
-clean-clone run: DRC, LVS, its row (the extracted bq2's pole Q at code 8
-within 1.241 to 1.372) and its planted fault. Its layout is 937.6 um by
-403.9 um, 378,700 um^2 (doc/bq2_layout.png), 12.8 times its MIM plate in use.
+(`make crossings`, doc/crossings.md), gives HD3 of its output current from
+-54.6 to -60.7 dBc at the trimmed codes and from -54.1 to -63.5 dBc at
+codes 0 and 15. The drawn core's own configuration (`signoff run
+signoff/bq2.toml`) ended in `SIGNOFF PASS` in the same clean-clone run: DRC,
+LVS, its row (the extracted bq2's pole Q at code 8 within 1.241 to 1.372)
+and its planted fault. Its layout is 937.6 um by 403.9 um, 378,700 um^2
+(doc/bq2_layout.png), 12.8 times its MIM plate in use.
+
+At the trimmed code the in-band IIP3 of two tones at 2 and 2.5 MHz is 1.8 to
+2.4 V differential peak per tone at the source, and a 3 MHz tone compresses
+by 1 dB at 452 to 564 mV differential peak in (372 to 457 mV out) over tt,
+ss and ff (`make linearity`, doc/linearity.md, schematic with the extracted
+core). The narrow range gives 3.38 to 3.66 MHz at the trimmed codes at 27 C
+and 1.8 V (doc/trim_table.md) and 3.20 to 3.84 MHz over temperature and
+supply (ac bench of the CI run above).
 
 The trim code switches the bias bridge and every cell's degeneration
 together, so the corner follows R(code)·C at full leverage. The code spans
@@ -94,7 +90,7 @@ Icarus Verilog; its bench fits each section's pole frequency and Q from
 block simulations at the corner and compares its -3 dB frequency with the
 transistors'. Three planted faults stand in the configurations: bq1's range
 pin on vss fails range_ratio, bq1's damping cell placed a third time fails
-f3db_wide (the trimmed filter reaches only 10.7 MHz at code 15 at tt), and
+f3db_die (code 15 leaves tt, ss and ff_rc_high at 12.3, 9.3 and 8.8 MHz), and
 bq2's n-side range switches drawn unmirrored fail bq2's LVS.
 
 Rows, budgets and records that miss or are not built are listed in
@@ -145,13 +141,13 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | port | direction | level | function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | IF input from the mixer |
-| outp, outn | output | 0.31 V to 0.81 V common mode | filtered output, 2 pF per side |
+| outp, outn | output | 0.33 V to 0.76 V common mode | filtered output, 2 pF per side |
 | rng | input | 0 or vdd, static | 0 selects 14 MHz, 1 selects 3.5 MHz |
 | t3, t2, t1, t0 | input | 0 or vdd, static | trim code, t3 the MSB, a higher code gives a higher corner |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
 
 The output common mode is one follower VGS below two thirds of the
-supply, so the next stage must accept 0.31 V to 0.81 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
+supply, so the next stage must accept 0.33 V to 0.76 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
 both outputs as common mode at about 0.67 V/V below the nodecm filter's
 4.5 MHz pole, and no row limits it.
 

@@ -35,13 +35,13 @@ The gm cell drives 2.5 pF of MIM a side, the pairs of two gm cells and its own c
 
 ## 3. Common-mode loop
 
-The loop of the same gm cell is broken at its pcm gate with the probe pair of the stability bench. The loop gain is taken at 1 Hz.
+The loop of the same gm cell is broken at its pcm gate with the probe pair of the stability bench. The low-frequency loop gain is taken at the sweep's first point, 1 kHz.
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| loop gain at DC, code 0 | 19.00 | 17.85 | 13.58 | 17.53 | 20.58 |
-| loop gain at DC, code 15 | 10.90 | 12.39 | 4.29 | 10.75 | 11.58 |
-| loop gain at DC, trimmed code | 14.90 | 13.05 | 11.85 | 16.53 | 12.09 |
+| loop gain at 1 kHz, code 0 | 18.98 | 17.83 | 13.58 | 17.52 | 20.54 |
+| loop gain at 1 kHz, code 15 | 10.90 | 12.39 | 4.29 | 10.75 | 11.57 |
+| loop gain at 1 kHz, trimmed code | 14.89 | 13.04 | 11.85 | 16.52 | 12.08 |
 | phase margin (deg), code 0 | 89.1 | 89.8 | 89.8 | 89.2 | 88.9 |
 | phase margin (deg), code 15 | 91.0 | 90.6 | 98.7 | 90.4 | 90.9 |
 | phase margin (deg), trimmed code | 89.7 | 90.4 | 90.4 | 89.3 | 90.7 |
@@ -87,11 +87,11 @@ One capbank cell is driven on each side at vcm from AC. The capacitance is that 
 
 | figure | reference | slow cold | fast hot, low supply | ss, passives low | ff, passives high |
 |---|---:|---:|---:|---:|---:|
-| capacitance, wide (fF a side) | 105.8 | 121.0 | 91.8 | 92.5 | 120.3 |
+| capacitance, wide (fF a side) | 103.4 | 118.3 | 89.6 | 89.8 | 118.1 |
 | capacitance, narrow (fF a side) | 409.0 | 468.2 | 354.4 | 354.4 | 468.2 |
-| corner ratio, narrow over wide (C wide over C narrow) | 0.2588 | 0.2583 | 0.2590 | 0.2610 | 0.2569 |
-| phase error at 14 MHz, wide (deg) | 0.0001 | 0.0000 | 0.0035 | 0.0000 | 0.0027 |
-| phase error at 3.5 MHz, narrow (deg) | 0.0654 | 0.0747 | 0.0646 | 0.0566 | 0.0753 |
+| corner ratio, narrow over wide (C wide over C narrow) | 0.2529 | 0.2527 | 0.2529 | 0.2535 | 0.2522 |
+| phase error at 14 MHz, wide (deg) | 0.0000 | 0.0000 | 0.0011 | 0.0000 | 0.0009 |
+| phase error at 3.5 MHz, narrow (deg) | 0.2196 | 0.2533 | 0.2145 | 0.1917 | 0.2442 |
 
 ## 7. Marked results
 

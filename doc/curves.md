@@ -8,11 +8,11 @@ Each corner's code is the one that the shared trim search picks at 27 C and 1.8 
 
 | corner | models | temperature (C) | supply (V) | trimmed code |
 |---|---|---:|---:|---:|
-| tt | tt, res typ, cap typ | 27 | 1.8 | 8 |
+| tt | tt, res typ, cap typ | 27 | 1.8 | 7 |
 | ss | ss, res high, cap high | -40 | 1.62 | 13 |
 | ff | ff, res low, cap low | 85 | 1.98 | 2 |
 | ss_rc_low | ss, res low, cap low | -40 | 1.62 | 2 |
-| ff_rc_high | ff, res high, cap high | 85 | 1.98 | 13 |
+| ff_rc_high | ff, res high, cap high | 85 | 1.98 | 14 |
 
 ## 2. Frequency response
 
@@ -20,12 +20,12 @@ curve_response.png shows the differential gain of both ranges, wide solid and na
 
 | corner | range | -3 dB (MHz) | gain at 100 kHz (dB) | attenuation at 28 MHz (dB) | delay at 100 kHz (ns) | peak delay (ns) | at (MHz) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| tt | wide | 14.155 | -0.72 | 23.6 | 32.0 | 44.5 | 13.34 |
-| tt | narrow | 3.503 | -0.72 | 73.7 | 122.0 | 181.4 | 3.16 |
-| ss | wide | 14.158 | -0.65 | 22.7 | 31.2 | 41.6 | 13.34 |
-| ss | narrow | 3.456 | -0.65 | 73.8 | 122.7 | 180.8 | 3.16 |
-| ff | wide | 13.946 | -0.84 | 24.7 | 33.1 | 47.3 | 12.59 |
-| ff | narrow | 3.548 | -0.84 | 73.7 | 121.3 | 180.3 | 3.16 |
+| tt | wide | 13.822 | -0.73 | 24.7 | 31.8 | 46.6 | 12.59 |
+| tt | narrow | 3.438 | -0.73 | 74.1 | 121.6 | 187.7 | 2.99 |
+| ss | wide | 14.356 | -0.64 | 23.4 | 30.9 | 44.6 | 13.34 |
+| ss | narrow | 3.487 | -0.64 | 73.7 | 120.0 | 185.4 | 2.99 |
+| ff | wide | 13.518 | -0.82 | 25.2 | 32.0 | 47.2 | 11.89 |
+| ff | narrow | 3.468 | -0.81 | 73.5 | 120.2 | 184.2 | 2.99 |
 
 ## 3. Output noise
 
@@ -33,35 +33,35 @@ curve_noise.png shows the differential output noise density of the wide range fr
 
 | corner | code | at 1 MHz (nV/√Hz) | at 10 MHz (nV/√Hz) | 10 kHz to 14 MHz (uVrms) |
 |---|---:|---:|---:|---:|
-| tt | 8 | 69.5 | 88.1 | 302 |
-| ss | 13 | 72.0 | 84.6 | 298 |
-| ff | 2 | 71.1 | 93.5 | 315 |
-| ss_rc_low | 2 | 54.3 | 70.3 | 238 |
-| ff_rc_high | 13 | 93.1 | 114.4 | 395 |
+| tt | 7 | 68.6 | 84.4 | 289 |
+| ss | 13 | 56.7 | 66.7 | 234 |
+| ff | 2 | 78.5 | 98.4 | 332 |
+| ss_rc_low | 2 | 60.2 | 71.7 | 249 |
+| ff_rc_high | 14 | 73.5 | 90.8 | 310 |
 
 ## 4. Third harmonic
 
-curve_hd3.png shows HD3 of a 3 MHz tone in the wide range against the measured differential output amplitude. As in the hd3 bench, each run scales its drive from the corner's own gain at 3 MHz to the requested amplitude, and the harmonic is read over 1 us to 2 us of a 2 us transient. The table below gives HD3 in dBc, with the measured amplitude in mVpp in parentheses.
+curve_hd3.png shows HD3 of a 3 MHz tone in the wide range against the measured differential output amplitude. As in the hd3 bench, each run scales its drive from the corner's own gain at 3 MHz to the requested amplitude, and the harmonic is read over 0.5 us to 1.167 us, two periods of the tone after the filter has settled. The table below gives HD3 in dBc, with the measured amplitude in mVpp in parentheses.
 
-| requested (mVpp) | tt, code 8 | ss, code 13 | ff, code 2 |
+| requested (mVpp) | tt, code 7 | ss, code 13 | ff, code 2 |
 |---:|---:|---:|---:|
-| 50 | -68.3 (50) | -75.1 (50) | -62.7 (50) |
-| 100 | -55.8 (100) | -62.9 (100) | -49.8 (100) |
-| 200 | -43.2 (199) | -50.5 (200) | -37.1 (198) |
-| 300 | -35.4 (297) | -42.9 (299) | -29.2 (293) |
-| 400 | -29.4 (391) | -37.1 (397) | -23.6 (379) |
+| 50 | -78.2 (50) | -75.0 (50) | -81.2 (50) |
+| 100 | -65.8 (100) | -62.9 (100) | -67.6 (100) |
+| 200 | -53.5 (200) | -50.5 (200) | -54.9 (200) |
+| 300 | -46.1 (299) | -42.9 (299) | -47.5 (299) |
+| 400 | -40.5 (398) | -37.2 (397) | -42.0 (398) |
 
 ## 5. Trim curve
 
-curve_trim.png shows the wide-range -3 dB frequency of every code at 27 C and 1.8 V at the five corners, from the trim searches above, with the f3db_wide limits of 12.88 and 15.12 MHz and the 14 MHz target. A ring marks the chosen code. The ends of each curve are given below.
+curve_trim.png shows the wide-range -3 dB frequency of every code at 27 C and 1.8 V at the five corners, from a sweep of all 16 codes, with the f3db_wide limits of 12.88 and 15.12 MHz and the 14 MHz target. A ring marks the chosen code. The ends of each curve are given below.
 
 | corner | code 0 (MHz) | code 8 (MHz) | code 15 (MHz) | trimmed code | at the trimmed code (MHz) |
 |---|---:|---:|---:|---:|---:|
-| tt | 10.127 | 14.155 | 18.753 | 8 | 14.155 |
-| ss | 8.064 | 11.268 | 14.921 | 13 | 13.811 |
-| ff | 13.088 | 18.277 | 24.166 | 2 | 14.207 |
-| ss_rc_low | 13.036 | 18.196 | 23.936 | 2 | 14.154 |
-| ff_rc_high | 8.067 | 11.285 | 15.004 | 13 | 13.872 |
+| tt | 9.686 | 14.303 | 18.366 | 7 | 13.822 |
+| ss | 7.812 | 11.619 | 15.011 | 13 | 14.043 |
+| ff | 12.379 | 18.109 | 23.138 | 2 | 13.856 |
+| ss_rc_low | 12.628 | 18.655 | 23.935 | 2 | 14.184 |
+| ff_rc_high | 7.648 | 11.269 | 14.456 | 14 | 13.972 |
 
 ## 6. Failures
 

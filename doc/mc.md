@@ -10,54 +10,54 @@ The trim code is the one that the shared trim search picks for the nominal tt fi
 
 ## 2. Wide range (14 MHz)
 
-Made by `make mc RANGE=wide SAMPLES=10` with seeds 1 to 10 and trim code 8 in every sample. The -3 dB frequency is that of the wide range.
+Made by `make mc RANGE=wide SAMPLES=10` with seeds 1 to 10 and trim code 7 in every sample. The -3 dB frequency is that of the wide range.
 
 The samples are listed below.
 
 | seed | -3 dB (MHz) | narrow over wide | offset (mV) |
 |---:|---:|---:|---:|
-| 1 | 13.859 | 0.24760 | 12.10 |
-| 2 | 14.578 | 0.24790 | -4.57 |
-| 3 | 14.686 | 0.24778 | -2.03 |
-| 4 | 14.010 | 0.24745 | -2.38 |
-| 5 | 13.791 | 0.24771 | -5.29 |
-| 6 | 13.737 | 0.24757 | 3.49 |
-| 7 | 14.368 | 0.24801 | 6.80 |
-| 8 | 14.268 | 0.24795 | 4.02 |
-| 9 | 14.261 | 0.24788 | -6.11 |
-| 10 | 13.783 | 0.24779 | 5.97 |
+| 1 | 13.671 | 0.24868 | -4.90 |
+| 2 | 14.088 | 0.24862 | 8.02 |
+| 3 | 14.066 | 0.24873 | -4.62 |
+| 4 | 13.735 | 0.24876 | 4.46 |
+| 5 | 13.690 | 0.24869 | -7.95 |
+| 6 | 13.568 | 0.24881 | 8.37 |
+| 7 | 13.870 | 0.24881 | -8.25 |
+| 8 | 13.901 | 0.24876 | 15.06 |
+| 9 | 13.832 | 0.24869 | -0.89 |
+| 10 | 13.655 | 0.24873 | -5.06 |
 
 The spread over the 10 samples is given below. Sigma is the sample standard deviation.
 
 | figure | mean | sigma | min | max |
 |---|---:|---:|---:|---:|
-| -3 dB frequency (MHz) | 14.134 | 0.346 | 13.737 | 14.686 |
-| narrow over wide | 0.24776 | 0.00018 | 0.24745 | 0.24801 |
-| output offset (mV) | 1.20 | 6.13 | -6.11 | 12.10 |
+| -3 dB frequency (MHz) | 13.807 | 0.176 | 13.568 | 14.088 |
+| narrow over wide | 0.24873 | 0.00006 | 0.24862 | 0.24881 |
+| output offset (mV) | 0.42 | 8.04 | -8.25 | 15.06 |
 
 ## 3. Narrow range (3.5 MHz)
 
-Made by `make mc RANGE=narrow SAMPLES=10` with seeds 1 to 10 and trim code 8 in every sample. The -3 dB frequency is that of the narrow range.
+Made by `make mc RANGE=narrow SAMPLES=10` with seeds 1 to 10 and trim code 7 in every sample. The -3 dB frequency is that of the narrow range.
 
 The samples are listed below.
 
 | seed | -3 dB (MHz) | narrow over wide | offset (mV) |
 |---:|---:|---:|---:|
-| 1 | 3.432 | 0.24760 | 12.10 |
-| 2 | 3.614 | 0.24790 | -4.57 |
-| 3 | 3.639 | 0.24778 | -2.03 |
-| 4 | 3.467 | 0.24745 | -2.38 |
-| 5 | 3.416 | 0.24771 | -5.29 |
-| 6 | 3.401 | 0.24757 | 3.49 |
-| 7 | 3.563 | 0.24801 | 6.80 |
-| 8 | 3.538 | 0.24795 | 4.02 |
-| 9 | 3.535 | 0.24788 | -6.11 |
-| 10 | 3.415 | 0.24779 | 5.97 |
+| 1 | 3.400 | 0.24868 | -4.90 |
+| 2 | 3.503 | 0.24862 | 8.02 |
+| 3 | 3.499 | 0.24873 | -4.62 |
+| 4 | 3.417 | 0.24876 | 4.46 |
+| 5 | 3.405 | 0.24869 | -7.95 |
+| 6 | 3.376 | 0.24881 | 8.37 |
+| 7 | 3.451 | 0.24881 | -8.25 |
+| 8 | 3.458 | 0.24876 | 15.06 |
+| 9 | 3.440 | 0.24869 | -0.89 |
+| 10 | 3.396 | 0.24873 | -5.06 |
 
 The spread over the 10 samples is given below. Sigma is the sample standard deviation.
 
 | figure | mean | sigma | min | max |
 |---|---:|---:|---:|---:|
-| -3 dB frequency (MHz) | 3.502 | 0.087 | 3.401 | 3.639 |
-| narrow over wide | 0.24776 | 0.00018 | 0.24745 | 0.24801 |
-| output offset (mV) | 1.20 | 6.13 | -6.11 | 12.10 |
+| -3 dB frequency (MHz) | 3.434 | 0.043 | 3.376 | 3.503 |
+| narrow over wide | 0.24873 | 0.00006 | 0.24862 | 0.24881 |
+| output offset (mV) | 0.42 | 8.04 | -8.25 | 15.06 |
