@@ -111,49 +111,55 @@ def dbv(amplitude):
 
 
 def record(results, when):
-    lines = ["# Suband in-band linearity", "",
-             f"Written by `{COMMAND}` (benches/linearity.py) on {when}, from the schematic with bq2 extracted from "
+    intro = (f"Written by `{COMMAND}` (benches/linearity.py) on {when}, from the schematic with bq2 extracted from "
              "its layout, in ngspice, at each corner's own temperature and supply (tt 27 C and 1.8 V, ss -40 C "
-             "and 1.62 V, ff 85 C and 1.98 V), wide range, at the code that the trim search picks at 27 C and 1.8 V.",
-             "Amplitudes are differential peaks, and dBV is dB re 1 V of the peak. Input amplitudes are those of the mixer source behind its "
-             f"{sim.SOURCE_OHM} Ohm and {sim.SOURCE_CAP}F per side; the output carries {sim.LOAD_CAP}F per side. "
-             f"Each transient runs {filter_bench.SETTLE * 1e6:g} us before its window, in steps of {STEP * 1e9:g} ns.",
-             "", "## Two-tone third-order intercept", "",
-             f"Two equal tones at {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz; the third-order products at "
-             f"{PRODUCTS[0] / 1e6:g} and {PRODUCTS[1] / 1e6:g} MHz are read over {IM3_SPAN * 1e6:g} us, whole "
-             "periods of all four. The intercept takes the smaller fundamental and the larger product, "
-             "IIP3 = A_in sqrt(A_fund / A_im3), at two input levels; their product slope shows that both lie in "
-             "the third-order region (3 is ideal).", "",
-             "| corner | code | IIP3 at " + " mV | IIP3 at ".join(f"{level * 1e3:g}" for level in IM3_LEVELS)
-             + " mV | IM3 below the tones at the larger level | IM3 slope |",
-             "|---|---:|" + "---:|" * len(IM3_LEVELS) + "---:|---:|"]
-    for corner in CORNERS:
-        result = results[corner]
-        if "error" in result:
-            lines.append(f"| {corner} | fail: {result['error']} |")
-            continue
-        cells = [f"{entry['iip3']:.3g} V ({dbv(entry['iip3']):+.1f} dBV)" for entry in result["im3"]]
-        last = result["im3"][-1]
-        lines.append(f"| {corner} | {result['code']} | " + " | ".join(cells)
-                     + f" | {dbv(last['fundamental'] / last['product']):.1f} dB | {result['slope']:.2f} |")
-    lines += ["", "## 1 dB compression of a 3 MHz tone", "",
-              f"One tone at {P1DB_TONE / 1e6:g} MHz at each input level below, read over two periods. The gain is the "
-              "output fundamental over the input amplitude, against the small-signal gain from an AC point at "
-              "3 MHz in the same session; the compression point is interpolated in dB against log amplitude.", "",
-              "| corner | small-signal gain at 3 MHz | " + " | ".join(f"{level * 1e3:g} mV" for level in P1DB_LEVELS)
-              + " | input 1 dB point | output 1 dB point |",
-              "|---|---:|" + "---:|" * len(P1DB_LEVELS) + "---:|---:|"]
-    for corner in CORNERS:
-        result = results[corner]
-        if "error" in result:
-            lines.append(f"| {corner} | fail: {result['error']} |")
-            continue
-        lines.append(f"| {corner} | {result['gain3_db']:.2f} dB | "
-                     + " | ".join(f"{gain:+.2f}" for gain in result["gains_db"])
-                     + f" | {result['p1db_in'] * 1e3:.0f} mV ({dbv(result['p1db_in']):+.1f} dBV) "
-                     f"| {result['p1db_out'] * 1e3:.0f} mV ({dbv(result['p1db_out']):+.1f} dBV) |")
-    lines += ["", "The columns by input level give the gain change from the small-signal gain, in dB."]
+             "and 1.62 V, ff 85 C and 1.98 V), wide range, at the code that the trim search picks at 27 C and 1.8 V.\n"
+             "Amplitudes are differential peaks, and dBV is dB re 1 V of the peak. Input amplitudes are those of the "
+             f"mixer source behind its {sim.SOURCE_OHM} Ohm and {sim.SOURCE_CAP}F per side; the output carries "
+             f"{sim.LOAD_CAP}F per side. Each transient runs {filter_bench.SETTLE * 1e6:g} us before its window, "
+             f"in steps of {STEP * 1e9:g} ns.")
+    im3_text = (f"Two equal tones at {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz; the third-order products at "
+                f"{PRODUCTS[0] / 1e6:g} and {PRODUCTS[1] / 1e6:g} MHz are read over {IM3_SPAN * 1e6:g} us, whole "
+                "periods of all four. The intercept takes the smaller fundamental and the larger product, "
+                "IIP3 = A_in sqrt(A_fund / A_im3), at two input levels; their product slope shows that both lie in "
+                "the third-order region (3 is ideal).")
+    im3_columns = ["corner", "code", *(f"IIP3 at {level * 1e3:g} mV" for level in IM3_LEVELS),
+                   "IM3 below the tones at the larger level", "IM3 slope"]
+    p1db_text = (f"One tone at {P1DB_TONE / 1e6:g} MHz at each input level below, read over two periods. The gain is "
+                 "the output fundamental over the input amplitude, against the small-signal gain from an AC point at "
+                 "3 MHz in the same session; the compression point is interpolated in dB against log amplitude.")
+    p1db_columns = ["corner", "small-signal gain at 3 MHz", *(f"{level * 1e3:g} mV" for level in P1DB_LEVELS),
+                    "input 1 dB point", "output 1 dB point"]
+    lines = ["# Suband in-band linearity", "", *intro.split("\n"),
+             *section("Two-tone third-order intercept", im3_text, im3_columns, corner_rows(results, im3_row)),
+             *section("1 dB compression of a 3 MHz tone", p1db_text, p1db_columns, corner_rows(results, p1db_row)),
+             "", "The columns by input level give the gain change from the small-signal gain, in dB."]
     return "\n".join(lines) + "\n"
+
+
+def section(title, text, columns, rows):
+    """A titled table with its sentence; the first column is text, the others numbers."""
+    return ["", f"## {title}", "", text, "", "| " + " | ".join(columns) + " |",
+            "|---|" + "---:|" * (len(columns) - 1), *rows]
+
+
+def corner_rows(results, row):
+    """One table row a corner, or the corner's failure."""
+    return [f"| {corner} | fail: {results[corner]['error']} |" if "error" in results[corner]
+            else row(corner, results[corner]) for corner in CORNERS]
+
+
+def im3_row(corner, result):
+    cells = [f"{entry['iip3']:.3g} V ({dbv(entry['iip3']):+.1f} dBV)" for entry in result["im3"]]
+    last = result["im3"][-1]
+    return (f"| {corner} | {result['code']} | " + " | ".join(cells)
+            + f" | {dbv(last['fundamental'] / last['product']):.1f} dB | {result['slope']:.2f} |")
+
+
+def p1db_row(corner, result):
+    return (f"| {corner} | {result['gain3_db']:.2f} dB | " + " | ".join(f"{gain:+.2f}" for gain in result["gains_db"])
+            + f" | {result['p1db_in'] * 1e3:.0f} mV ({dbv(result['p1db_in']):+.1f} dBV) "
+            f"| {result['p1db_out'] * 1e3:.0f} mV ({dbv(result['p1db_out']):+.1f} dBV) |")
 
 
 def checked(corner):
