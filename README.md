@@ -40,12 +40,13 @@ run of the filter.
 ## 1. Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit RUNREF with an empty HOME and a fresh Python environment
-(`signoff run signoff/suband.toml`, read from its bench logs), which took
-CITIME on 8 cores. Every row is simulated in ngspice from the schematic of
-bq1, the bias, the references and the buffer (with junction areas and
-estimated wire loads) and from the extracted layout of bq2 (capacitance
-only); model_agreement compares the model with those transistors. Each
+commit 434bdb6 with an empty HOME and a fresh Python environment, which took
+18 min 30 s on 8 cores (`signoff run signoff/suband.toml`, read from its
+bench logs, and `signoff run signoff/bq2.toml` for bq2_q). Every row is
+simulated in ngspice from the schematic of bq1, the bias, the references and
+the buffer (with junction areas and estimated wire loads) and from the
+extracted layout of bq2 (capacitance only); model_agreement compares the
+model with those transistors. Each
 bench trims the code at 27 C and 1.8 V first (code 7 at tt, 13 at ss, 2 at
 ff and ss_rc_low, 14 at ff_rc_high). ss and ff_rc_high carry the high MIM
 and resistor corner, ff and ss_rc_low the low one. The margin is the least
@@ -53,7 +54,21 @@ over the corners.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin | from |
 |---|---|---|---|---|---|---|---|---|
-RESULTROWS
+| function_typical, function: 28 MHz below a 3 MHz tone (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 23.0 | 25.2 | 2.98 dB | schematic, extracted bq2 |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.09 to 14.52 | 13.26 to 14.77 | 13.16 to 14.53 | 13.45 to 14.88 | 13.20 to 14.69 | 0.215 MHz | schematic, extracted bq2 |
+| f3db_die (MHz), worst die trimmed anywhere in its step | 12.88 to 15.12 | 12.968 to 15.034 | 12.969 to 15.005 | 12.928 to 15.088 | 12.896 to 15.113 | 12.994 to 14.978 | 0.0066 MHz | schematic, extracted bq2 |
+| range_ratio | 0.240 to 0.260 | 0.2487 | 0.2429 | 0.2566 | 0.2588 | 0.2415 | 0.00118 | schematic, extracted bq2 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2486 to 0.2500 |  |  |  |  | 0.00862 | schematic, extracted bq2 |
+| atten_28mhz (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 22.9 | 25.3 | 2.91 dB | schematic, extracted bq2 |
+| noise (uVrms), 10 kHz to 14 MHz | at most 400 | 288.6 | 233.5 | 332.4 | 248.9 | 309.9 | 67.6 uV | schematic, extracted bq2 |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.5 | -50.5 | -54.9 | -48.5 | -57.6 | 8.51 dB | schematic, extracted bq2 |
+| hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 |  | -57.7 |  |  |  | 17.7 dB | schematic, extracted bq2 |
+| cm_phase_margin (deg), every loop, codes 0 and 15, both ranges | at least 50 | 82.6 | 82.3 | 81.7 | 82.5 | 82.5 | 31.7 deg | schematic, extracted bq2 |
+| startup (us), slowest node, 1 us and 100 us ramps | at most 20 | 8.62 | 13.36 | 8.87 | 8.23 | 10.06 | 6.64 us | schematic, extracted bq2 |
+| power (mW) | at most 9 | 2.75 |  |  |  |  | 6.25 mW | schematic, extracted bq2 |
+| bq2_q, pole Q of bq2 alone at code 8, wide range | 1.241 to 1.372 | 1.326 | 1.328 | 1.322 |  |  | 0.044 | extracted bq2 |
+| model_agreement: model against transistors, -3 dB (%) | at most 3 | 0.23 | 0.11 | 0.38 | 0.47 | 0.08 | 2.53 % | model against schematic, extracted bq2 |
+| offset (mV), sigma of 30 samples, stretch row | at most 8 | 5.94 |  |  |  |  | 2.06 mV | schematic, extracted bq2 |
 
 The gm cell alone, with its real load at each crossing's trimmed code
 (`make crossings`, doc/crossings.md), gives HD3 of its output current from
@@ -74,15 +89,16 @@ supply (ac bench of the CI run above).
 
 The trim code switches the bias bridge and every cell's degeneration
 together, so the corner follows R(code)·C at full leverage. The code spans
-about 1.9 times from code 0 to 15 (doc/trim_table.md, `make trim`), about +-31 %, because the kit's resistor
-and MIM corners together spread the corner 1.72 times. This departs from the
-specification's wording of a half-leverage trim of +-25 % (design review
-BR2), and it is what lets every corner keep r near 1.5 and meet HD3. The
+about 1.9 times from code 0 to 15 (doc/trim_table.md, `make trim`), about
++-31 %, because the kit's resistor and MIM corners together spread the corner
+1.72 times. This departs from the specification's wording of a half-leverage
+trim of +-25 % (design review BR2), and it is what lets every corner keep r
+near 1.5 and meet HD3. The
 range ratio hardly moves with the code; the MIM corner moves it, through the
 share of each wide-range node that is not MIM (device junctions, wiring and
 the off range switches). The differential nets of the drawn cells are kept
 apart and the range switches are at their least width so that this share
-stays small, and the ratio spreads by 0.0172 over the five corners
+stays small, and the ratio spreads by 0.0173 over the five corners
 (doc/design_failures.md, entry 35).
 
 The model (model/suband_model.sv) is real-number SystemVerilog run in
@@ -112,8 +128,12 @@ Two commands do all the set-up on a fresh machine.
 
 ```
 make sch CORNER=ss TEMP=-40 RANGE=wide TRIM=9   # AC, .noise and a transient of the whole filter
-make test                                      # measurement tests, then signoff run
+make test                                      # measurement tests beside signoff run of each configuration
 ```
+
+`make test` runs the unit tests and both sign-off configurations at once;
+each configuration writes its own log (build/logs/signoff_NAME.log), and the
+logs are printed in turn when both have ended.
 
 `make sch` netlists the leaf cells, draws and extracts bq2, and prints the
 operating point, the -3 dB frequency, gain, attenuation at 28 MHz,
@@ -123,7 +143,7 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 
 | target | what it does | record |
 |---|---|---|
-| make trim | sweeps the 16 codes at 27 C and 1.8 V at each corner | doc/trim_table.md |
+| make trim | sweeps the 16 codes at 27 C and 1.8 V at each corner, checks the benches' bisection against the sweep and gives the narrow range at the chosen code | doc/trim_table.md |
 | make mc RANGE=narrow | fixed-seed mismatch run of the whole filter, 10 samples (SAMPLES=) | doc/mc.md |
 | make crossings | each block's shortest bench at the crossings of the ranges | doc/crossings.md |
 | make headroom | saturation margins at code 15 at four extreme points | doc/headroom.md |
@@ -133,6 +153,7 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 | make png | picture of the layout | doc/bq2_layout.png |
 | make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response (PLOTS=0 leaves out the plots) | doc/model_CORNER.md |
 | make curves | typical curves of the datasheet: responses, group delay, noise density, HD3 against amplitude, -3 dB frequency against code | doc/curves.md |
+| make linearity | two-tone IIP3 at 2 and 2.5 MHz and 1 dB compression of a 3 MHz tone at tt, ss and ff at the trimmed code | doc/linearity.md |
 
 ## 3. Ports
 
@@ -147,9 +168,10 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
 
 The output common mode is one follower VGS below two thirds of the
-supply, so the next stage must accept 0.33 V to 0.76 V over corners, codes and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple reaches
-both outputs as common mode at about 0.67 V/V below the nodecm filter's
-4.5 MHz pole, and no row limits it.
+supply, so the next stage must accept 0.33 V to 0.76 V over corners, codes
+and supply (`make crossings`, doc/crossings.md, schematic). Supply ripple
+reaches both outputs as common mode at about 0.67 V/V below the nodecm
+filter's 4.5 MHz pole, and no row limits it.
 
 ## 4. Blocks and files
 

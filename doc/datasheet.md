@@ -82,7 +82,7 @@ temperature and supply, which the table below lists.
 
 The values below are the worst value of each row at each corner (for the
 -3 dB rows, the range over -40 C to 85 C and 1.62 V to 1.98 V), from the run
-of `.ci/run` on a clean clone of commit RUNREF (`signoff run
+of `.ci/run` on a clean clone of commit 434bdb6 (`signoff run
 signoff/suband.toml`, and `signoff run signoff/bq2.toml` for bq2_q). Every
 row is simulated from the schematic of the leaf cells and the SPICE levels
 above them, with bq2 taken from its extracted layout (capacitance only).
@@ -93,21 +93,21 @@ over its corners.
 
 | row | limit | tt | ss | ff | ss_rc_low | ff_rc_high | margin |
 |---|---|---:|---:|---:|---:|---:|---:|
-| function_typical, function: 28 MHz below a 3 MHz tone (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 23.0 | 25.2 | 3.0 dB |
-| f3db_wide (MHz) | 12.88 to 15.12 | 13.09 to 14.52 | 13.26 to 14.77 | 13.16 to 14.53 | 13.45 to 14.88 | 13.20 to 14.69 | 0.21 MHz |
-| f3db_die (MHz), worst die half a step from 14 MHz | 12.88 to 15.12 | 12.97 to 15.03 | 12.97 to 15.01 | 12.93 to 15.09 | 12.90 to 15.11 | 12.99 to 14.98 | 0.007 MHz |
-| range_ratio | 0.240 to 0.260 | 0.2487 | 0.2429 | 0.2566 | 0.2588 | 0.2415 | 0.0012 |
-| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2486 to 0.2500 | – | – | – | – | 0.0086 |
-| atten_28mhz (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 22.9 | 25.3 | 2.9 dB |
+| function_typical, function: 28 MHz below a 3 MHz tone (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 23.0 | 25.2 | 2.98 dB |
+| f3db_wide (MHz), -40 C to 85 C, 1.62 V to 1.98 V | 12.88 to 15.12 | 13.09 to 14.52 | 13.26 to 14.77 | 13.16 to 14.53 | 13.45 to 14.88 | 13.20 to 14.69 | 0.215 MHz |
+| f3db_die (MHz), worst die trimmed anywhere in its step | 12.88 to 15.12 | 12.968 to 15.034 | 12.969 to 15.005 | 12.928 to 15.088 | 12.896 to 15.113 | 12.994 to 14.978 | 0.0066 MHz |
+| range_ratio | 0.240 to 0.260 | 0.2487 | 0.2429 | 0.2566 | 0.2588 | 0.2415 | 0.00118 |
+| range_ratio_mismatch, 10 samples | 0.240 to 0.260 | 0.2486 to 0.2500 | – | – | – | – | 0.00862 |
+| atten_28mhz (dB) | at least 20 | 24.7 | 23.4 | 25.2 | 22.9 | 25.3 | 2.91 dB |
 | noise (uVrms), 10 kHz to 14 MHz | at most 400 | 288.6 | 233.5 | 332.4 | 248.9 | 309.9 | 67.6 uV |
-| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.5 | -50.5 | -54.9 | -48.5 | -57.6 | 8.5 dB |
+| hd3 (dBc), 3 MHz at 200 mVpp | at most -40 | -53.5 | -50.5 | -54.9 | -48.5 | -57.6 | 8.51 dB |
 | hd3_slow_hot (dBc), ss at 85 C and 1.62 V | at most -40 | – | -57.7 | – | – | – | 17.7 dB |
 | cm_phase_margin (deg), every loop, codes 0 and 15, both ranges | at least 50 | 82.6 | 82.3 | 81.7 | 82.5 | 82.5 | 31.7 deg |
-| startup (us), 1 us and 100 us ramps | at most 20 | 8.7 | 13.5 | 8.9 | 8.3 | 10.2 | 6.5 us |
+| startup (us), slowest node, 1 us and 100 us ramps | at most 20 | 8.62 | 13.36 | 8.87 | 8.23 | 10.06 | 6.64 us |
 | power (mW) | at most 9 | 2.75 | – | – | – | – | 6.25 mW |
-| bq2_q, code 8, wide range | 1.241 to 1.372 | 1.326 | 1.328 | 1.322 | – | – | 0.044 |
-| model_agreement (%), wide-range -3 dB frequency | at most 3 | 0.23 | 0.11 | 0.38 | 0.47 | 0.08 | 2.53 % |
-| offset (mV), stretch, sigma of 30 samples | at most 8 | 5.94 | – | – | – | – | 2.06 mV |
+| bq2_q, pole Q of bq2 alone at code 8, wide range | 1.241 to 1.372 | 1.326 | 1.328 | 1.322 | – | – | 0.044 |
+| model_agreement: model against transistors, -3 dB (%) | at most 3 | 0.23 | 0.11 | 0.38 | 0.47 | 0.08 | 2.53 % |
+| offset (mV), sigma of 30 samples, stretch row | at most 8 | 5.94 | – | – | – | – | 2.06 mV |
 
 Every row is met. The closest are f3db_die at ss_rc_low (15.113 MHz
 against 15.12 MHz) and range_ratio at ss_rc_low and ff_rc_high. The noise
@@ -139,8 +139,8 @@ are differential peaks; input amplitudes are those of the mixer source.
 | ss | 13 | 1.80 V (+5.1 dBV) | 50.2 dB | 452 mV (-6.9 dBV) | 372 mV (-8.6 dBV) |
 | ff | 2 | 2.36 V (+7.5 dBV) | 54.9 dB | 564 mV (-5.0 dBV) | 457 mV (-6.8 dBV) |
 
-The IM3 products grow 3.1 to 3.2 times as fast as the tones between 50 mV
-and 100 mV, and the intercept from 50 mV lies 0.4 to 0.5 dB higher. dBV is
+Between 50 mV and 100 mV the IM3 products rise by 3.1 to 3.2 dB for each dB
+of the tones, and the intercept from 50 mV lies 0.4 to 0.5 dB higher. dBV is
 dB re 1 V of the peak.
 
 ## 4. Typical curves
@@ -303,9 +303,8 @@ end.
 The two MIM arrays are placed below the channel. Array a holds node a
 (33 capbanks, 75 cpads and four fixed trim plates a side) and array b holds
 node b, the biquad's output (12 capbanks, 41 cpads and two trim plates a
-side). In each
-array the p side is placed left of the centre and the n side is mirrored on
-the right, inside a ring of dummy plates. The range switches are placed in
+side). In each array the p side is placed left of the centre and the n side
+is mirrored on the right, inside a ring of dummy plates. The range switches are placed in
 lanes beside the plates, with a substrate tap line along every column. The
 picture below was made by `make png` from the drawn layout
 (build/layout/bq2.gds).
