@@ -391,7 +391,8 @@ def record(results, figures, drawn):
               "curve_hd3.png shows HD3 of a 3 MHz tone in the wide range against the measured differential "
               "output amplitude. As in the hd3 bench, each run scales its drive from the corner's own gain at "
               "3 MHz to the requested amplitude, and the harmonic is read over "
-              f"{HD3_WINDOW[0] * 1e6:g} us to {HD3_WINDOW[1] * 1e6:.4g} us, two periods of the tone after the filter has settled. "
+              f"{HD3_WINDOW[0] * 1e6:g} us to {HD3_WINDOW[1] * 1e6:.4g} us, two periods of the tone after the "
+              "filter has settled. "
               "The table below gives HD3 in dBc, with the measured amplitude in mVpp in parentheses.", "",
               "| requested (mVpp) | " + " | ".join(f"{corner}, code {results.codes.get(corner, '-')}"
                                                    for corner in CORNERS) + " |",

@@ -105,6 +105,13 @@ def figures(folder, code, gain3, im3_window, p1db_window):
     return result
 
 
+def farads(value):
+    """A SPICE capacitance in picofarads ('1.6p') as text with its unit."""
+    if not value.endswith("p"):
+        raise sim.SimError(f"capacitance {value!r} is not in picofarads")
+    return f"{value[:-1]} pF"
+
+
 def dbv(amplitude):
     """dB re 1 V of a peak amplitude."""
     return 20 * math.log10(amplitude)
@@ -115,8 +122,8 @@ def record(results, when):
              "its layout, in ngspice, at each corner's own temperature and supply (tt 27 C and 1.8 V, ss -40 C "
              "and 1.62 V, ff 85 C and 1.98 V), wide range, at the code that the trim search picks at 27 C and 1.8 V.\n"
              "Amplitudes are differential peaks, and dBV is dB re 1 V of the peak. Input amplitudes are those of the "
-             f"mixer source behind its {sim.SOURCE_OHM} Ohm and {sim.SOURCE_CAP}F per side; the output carries "
-             f"{sim.LOAD_CAP}F per side. Each transient runs {filter_bench.SETTLE * 1e6:g} us before its window, "
+             f"mixer source behind its {sim.SOURCE_OHM} Ohm and {farads(sim.SOURCE_CAP)} per side; the output "
+             f"carries {farads(sim.LOAD_CAP)} per side. Each transient runs {filter_bench.SETTLE * 1e6:g} us before its window, "
              f"in steps of {STEP * 1e9:g} ns.")
     im3_text = (f"Two equal tones at {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz; the third-order products at "
                 f"{PRODUCTS[0] / 1e6:g} and {PRODUCTS[1] / 1e6:g} MHz are read over {IM3_SPAN * 1e6:g} us, whole "

@@ -1,7 +1,7 @@
 # Suband in-band linearity
 
 Written by `make linearity` (benches/linearity.py) on 2026-12-22, from the schematic with bq2 extracted from its layout, in ngspice, at each corner's own temperature and supply (tt 27 C and 1.8 V, ss -40 C and 1.62 V, ff 85 C and 1.98 V), wide range, at the code that the trim search picks at 27 C and 1.8 V.
-Amplitudes are differential peaks, and dBV is dB re 1 V of the peak. Input amplitudes are those of the mixer source behind its 150 Ohm and 1.6pF per side; the output carries 2pF per side. Each transient runs 0.5 us before its window, in steps of 1 ns.
+Amplitudes are differential peaks, and dBV is dB re 1 V of the peak. Input amplitudes are those of the mixer source behind its 150 Ohm and 1.6 pF per side; the output carries 2 pF per side. Each transient runs 0.5 us before its window, in steps of 1 ns.
 
 ## Two-tone third-order intercept
 
