@@ -93,13 +93,12 @@ about 1.9 times from code 0 to 15 (doc/trim_table.md, `make trim`), about
 +-31 %, because the kit's resistor and MIM corners together spread the corner
 1.72 times. This departs from the specification's wording of a half-leverage
 trim of +-25 % (design review BR2), and it is what lets every corner keep r
-near 1.5 and meet HD3. The
-range ratio hardly moves with the code; the MIM corner moves it, through the
-share of each wide-range node that is not MIM (device junctions, wiring and
-the off range switches). The differential nets of the drawn cells are kept
-apart and the range switches are at their least width so that this share
-stays small, and the ratio spreads by 0.0173 over the five corners
-(doc/design_failures.md, entry 35).
+near 1.5 and meet HD3. The range ratio hardly moves with the code; the MIM
+corner moves it, through the share of each wide-range node that is not MIM
+(device junctions, wiring and the off range switches). The differential
+nets of the drawn cells are kept apart and the range switches are at their
+least width so that this share stays small, and the ratio spreads by 0.0173
+over the five corners (doc/design_failures.md, entry 35).
 
 The model (model/suband_model.sv) is real-number SystemVerilog run in
 Icarus Verilog; its bench fits each section's pole frequency and Q from
