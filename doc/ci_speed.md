@@ -17,11 +17,18 @@ read from the run's log and the time stamps of its run folders.
 | whole `.ci/run` | 101 min 55 s | 18 min 30 s |
 
 In the second run the two configurations run at once, so the bq2 steps
-overlap the suband spec check, and the unit tests run beside both. An
-earlier clean-clone run of commit 51fe8c9, whose benches are the same, took
-15 min 44 s (spec check 789 s, faults 114 s) on the same machine; its
-figures are those of 434bdb6 to the last digit, and the later run's
-stability and start-up runs took 29 % and 37 % longer in all.
+overlap the suband spec check, and the unit tests run beside both.
+
+Two more clean-clone runs with the same benches were made on the same
+machine within the same two hours. Their figures are those of 434bdb6 to the
+last digit, but their times spread with the machine's own speed, as the user
+CPU time of the same work shows.
+
+| commit | whole `.ci/run` | suband spec check | suband faults | user CPU time |
+|---|---:|---:|---:|---:|
+| 51fe8c9 | 15 min 44 s | 789 s | 114 s | 106 min |
+| 434bdb6 | 18 min 30 s | 894 s | 184 s | 122 min |
+| 7d1d7fc | 20 min 1 s | 1010 s | 140 s | 135 min |
 
 ## 2. What changed
 
