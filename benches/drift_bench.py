@@ -52,9 +52,7 @@ def response(folder, name):
 def drift_run(point, folder):
     # The trim search and the drift points share one ngspice session of the fixture with the lone resistor.
     body = sim.fixture(0, False) + lone_resistor()
-    session = sim.Session(folder, "drift", sim.deck("suband -3 dB drift at the trimmed code", point, folder, body,
-                                                    "\n".join(trim.SETUP)))
-    with session:
+    with trim.open_session(point, folder, "drift", "suband -3 dB drift at the trimmed code", body) as session:
         code, table = trim.search_in(session, folder)
         drift_points(session, point, folder, code, table)
 

@@ -81,15 +81,17 @@ def ac_figures(point, folder):
     emit("gain_db", measure.gain_db_at(wide["frequency"], differential(wide), 100e3))
 
 
-def two_tone_body(code, narrow=False):
+def two_tone_body(code, narrow=False, tones=(TONE_LOW, TONE_HIGH), amplitude=TONE_IN_PK):
+    """The fixture with a second sine source in series on each side; amplitude is each tone's differential peak."""
     body = sim.fixture(code, narrow)
-    # Two tones of equal size: a second source in series on each side carries the 28 MHz tone.
-    body = body.replace(f"vsp  sp  0 dc {sim.INPUT_CM} ac 0.5",
-                        f"vsp  sp  sp2 dc {sim.INPUT_CM} ac 0.5 sin({sim.INPUT_CM} {TONE_IN_PK / 2:g} {TONE_LOW:g})\n"
-                        f"vsp2 sp2 0 dc 0 sin(0 {TONE_IN_PK / 2:g} {TONE_HIGH:g})")
-    body = body.replace(f"vsn  sn  0 dc {sim.INPUT_CM} ac -0.5",
-                        f"vsn  sn  sn2 dc {sim.INPUT_CM} ac -0.5 sin({sim.INPUT_CM} {-TONE_IN_PK / 2:g} {TONE_LOW:g})\n"
-                        f"vsn2 sn2 0 dc 0 sin(0 {-TONE_IN_PK / 2:g} {TONE_HIGH:g})")
+    for name, node, sign in (("vsp", "sp", 1), ("vsn", "sn", -1)):
+        old = f"{name}  {node}  0 dc {sim.INPUT_CM} ac {sign * 0.5:g}"
+        if old not in body:
+            raise sim.SimError(f"the fixture has no source line {old!r}")
+        half = sign * amplitude / 2 + 0.0          # + 0.0 writes a zero amplitude as 0, not -0
+        body = body.replace(old, f"{name}  {node}  {node}2 dc {sim.INPUT_CM} ac {sign * 0.5:g} "
+                                 f"sin({sim.INPUT_CM} {half:g} {tones[0]:g})\n"
+                                 f"{name}2 {node}2 0 dc 0 sin(0 {half:g} {tones[1]:g})")
     return body
 
 
@@ -223,8 +225,7 @@ def trimmed(point, folder, name):
         bench_noise(point, folder, code)
         return
     bench = BENCHES[name]
-    text = sim.deck(bench.title, point, folder, bench.body(0), "\n".join(trim.SETUP))
-    with sim.Session(folder, name, text) as session:
+    with trim.open_session(point, folder, name, bench.title, bench.body(0)) as session:
         code, table = trim.search_in(session, folder)
         report_trim(code, table)
         session.send(trim.at_point(point, code) + bench.lines(point), bench.outputs)

@@ -30,18 +30,6 @@ P1DB_LEVELS   = (0.1, 0.2, 0.3, 0.4, 0.5, 0.63, 0.8, 1.0, 1.25, 1.6)   # V, diff
 STEP          = filter_bench.HD3_STEP
 
 
-def body():
-    """The fixture with a second sine source in series on each side."""
-    text = sim.fixture(0, False)
-    for name, node, sign in (("vsp", "sp", ""), ("vsn", "sn", "-")):
-        old = f"{name}  {node}  0 dc {sim.INPUT_CM} ac {sign}0.5"
-        if old not in text:
-            raise sim.SimError(f"the fixture has no source line {old!r}")
-        text = text.replace(old, f"{name}  {node}  {node}2 dc {sim.INPUT_CM} ac {sign}0.5 sin({sim.INPUT_CM} 0 {TONES[0]:g})\n"
-                                 f"{name}2 {node}2 0 dc 0 sin(0 0 {TONES[1]:g})")
-    return text
-
-
 def tones(first, second, amplitude_first, amplitude_second):
     """Control lines that set both sine pairs; amplitudes are differential peaks."""
     lines = []
@@ -62,10 +50,10 @@ def p1db_file(index):
 def corner_run(corner):
     point = sim.Point.named(corner)
     folder = sim.work_folder(f"linearity_{corner}")
-    text = sim.deck("suband linearity", point, folder, body(), "\n".join(trim.SETUP))
     im3_window, im3_tran = filter_bench.window(IM3_SPAN, STEP)
     p1db_window, p1db_tran = filter_bench.window(filter_bench.HD3_PERIODS / P1DB_TONE, STEP)
-    with sim.Session(folder, "linearity", text) as session:
+    body = filter_bench.two_tone_body(0, tones=TONES, amplitude=0.0)
+    with trim.open_session(point, folder, "linearity", "suband linearity", body) as session:
         code, _ = trim.search_in(session, folder)
         log = session.send(trim.at_point(point, code) +
                            [f"ac lin 1 {P1DB_TONE:g} {P1DB_TONE:g}", "let gain3 = mag(v(outp)-v(outn))", "print gain3"])

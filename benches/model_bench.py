@@ -112,8 +112,7 @@ def error_pct(modelled, simulated):
 
 def trimmed_filter(point, folder):
     """Trim search, then the filter's AC at the code in both ranges, in one ngspice session."""
-    text = sim.deck("suband filter ac", point, folder, sim.fixture(0, False), "\n".join(trim.SETUP))
-    with sim.Session(folder, "filter", text) as session:
+    with trim.open_session(point, folder, "filter", "suband filter ac") as session:
         code, table = trim.search_in(session, folder)
         session.send(trim.at_point(point, code) + [sweep_lines([code], model.RANGES, point.vdd, filter_file,
                                                                FILTER_NODES)],

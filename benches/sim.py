@@ -254,24 +254,38 @@ FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*fatal.*|.*simulation\(s\) aborted.*
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def run(folder, name, text, outputs=()):
-    """Run one deck; every file in outputs must exist afterwards."""
+def _write_deck(folder, name, text):
+    """The deck and, outside signoff, the start-up file beside it; returns the deck's and its log's paths."""
     if not in_signoff():
         (folder / ".spiceinit").write_text(SPICE_INIT)
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     path.write_text(text)
+    return path, folder / f"{name}.log"
+
+
+def _clear(folder, outputs):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log.write_text(done.stdout + done.stderr)
-    problems = FAILURE.findall(done.stdout + done.stderr)
-    if done.returncode != 0 or problems:
-        detail = "; ".join(line.strip() for line in problems[:3]) or f"exit code {done.returncode}"
+
+
+def _check(path, log, printout, outputs, returncode=0):
+    """A failure line, a non-zero exit or a missing output fails the run."""
+    problems = FAILURE.findall(printout)
+    if returncode != 0 or problems:
+        detail = "; ".join(line.strip() for line in problems[:3]) or f"exit code {returncode}"
         raise SimError(f"ngspice failed on {path}: {detail}")
-    absent = [output for output in outputs if not (folder / output).exists()]
+    absent = [output for output in outputs if not (path.parent / output).exists()]
     if absent:
         raise SimError(f"ngspice wrote no {', '.join(absent)}; see {log}")
+
+
+def run(folder, name, text, outputs=()):
+    """Run one deck; every file in outputs must exist afterwards."""
+    path, log = _write_deck(folder, name, text)
+    _clear(folder, outputs)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log.write_text(done.stdout + done.stderr)
+    _check(path, log, done.stdout + done.stderr, outputs, done.returncode)
     return log.read_text()
 
 
@@ -287,11 +301,7 @@ class Session:
 
     def __init__(self, folder, name, text, timeout=3600):
         self.folder, self.timeout, self.count = Path(folder), timeout, 0
-        if not in_signoff():
-            (self.folder / ".spiceinit").write_text(SPICE_INIT)
-        self.path = self.folder / f"{name}.sp"
-        self.log = self.folder / f"{name}.log"
-        self.path.write_text(text)
+        self.path, self.log = _write_deck(self.folder, name, text)
         self.lines = queue.Queue()
         self.transcript = []
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, text=True, bufsize=1,
@@ -308,8 +318,7 @@ class Session:
         """Run control lines; every file in outputs must exist afterwards. Returns their printout."""
         self.count += 1
         marker = f"{self.MARKER} {self.count}"
-        for output in outputs:
-            (self.folder / output).unlink(missing_ok=True)
+        _clear(self.folder, outputs)
         try:
             self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
             self.process.stdin.flush()
@@ -329,12 +338,7 @@ class Session:
                 break
             printout.append(line)
         text = self._keep(printout)
-        problems = FAILURE.findall(text)
-        if problems:
-            raise SimError(f"ngspice failed on {self.path}: " + "; ".join(line.strip() for line in problems[:3]))
-        absent = [output for output in outputs if not (self.folder / output).exists()]
-        if absent:
-            raise SimError(f"ngspice wrote no {', '.join(absent)}; see {self.log}")
+        _check(self.path, self.log, text, outputs)
         return text
 
     def _keep(self, printout):

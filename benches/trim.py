@@ -100,13 +100,19 @@ def search_in(session, folder):
     return bisect(evaluate, sim.CODES)
 
 
+def open_session(point, folder, name, title, body=None):
+    """An ngspice session of a bench's deck (the fixture unless body is given), set to the trim condition."""
+    body = sim.fixture(0, False) if body is None else body
+    return sim.Session(folder, name, sim.deck(title, point, folder, body, "\n".join(SETUP)))
+
+
 def search(point, folder):
     """Code nearest 14 MHz by bisection in one ngspice session, with the table of the codes it evaluated.
 
     The wide-range corner rises with the code by design, so five or six
     evaluations find the code that the sweep of all 16 chooses.
     """
-    with sim.Session(folder, "trim", _deck(point, folder, "suband trim search")) as session:
+    with open_session(point, folder, "trim", "suband trim search") as session:
         return search_in(session, folder)
 
 
