@@ -43,7 +43,7 @@ The figures below come from the run of `.ci/run` on a clean clone of
 commit 434bdb6 with an empty HOME and a fresh Python environment, which took
 18 min 30 s on 8 cores (`signoff run signoff/suband.toml`, read from its
 bench logs, and `signoff run signoff/bq2.toml` for bq2_q). Runs of the same
-benches took 15 min 44 s to 20 min 1 s as the machine's speed varied
+benches took 15 min 43 s to 20 min 1 s as the machine's speed varied
 (doc/ci_speed.md). Every row is
 simulated in ngspice from the schematic of bq1, the bias, the references and
 the buffer (with junction areas and estimated wire loads) and from the

@@ -19,8 +19,9 @@ read from the run's log and the time stamps of its run folders.
 In the second run the two configurations run at once, so the bq2 steps
 overlap the suband spec check, and the unit tests run beside both.
 
-Two more clean-clone runs with the same benches were made on the same
-machine within the same two hours. Their figures are those of 434bdb6 to the
+Three more clean-clone runs with the same benches were made on the same
+machine within the same two hours (a6a1e35 only shares the benches' deck
+writing and checks, with the same decks). Their figures are those of 434bdb6 to the
 last digit, but their times spread with the machine's own speed, as the user
 CPU time of the same work shows.
 
@@ -29,6 +30,7 @@ CPU time of the same work shows.
 | 51fe8c9 | 15 min 44 s | 789 s | 114 s | 106 min |
 | 434bdb6 | 18 min 30 s | 894 s | 184 s | 122 min |
 | 7d1d7fc | 20 min 1 s | 1010 s | 140 s | 135 min |
+| a6a1e35 | 15 min 43 s | 777 s | 134 s | 106 min |
 
 ## 2. What changed
 
