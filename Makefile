@@ -22,7 +22,7 @@ PLOTS    ?= 1
 
 export PDK_ROOT
 
-.PHONY: all deps netlist sch trim mc crossings curves linearity headroom test unit signoff clean layout drc lvs pex png model
+.PHONY: all deps netlist sch trim mc crossings curves linearity headroom test unit signoff clean layout drc lvs pex png model flow
 
 all: netlist
 
@@ -141,3 +141,22 @@ pex: $(EXTRACTED)
 
 png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/bq2.gds doc/bq2_layout.png
+
+# ------------------------------------------------------------------------------
+# Tuner logic
+# ------------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+FLOW_WORK := $(CURDIR)/build/flow
+
+# Every run starts from an empty folder, so no stage is left over from an
+# earlier configuration. Yosys's abc can hang on a long TMPDIR, so the flow
+# gets /tmp.
+flow:
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/rtl/config.mk WORK_HOME=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) \
+	  NUM_CORES=$(NUM_CORES) finish drc > flow.log 2>&1 \
+	  || { tail -40 $(FLOW_WORK)/flow.log; echo "the flow failed; see build/flow/flow.log"; exit 1; }
+	@test -s $(FLOW_WORK)/results/sky130hd/tuner/base/6_final.v || { echo "the flow wrote no netlist"; exit 1; }

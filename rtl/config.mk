@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# config.mk -- OpenROAD flow settings of the tuner logic
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME        = tuner
+export DESIGN_NICKNAME    = tuner
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(dir $(DESIGN_CONFIG))tuner.sv
+export SDC_FILE           = $(dir $(DESIGN_CONFIG))tuner.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+LIBERTY_DIR               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+export DIE_AREA           = 0 0 90 90
+export CORE_AREA          = 10 10 80 80
+export PLACE_DENSITY      = 0.5

@@ -116,8 +116,9 @@ Rows, budgets and records that miss or are not built are listed in
 ## 2. Set-up and use
 
 The project needs these tools, which are installed on the machine that runs
-it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8
-and Icarus Verilog 13.0, with the sky130A PDK under `$PDK_ROOT`, python3 with
+it: ngspice 45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8,
+Icarus Verilog 13.0 and OpenROAD's flow scripts under `$FLOW_HOME` (Yosys 0.69,
+OpenROAD 26Q2), with the sky130A PDK under `$PDK_ROOT`, python3 with
 pip, and `signoff`, the project's sign-off command. The Python packages that
 the benches, tests and plots import (numpy, pytest and matplotlib) are listed
 once in `requirements.txt`, and every make target that runs Python installs
@@ -155,6 +156,7 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 | make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response (PLOTS=0 leaves out the plots) | doc/model_CORNER.md |
 | make curves | typical curves of the datasheet: responses, group delay, noise density, HD3 against amplitude, -3 dB frequency against code | doc/curves.md |
 | make linearity | two-tone IIP3 at 2 and 2.5 MHz and 1 dB compression of a 3 MHz tone at tt, ss and ff at the trimmed code | doc/linearity.md |
+| make flow | OpenROAD's flow on the tuner logic (rtl/config.mk, rtl/tuner.sdc) at its slow and fast corners, then KLayout's DRC of the GDS | build/flow/ |
 
 ## 3. Ports
 
@@ -191,6 +193,7 @@ levels above them hand-written SPICE.
 | bq1, bq2, suband | spice/ | Tow-Thomas biquads (each cell placed twice in parallel) and the top level |
 | bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
 | model | model/ | real-number SystemVerilog model (biquad.sv, suband_model.sv) and its testbench |
+| tuner | rtl/tuner.sv | synthesisable successive-approximation search of the 5-bit code, with its start synchroniser and clock gate, and its testbench rtl/tuner_tb.sv |
 
 | folder | contents |
 |---|---|
