@@ -9,6 +9,7 @@ vt3  t3  0 {vdd}
 vt2  t2  0 0
 vt1  t1  0 0
 vt0  t0  0 0
+vth  th  0 0
 vsp  sp  0 dc 1.1 ac 0.5
 vsn  sn  0 dc 1.1 ac -0.5
 rsp  sp  inp 150
@@ -17,12 +18,12 @@ cinp inp 0 1.6p
 cinn inn 0 1.6p
 xcmref  inp inn vcm 0 cmref
 xnodecm vdd vcmi 0 nodecm
-xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd 0 bias
+xbias   t3 t2 t1 t0 th vcm vcmi nbias pbias ready vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Biquad, followers and the filter's output load
 * ------------------------------------------------------------------------------
-xdut inp inn outp outn rng t3 t2 t1 t0 vcmi pbias nbias vdd 0 bq2
+xdut inp inn outp outn rng t3 t2 t1 t0 th vcmi pbias nbias vdd 0 bq2
 xbuf outp outn bufp bufn nbias vdd 0 buffer
 cldp bufp 0 2p
 cldn bufn 0 2p

@@ -195,11 +195,11 @@ def bias_text():
     return paths[0].read_text()
 
 
-BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "vcm": "vcm", "vcmi": "vcmi", "nbias": "nbias",
-             "pbias": "pbias", "vdd": "vdd", "vss": "vss"}
+BIAS_NETS = {"t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0", "th": "vss", "vcm": "vcm", "vcmi": "vcmi",
+             "nbias": "nbias", "pbias": "pbias", "ready": "ready", "vdd": "vdd", "vss": "vss"}
 NODECM_NETS = {"vdd": "vdd", "vcmi": "vcmi", "vss": "vss"}
 GATE_NETS = {"pbias": "pbias", "nbias": "nbias", "t3": "t3", "t2": "t2", "t1": "t1", "t0": "t0",
-             "vdd": "vdd", "vss": "vss"}
+             "th": "vss", "vdd": "vdd", "vss": "vss"}
 NODE_CM_RATIO = 2 / 3         # nodecm divides the supply to the integrator common mode
 
 

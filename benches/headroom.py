@@ -51,7 +51,7 @@ CLASSES = {("gm", "inp"):        "pair",
 ORDER    = ("pair", "tail sink", "pbias load", "pcm load", "follower", "follower sink")
 
 # Bridge switches run in triode by design and carry no DC current, so they have no saturation margin.
-SWITCH_GATES = {("gm", "t3"), ("gm", "t2"), ("gm", "t1"), ("gm", "t0")}
+SWITCH_GATES = {("gm", "t3"), ("gm", "t2"), ("gm", "t1"), ("gm", "t0"), ("gm", "th")}
 MOS      = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 

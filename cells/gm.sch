@@ -18,8 +18,9 @@ C {devices/ipin.sym} -380 80 0 0 {name=p10 lab=t3}
 C {devices/ipin.sym} -380 120 0 0 {name=p11 lab=t2}
 C {devices/ipin.sym} -380 160 0 0 {name=p12 lab=t1}
 C {devices/ipin.sym} -380 200 0 0 {name=p13 lab=t0}
-C {devices/iopin.sym} -380 240 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -380 280 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -380 240 0 0 {name=p14 lab=th}
+C {devices/iopin.sym} -380 280 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -380 320 0 0 {name=p9 lab=vss}
 T {Loads} -40 -130 0 0 0.4 0.4 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp1
 W=168
@@ -712,3 +713,414 @@ N 4800 2430 4800 2450 {lab=sn}
 C {devices/lab_pin.sym} 4800 2450 0 1 {name=l210 sig_type=std_logic lab=sn}
 N 4780 2400 4760 2400 {lab=vss}
 C {devices/lab_pin.sym} 4760 2400 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=Rdhp1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 0 2670 0 2650 {lab=sp}
+C {devices/lab_pin.sym} 0 2650 0 1 {name=l212 sig_type=std_logic lab=sp}
+N 0 2730 0 2750 {lab=dhp1}
+C {devices/lab_pin.sym} 0 2750 0 1 {name=l213 sig_type=std_logic lab=dhp1}
+N -20 2700 -40 2700 {lab=vss}
+C {devices/lab_pin.sym} -40 2700 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {th branch, sixteen units a side:
+half the t0 conductance, on
+only in the tuning mode} -40 2780 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2700 0 0 {name=Rdhp2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 300 2670 300 2650 {lab=dhp1}
+C {devices/lab_pin.sym} 300 2650 0 1 {name=l215 sig_type=std_logic lab=dhp1}
+N 300 2730 300 2750 {lab=dhp2}
+C {devices/lab_pin.sym} 300 2750 0 1 {name=l216 sig_type=std_logic lab=dhp2}
+N 280 2700 260 2700 {lab=vss}
+C {devices/lab_pin.sym} 260 2700 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2700 0 0 {name=Rdhp3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 600 2670 600 2650 {lab=dhp2}
+C {devices/lab_pin.sym} 600 2650 0 1 {name=l218 sig_type=std_logic lab=dhp2}
+N 600 2730 600 2750 {lab=dhp3}
+C {devices/lab_pin.sym} 600 2750 0 1 {name=l219 sig_type=std_logic lab=dhp3}
+N 580 2700 560 2700 {lab=vss}
+C {devices/lab_pin.sym} 560 2700 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2700 0 0 {name=Rdhp4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 900 2670 900 2650 {lab=dhp3}
+C {devices/lab_pin.sym} 900 2650 0 1 {name=l221 sig_type=std_logic lab=dhp3}
+N 900 2730 900 2750 {lab=dhp4}
+C {devices/lab_pin.sym} 900 2750 0 1 {name=l222 sig_type=std_logic lab=dhp4}
+N 880 2700 860 2700 {lab=vss}
+C {devices/lab_pin.sym} 860 2700 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2700 0 0 {name=Rdhp5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1200 2670 1200 2650 {lab=dhp4}
+C {devices/lab_pin.sym} 1200 2650 0 1 {name=l224 sig_type=std_logic lab=dhp4}
+N 1200 2730 1200 2750 {lab=dhp5}
+C {devices/lab_pin.sym} 1200 2750 0 1 {name=l225 sig_type=std_logic lab=dhp5}
+N 1180 2700 1160 2700 {lab=vss}
+C {devices/lab_pin.sym} 1160 2700 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 2700 0 0 {name=Rdhp6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1500 2670 1500 2650 {lab=dhp5}
+C {devices/lab_pin.sym} 1500 2650 0 1 {name=l227 sig_type=std_logic lab=dhp5}
+N 1500 2730 1500 2750 {lab=dhp6}
+C {devices/lab_pin.sym} 1500 2750 0 1 {name=l228 sig_type=std_logic lab=dhp6}
+N 1480 2700 1460 2700 {lab=vss}
+C {devices/lab_pin.sym} 1460 2700 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 2700 0 0 {name=Rdhp7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1800 2670 1800 2650 {lab=dhp6}
+C {devices/lab_pin.sym} 1800 2650 0 1 {name=l230 sig_type=std_logic lab=dhp6}
+N 1800 2730 1800 2750 {lab=dhp7}
+C {devices/lab_pin.sym} 1800 2750 0 1 {name=l231 sig_type=std_logic lab=dhp7}
+N 1780 2700 1760 2700 {lab=vss}
+C {devices/lab_pin.sym} 1760 2700 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 2700 0 0 {name=Rdhp8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2100 2670 2100 2650 {lab=dhp7}
+C {devices/lab_pin.sym} 2100 2650 0 1 {name=l233 sig_type=std_logic lab=dhp7}
+N 2100 2730 2100 2750 {lab=dhp8}
+C {devices/lab_pin.sym} 2100 2750 0 1 {name=l234 sig_type=std_logic lab=dhp8}
+N 2080 2700 2060 2700 {lab=vss}
+C {devices/lab_pin.sym} 2060 2700 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=Rdhp9
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2400 2670 2400 2650 {lab=dhp8}
+C {devices/lab_pin.sym} 2400 2650 0 1 {name=l236 sig_type=std_logic lab=dhp8}
+N 2400 2730 2400 2750 {lab=dhp9}
+C {devices/lab_pin.sym} 2400 2750 0 1 {name=l237 sig_type=std_logic lab=dhp9}
+N 2380 2700 2360 2700 {lab=vss}
+C {devices/lab_pin.sym} 2360 2700 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2700 2700 0 0 {name=Rdhp10
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2700 2670 2700 2650 {lab=dhp9}
+C {devices/lab_pin.sym} 2700 2650 0 1 {name=l239 sig_type=std_logic lab=dhp9}
+N 2700 2730 2700 2750 {lab=dhp10}
+C {devices/lab_pin.sym} 2700 2750 0 1 {name=l240 sig_type=std_logic lab=dhp10}
+N 2680 2700 2660 2700 {lab=vss}
+C {devices/lab_pin.sym} 2660 2700 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 2700 0 0 {name=Rdhp11
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3000 2670 3000 2650 {lab=dhp10}
+C {devices/lab_pin.sym} 3000 2650 0 1 {name=l242 sig_type=std_logic lab=dhp10}
+N 3000 2730 3000 2750 {lab=dhp11}
+C {devices/lab_pin.sym} 3000 2750 0 1 {name=l243 sig_type=std_logic lab=dhp11}
+N 2980 2700 2960 2700 {lab=vss}
+C {devices/lab_pin.sym} 2960 2700 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 2700 0 0 {name=Rdhp12
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3300 2670 3300 2650 {lab=dhp11}
+C {devices/lab_pin.sym} 3300 2650 0 1 {name=l245 sig_type=std_logic lab=dhp11}
+N 3300 2730 3300 2750 {lab=dhp12}
+C {devices/lab_pin.sym} 3300 2750 0 1 {name=l246 sig_type=std_logic lab=dhp12}
+N 3280 2700 3260 2700 {lab=vss}
+C {devices/lab_pin.sym} 3260 2700 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 2700 0 0 {name=Rdhp13
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3600 2670 3600 2650 {lab=dhp12}
+C {devices/lab_pin.sym} 3600 2650 0 1 {name=l248 sig_type=std_logic lab=dhp12}
+N 3600 2730 3600 2750 {lab=dhp13}
+C {devices/lab_pin.sym} 3600 2750 0 1 {name=l249 sig_type=std_logic lab=dhp13}
+N 3580 2700 3560 2700 {lab=vss}
+C {devices/lab_pin.sym} 3560 2700 0 0 {name=l250 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3900 2700 0 0 {name=Rdhp14
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3900 2670 3900 2650 {lab=dhp13}
+C {devices/lab_pin.sym} 3900 2650 0 1 {name=l251 sig_type=std_logic lab=dhp13}
+N 3900 2730 3900 2750 {lab=dhp14}
+C {devices/lab_pin.sym} 3900 2750 0 1 {name=l252 sig_type=std_logic lab=dhp14}
+N 3880 2700 3860 2700 {lab=vss}
+C {devices/lab_pin.sym} 3860 2700 0 0 {name=l253 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4200 2700 0 0 {name=Rdhp15
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4200 2670 4200 2650 {lab=dhp14}
+C {devices/lab_pin.sym} 4200 2650 0 1 {name=l254 sig_type=std_logic lab=dhp14}
+N 4200 2730 4200 2750 {lab=dhp15}
+C {devices/lab_pin.sym} 4200 2750 0 1 {name=l255 sig_type=std_logic lab=dhp15}
+N 4180 2700 4160 2700 {lab=vss}
+C {devices/lab_pin.sym} 4160 2700 0 0 {name=l256 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4500 2700 0 0 {name=Rdhp16
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 4500 2670 4500 2650 {lab=dhp15}
+C {devices/lab_pin.sym} 4500 2650 0 1 {name=l257 sig_type=std_logic lab=dhp15}
+N 4500 2730 4500 2750 {lab=dha}
+C {devices/lab_pin.sym} 4500 2750 0 1 {name=l258 sig_type=std_logic lab=dha}
+N 4480 2700 4460 2700 {lab=vss}
+C {devices/lab_pin.sym} 4460 2700 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 2700 0 0 {name=Mdswh
+W=0.62
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4820 2670 4820 2650 {lab=dha}
+C {devices/lab_pin.sym} 4820 2650 0 1 {name=l260 sig_type=std_logic lab=dha}
+N 4820 2730 4820 2750 {lab=dhb}
+C {devices/lab_pin.sym} 4820 2750 0 1 {name=l261 sig_type=std_logic lab=dhb}
+N 4780 2700 4760 2700 {lab=th}
+C {devices/lab_pin.sym} 4760 2700 0 0 {name=l262 sig_type=std_logic lab=th}
+N 4820 2700 4920 2700 {lab=vss}
+C {devices/lab_pin.sym} 4920 2700 0 1 {name=l263 sig_type=std_logic lab=vss}
+T {half the t0 switch for
+twice its branch} 4760 2780 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 2700 0 0 {name=Rdhn1
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 5100 2670 5100 2650 {lab=dhb}
+C {devices/lab_pin.sym} 5100 2650 0 1 {name=l264 sig_type=std_logic lab=dhb}
+N 5100 2730 5100 2750 {lab=dhn1}
+C {devices/lab_pin.sym} 5100 2750 0 1 {name=l265 sig_type=std_logic lab=dhn1}
+N 5080 2700 5060 2700 {lab=vss}
+C {devices/lab_pin.sym} 5060 2700 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 2700 0 0 {name=Rdhn2
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 5400 2670 5400 2650 {lab=dhn1}
+C {devices/lab_pin.sym} 5400 2650 0 1 {name=l267 sig_type=std_logic lab=dhn1}
+N 5400 2730 5400 2750 {lab=dhn2}
+C {devices/lab_pin.sym} 5400 2750 0 1 {name=l268 sig_type=std_logic lab=dhn2}
+N 5380 2700 5360 2700 {lab=vss}
+C {devices/lab_pin.sym} 5360 2700 0 0 {name=l269 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5700 2700 0 0 {name=Rdhn3
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 5700 2670 5700 2650 {lab=dhn2}
+C {devices/lab_pin.sym} 5700 2650 0 1 {name=l270 sig_type=std_logic lab=dhn2}
+N 5700 2730 5700 2750 {lab=dhn3}
+C {devices/lab_pin.sym} 5700 2750 0 1 {name=l271 sig_type=std_logic lab=dhn3}
+N 5680 2700 5660 2700 {lab=vss}
+C {devices/lab_pin.sym} 5660 2700 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6000 2700 0 0 {name=Rdhn4
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6000 2670 6000 2650 {lab=dhn3}
+C {devices/lab_pin.sym} 6000 2650 0 1 {name=l273 sig_type=std_logic lab=dhn3}
+N 6000 2730 6000 2750 {lab=dhn4}
+C {devices/lab_pin.sym} 6000 2750 0 1 {name=l274 sig_type=std_logic lab=dhn4}
+N 5980 2700 5960 2700 {lab=vss}
+C {devices/lab_pin.sym} 5960 2700 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6300 2700 0 0 {name=Rdhn5
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6300 2670 6300 2650 {lab=dhn4}
+C {devices/lab_pin.sym} 6300 2650 0 1 {name=l276 sig_type=std_logic lab=dhn4}
+N 6300 2730 6300 2750 {lab=dhn5}
+C {devices/lab_pin.sym} 6300 2750 0 1 {name=l277 sig_type=std_logic lab=dhn5}
+N 6280 2700 6260 2700 {lab=vss}
+C {devices/lab_pin.sym} 6260 2700 0 0 {name=l278 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6600 2700 0 0 {name=Rdhn6
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6600 2670 6600 2650 {lab=dhn5}
+C {devices/lab_pin.sym} 6600 2650 0 1 {name=l279 sig_type=std_logic lab=dhn5}
+N 6600 2730 6600 2750 {lab=dhn6}
+C {devices/lab_pin.sym} 6600 2750 0 1 {name=l280 sig_type=std_logic lab=dhn6}
+N 6580 2700 6560 2700 {lab=vss}
+C {devices/lab_pin.sym} 6560 2700 0 0 {name=l281 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6900 2700 0 0 {name=Rdhn7
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 6900 2670 6900 2650 {lab=dhn6}
+C {devices/lab_pin.sym} 6900 2650 0 1 {name=l282 sig_type=std_logic lab=dhn6}
+N 6900 2730 6900 2750 {lab=dhn7}
+C {devices/lab_pin.sym} 6900 2750 0 1 {name=l283 sig_type=std_logic lab=dhn7}
+N 6880 2700 6860 2700 {lab=vss}
+C {devices/lab_pin.sym} 6860 2700 0 0 {name=l284 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7200 2700 0 0 {name=Rdhn8
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7200 2670 7200 2650 {lab=dhn7}
+C {devices/lab_pin.sym} 7200 2650 0 1 {name=l285 sig_type=std_logic lab=dhn7}
+N 7200 2730 7200 2750 {lab=dhn8}
+C {devices/lab_pin.sym} 7200 2750 0 1 {name=l286 sig_type=std_logic lab=dhn8}
+N 7180 2700 7160 2700 {lab=vss}
+C {devices/lab_pin.sym} 7160 2700 0 0 {name=l287 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7500 2700 0 0 {name=Rdhn9
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7500 2670 7500 2650 {lab=dhn8}
+C {devices/lab_pin.sym} 7500 2650 0 1 {name=l288 sig_type=std_logic lab=dhn8}
+N 7500 2730 7500 2750 {lab=dhn9}
+C {devices/lab_pin.sym} 7500 2750 0 1 {name=l289 sig_type=std_logic lab=dhn9}
+N 7480 2700 7460 2700 {lab=vss}
+C {devices/lab_pin.sym} 7460 2700 0 0 {name=l290 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 7800 2700 0 0 {name=Rdhn10
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 7800 2670 7800 2650 {lab=dhn9}
+C {devices/lab_pin.sym} 7800 2650 0 1 {name=l291 sig_type=std_logic lab=dhn9}
+N 7800 2730 7800 2750 {lab=dhn10}
+C {devices/lab_pin.sym} 7800 2750 0 1 {name=l292 sig_type=std_logic lab=dhn10}
+N 7780 2700 7760 2700 {lab=vss}
+C {devices/lab_pin.sym} 7760 2700 0 0 {name=l293 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8100 2700 0 0 {name=Rdhn11
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8100 2670 8100 2650 {lab=dhn10}
+C {devices/lab_pin.sym} 8100 2650 0 1 {name=l294 sig_type=std_logic lab=dhn10}
+N 8100 2730 8100 2750 {lab=dhn11}
+C {devices/lab_pin.sym} 8100 2750 0 1 {name=l295 sig_type=std_logic lab=dhn11}
+N 8080 2700 8060 2700 {lab=vss}
+C {devices/lab_pin.sym} 8060 2700 0 0 {name=l296 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8400 2700 0 0 {name=Rdhn12
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8400 2670 8400 2650 {lab=dhn11}
+C {devices/lab_pin.sym} 8400 2650 0 1 {name=l297 sig_type=std_logic lab=dhn11}
+N 8400 2730 8400 2750 {lab=dhn12}
+C {devices/lab_pin.sym} 8400 2750 0 1 {name=l298 sig_type=std_logic lab=dhn12}
+N 8380 2700 8360 2700 {lab=vss}
+C {devices/lab_pin.sym} 8360 2700 0 0 {name=l299 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 8700 2700 0 0 {name=Rdhn13
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 8700 2670 8700 2650 {lab=dhn12}
+C {devices/lab_pin.sym} 8700 2650 0 1 {name=l300 sig_type=std_logic lab=dhn12}
+N 8700 2730 8700 2750 {lab=dhn13}
+C {devices/lab_pin.sym} 8700 2750 0 1 {name=l301 sig_type=std_logic lab=dhn13}
+N 8680 2700 8660 2700 {lab=vss}
+C {devices/lab_pin.sym} 8660 2700 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9000 2700 0 0 {name=Rdhn14
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9000 2670 9000 2650 {lab=dhn13}
+C {devices/lab_pin.sym} 9000 2650 0 1 {name=l303 sig_type=std_logic lab=dhn13}
+N 9000 2730 9000 2750 {lab=dhn14}
+C {devices/lab_pin.sym} 9000 2750 0 1 {name=l304 sig_type=std_logic lab=dhn14}
+N 8980 2700 8960 2700 {lab=vss}
+C {devices/lab_pin.sym} 8960 2700 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9300 2700 0 0 {name=Rdhn15
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9300 2670 9300 2650 {lab=dhn14}
+C {devices/lab_pin.sym} 9300 2650 0 1 {name=l306 sig_type=std_logic lab=dhn14}
+N 9300 2730 9300 2750 {lab=dhn15}
+C {devices/lab_pin.sym} 9300 2750 0 1 {name=l307 sig_type=std_logic lab=dhn15}
+N 9280 2700 9260 2700 {lab=vss}
+C {devices/lab_pin.sym} 9260 2700 0 0 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 9600 2700 0 0 {name=Rdhn16
+W=0.35
+L=8.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 9600 2670 9600 2650 {lab=dhn15}
+C {devices/lab_pin.sym} 9600 2650 0 1 {name=l309 sig_type=std_logic lab=dhn15}
+N 9600 2730 9600 2750 {lab=sn}
+C {devices/lab_pin.sym} 9600 2750 0 1 {name=l310 sig_type=std_logic lab=sn}
+N 9580 2700 9560 2700 {lab=vss}
+C {devices/lab_pin.sym} 9560 2700 0 0 {name=l311 sig_type=std_logic lab=vss}

@@ -22,14 +22,15 @@ set sizes {
   gm_sw2       sky130_fd_pr__nfet_01v8           5       0.15  1   1
   gm_sw1       sky130_fd_pr__nfet_01v8           2.5     0.15  1   1
   gm_sw0       sky130_fd_pr__nfet_01v8           1.25    0.15  1   1
+  gm_swh       sky130_fd_pr__nfet_01v8           0.62    0.15  1   1
   cmfb_load    sky130_fd_pr__pfet_01v8_lvt       6       2     1   1
   cmfb_in      sky130_fd_pr__nfet_01v8_lvt       2       2     1   1
   cmfb_tail    sky130_fd_pr__nfet_01v8           6       2     1   1
   cmfb_sense   sky130_fd_pr__res_high_po_0p35    0.35    500   1   20
   cmfb_diff    sky130_fd_pr__res_high_po_0p35    0.35    28.5  1   2
   cap_unit     sky130_fd_pr__cap_mim_m3_1        7       7     1   1
-  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        6.8     6.8   1   1
-  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        6.1     6.1   1   1
+  cap_trim_a   sky130_fd_pr__cap_mim_m3_1        5.0     5.0   1   1
+  cap_trim_b   sky130_fd_pr__cap_mim_m3_1        4.55    4.55  1   1
   sw_bank      sky130_fd_pr__nfet_01v8           1.26    0.15  1   1
   sw_pad       sky130_fd_pr__nfet_01v8           0.42    0.15  1   1
 }
@@ -49,7 +50,7 @@ set mos_gap     0.6     ;# between transistor units
 set res_gap     1.2     ;# between resistor segments
 set track       1.0     ;# bus pitch beside a row
 set spine_pitch 1.1     ;# block spine, one metal4 line a net
-set spine_width 25.0    ;# room left of the rows for the spine
+set spine_width 25.5    ;# room left of the rows for the spine
 set short_gap   1.4     ;# after a short-channel unit, whose source is jogged out
 set channel_pitch 2.0   ;# channel track pitch
 set cap_rows    12      ;# active rows of a capacitor array
@@ -58,7 +59,7 @@ set cap_lane    5.4     ;# wiring gap on the outer side of a column
 
 # Channel tracks from the top; the two sides of each node never run side by side.
 # The pcm track carries each twin pair's own pcm net over that pair alone.
-set globals {vdd ap pbias an nbias outp vcm outn inp rng inn t3 t2 t1 t0 pcm vss}
+set globals {vdd ap pbias an nbias outp vcm outn inp rng inn t3 t2 t1 t0 th pcm vss}
 
 # ------------------------------------------------------------------------------
 # Geometry helpers
@@ -164,64 +165,63 @@ proc mos_offsets {key} {
 }
 
 # ------------------------------------------------------------------------------
-# Source nets kept apart
+# Bus order
 # ------------------------------------------------------------------------------
-# The two sources of a cell carry opposite signals, and capacitance between
-# them counts twice in the differential mode, where it shunts the degeneration
-# and leads the cell's phase. Each source bus runs beside nets that follow it
-# (its own half of a bridge branch, d?a for sp and d?b for sn) or stay still
-# (code, bias, tail nets), never beside the other source or the body bus.
-proc source_side {net} {
-  if {[string match *.sp $net] || [string match {*.d[0-9]a} $net]} { return p }
-  if {[string match *.sn $net] || [string match {*.d[0-9]b} $net]} { return n }
-  return z
-}
-
-proc sources_apart {nets {body ""}} {
-  set sp [lsearch -inline -glob $nets *.sp]
-  set sn [lsearch -inline -glob $nets *.sn]
-  if {$sp eq "" || $sn eq ""} { return $nets }
-  set p {}; set n {}; set z {}
-  foreach net $nets {
-    if {$net eq $body} continue
-    switch [source_side $net] { p { lappend p $net } n { lappend n $net } z { lappend z $net } }
-  }
-  # sp inside its group, away from the body bus; sn last
-  set p [lsearch -all -inline -exact -not $p $sp]
-  set p [linsert $p [expr {min(1, [llength $p])}] $sp]
-  set n [concat [lsearch -all -inline -exact -not $n $sn] [list $sn]]
-  set first {}
-  if {[llength $p] == 1 && [llength $z] > 0} { set first [lindex $z 0]; set z [lrange $z 1 end] }
-  set ordered [concat $first $p $z $n]
-  if {$body ne "" && $body in $nets} { set ordered [linsert $ordered 0 $body] }
-  return $ordered
-}
-
-# The two sides of any differential net of the block (::pairs, set by the
-# block) never take neighbouring tracks either, and a side's bus does not run
-# beside the body bus: a free track (_gap) goes between where no other net
-# can. Capacitance between the sides counts twice in the differential mode,
-# and on the wide range's nodes every such femtofarad is capacitance that the
-# MIM corner does not move, which widens the range ratio's spread.
+# The two sides of a differential net (::pairs, set by the block) carry
+# opposite signals, and capacitance between them counts twice in the
+# differential mode. On the sources it shunts the degeneration and leads the
+# cell's phase; on the wide range's nodes it is capacitance that the MIM corner
+# does not move, which widens the range ratio's spread. A side may be several
+# nets: each source's side holds its own halves of the bridge branches.
+#
+# One rule orders every run of tracks. Where both sources are present, the body
+# bus comes first, then sp's side with sp second, then the nets that stay still
+# (code, bias, tail nets), then sn's side with sn last. A free track (_gap) then
+# goes wherever two neighbours would be opposite sides of one pair, or a side
+# would run beside a rail.
 set pairs {}
+set sources {}
 set rails {vss vdd}
-proc pair_of {net} {
-  foreach pair $::pairs { if {$net in $pair} { return $pair } }
+
+proc side_of {net} {
+  foreach pair $::pairs {
+    foreach side $pair name {p n} {
+      if {$net in $side} { return [list $pair $name] }
+    }
+  }
   return ""
 }
+
 proc crowds {last net} {
-  if {$last eq ""} { return 0 }
-  set pair [pair_of $last]
-  if {$pair ne "" && $net ne $last && $net in $pair} { return 1 }
-  if {$last in $::rails && [pair_of $net] ne ""} { return 1 }
+  if {$last eq "" || $last eq "_gap"} { return 0 }
+  lassign [side_of $last] pair side
+  lassign [side_of $net] other other_side
+  if {$pair ne "" && $pair eq $other && $side ne $other_side} { return 1 }
+  if {$last in $::rails && $other ne ""} { return 1 }
   if {$net in $::rails && $pair ne ""} { return 1 }
   return 0
 }
+
 proc bus_order {nets {body ""}} {
-  set rest [sources_apart $nets $body]
+  lassign $::sources p_side n_side
+  set sp [lindex $p_side 0]
+  set sn [lindex $n_side 0]
+  set rest $nets
+  if {$sp in $nets && $sn in $nets} {
+    set p {}; set n {}; set z {}
+    foreach net $nets {
+      if {$net eq $body || $net eq $sp || $net eq $sn} continue
+      if {$net in $p_side} { lappend p $net } elseif {$net in $n_side} { lappend n $net } else { lappend z $net }
+    }
+    # a still net leads where sp would otherwise open the run
+    set lead {}
+    if {[llength $p] == 0 && [llength $z] > 0} { set lead [lindex $z 0]; set z [lrange $z 1 end] }
+    set rest [concat [expr {$body in $nets ? [list $body] : {}}] $lead [linsert $p [expr {min(1, [llength $p])}] $sp] \
+                     $z $n [list $sn]]
+  }
   set out {}
   while {[llength $rest]} {
-    set last [expr {[llength $out] ? [lindex $out end] : ""}]
+    set last [lindex $out end]
     set pick -1
     for {set i 0} {$i < [llength $rest]} {incr i} {
       if {![crowds $last [lindex $rest $i]]} { set pick $i; break }
@@ -287,9 +287,13 @@ proc row {tag x0 ybase items body} {
   set terms {}
   set x [expr {$x0 + 1.4}]
   set top $device_y
+  set mos_edge ""
   foreach item $items {
     set kind [lindex $item 0]
     set key [lindex $item 1]
+    # a resistor keeps rpm.3 clear of the diffusion of a transistor before it
+    if {$kind ne "mos" && $mos_edge ne ""} { set x [expr {max($x, $mos_edge + $res_gap)}] }
+    set mos_edge ""
     if {$kind eq "mos"} {
       lassign [place $key $x $device_y] llx lly urx ury
       lassign [mos_offsets $key] xo yo gate
@@ -299,6 +303,7 @@ proc row {tag x0 ybase items body} {
       set xg [expr {($llx + $urx) / 2.0}]
       set yg [expr {$ury - $gate + 0.16}]
       set next [expr {$urx + $mos_gap}]
+      set mos_edge $urx
       # At L=0.15 drain and source vias would touch, so the source is led out to the right
       if {[size $key l] < 0.5} {
         set jog [expr {$urx + 0.45}]
@@ -431,6 +436,12 @@ proc spine {tag x0 channel} {
   dict for {net buses} $count {
     if {$buses > 1 || [dict exists $channel $net]} { lappend nets $net }
   }
+  # th first appears in a late row; its line goes beside t0 with the other code lines
+  set at [lsearch -exact $nets t0]
+  if {"th" in $nets && $at >= 0} {
+    set nets [lsearch -all -inline -exact -not $nets th]
+    set nets [linsert $nets [expr {[lsearch -exact $nets t0] + 1}] th]
+  }
   set nets [bus_order $nets vss]
   set index 0
   foreach net $nets {
@@ -460,8 +471,10 @@ proc spine {tag x0 channel} {
 # ------------------------------------------------------------------------------
 proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
   set sp $tag.sp; set sn $tag.sn; set mid $tag.mid
-  set ::pairs [list [list $sp $sn] [list $inp $inn] [list $outp $outn]]
-  foreach k {0 1 2 3} { lappend ::pairs [list $tag.d${k}a $tag.d${k}b] }
+  set p_side [list $sp]; set n_side [list $sn]
+  foreach k {0 1 2 3 h} { lappend p_side $tag.d${k}a; lappend n_side $tag.d${k}b }
+  set ::sources [list $p_side $n_side]
+  set ::pairs [list $::sources [list $inp $inn] [list $outp $outn]]
   set sense $tag.sense; set dd $tag.dd; set cs1 $tag.cs1; set cs2 $tag.cs2
   set rows_x [expr {$x0 + $::spine_width}]
   set right $rows_x
@@ -504,6 +517,12 @@ proc transconductor {tag x0 y0 channel inp inn outp outn pcm} {
     if {$first eq "a"} {
       lappend items {mos cmfb_in vss vss vss} [list mos cmfb_in $dd $sense $cs1] \
                     [list mos cmfb_in $pcm vcm $cs2] {mos cmfb_in vss vss vss}
+    } else {
+      # The th branch fills the narrow second pair row. A row of its own would
+      # make every block 25 um taller and lengthen the spine's node lines, and
+      # its 16 units a side would widen the bridge row by some 60 um.
+      lappend items {rdum gm_bridge} [list ladder gm_bridge 16 $sp $tag.dha $tag.dhb $sn] \
+                    [list mos gm_swh $tag.dha th $tag.dhb] {rdum gm_bridge}
     }
     set box [row $tag $rows_x [expr {[lindex $box 3] + 0.6}] $items vss]
     set right [expr {max($right, [lindex $box 2])}]

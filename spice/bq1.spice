@@ -2,7 +2,7 @@
 * bq1.spice -- Tow-Thomas gm-C biquad, Q 0.541
 * ------------------------------------------------------------------------------
 
-.subckt bq1 inp inn outp outn rng t3 t2 t1 t0 vcm pbias nbias vdd vss
+.subckt bq1 inp inn outp outn rng t3 t2 t1 t0 th vcm pbias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Node a: input, feedback and damping cells
@@ -12,24 +12,24 @@
 * nodes is doubled: bq1 runs at half the impedance of bq2, which halves the
 * noise power that bq1 gives the output at the same corner frequency and Q.
 * Each twin has its own cmfb; both drive the cell pair's one pcm line.
-xgin    inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 vdd vss gm
-xgin2   inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 vdd vss gm
+xgin    inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgin2   inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcin    ap   an   vcm  pcm_in   nbias vdd vss cmfb
 xcin2   ap   an   vcm  pcm_in   nbias vdd vss cmfb
-xgfb    outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 vdd vss gm
-xgfb2   outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 vdd vss gm
+xgfb    outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgfb2   outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcfb    an   ap   vcm  pcm_fb   nbias vdd vss cmfb
 xcfb2   an   ap   vcm  pcm_fb   nbias vdd vss cmfb
-xgdamp  ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 vdd vss gm
-xgdamp2 ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 vdd vss gm
+xgdamp  ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgdamp2 ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcdamp  an   ap   vcm  pcm_damp nbias vdd vss cmfb
 xcdamp2 an   ap   vcm  pcm_damp nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
 * Node b: integrator
 * ------------------------------------------------------------------------------
-xgint   ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 vdd vss gm
-xgint2  ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 vdd vss gm
+xgint   ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgint2  ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
 xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 

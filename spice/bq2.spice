@@ -2,7 +2,7 @@
 * bq2.spice -- Tow-Thomas gm-C biquad, Q 1.307
 * ------------------------------------------------------------------------------
 
-.subckt bq2 inp inn outp outn rng t3 t2 t1 t0 vcm pbias nbias vdd vss
+.subckt bq2 inp inn outp outn rng t3 t2 t1 t0 th vcm pbias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Node a: input, feedback and damping cells
@@ -11,24 +11,24 @@
 * Every cell is placed twice in parallel and every node capacitor is doubled,
 * as in bq1: half the impedance halves bq2's share of the output noise. Each
 * twin has its own cmfb; both drive the cell pair's one pcm line.
-xgin    inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 vdd vss gm
-xgin2   inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 vdd vss gm
+xgin    inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgin2   inp  inn  ap   an   pcm_in   pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcin    ap   an   vcm  pcm_in   nbias vdd vss cmfb
 xcin2   ap   an   vcm  pcm_in   nbias vdd vss cmfb
-xgfb    outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 vdd vss gm
-xgfb2   outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 vdd vss gm
+xgfb    outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgfb2   outp outn an   ap   pcm_fb   pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcfb    an   ap   vcm  pcm_fb   nbias vdd vss cmfb
 xcfb2   an   ap   vcm  pcm_fb   nbias vdd vss cmfb
-xgdamp  ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 vdd vss gm
-xgdamp2 ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 vdd vss gm
+xgdamp  ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgdamp2 ap   an   an   ap   pcm_damp pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcdamp  an   ap   vcm  pcm_damp nbias vdd vss cmfb
 xcdamp2 an   ap   vcm  pcm_damp nbias vdd vss cmfb
 
 * ------------------------------------------------------------------------------
 * Node b: integrator
 * ------------------------------------------------------------------------------
-xgint   ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 vdd vss gm
-xgint2  ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 vdd vss gm
+xgint   ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 th vdd vss gm
+xgint2  ap   an   outp outn pcm_int  pbias nbias t3 t2 t1 t0 th vdd vss gm
 xcint   outp outn vcm  pcm_int  nbias vdd vss cmfb
 xcint2  outp outn vcm  pcm_int  nbias vdd vss cmfb
 
@@ -146,16 +146,18 @@ xpad_a71   ap an rng vss cpad
 xpad_a72   ap an rng vss cpad
 xpad_a73   ap an rng vss cpad
 xpad_a74   ap an rng vss cpad
-* Four 6.8 um trim units a side lower the wide corner so that the corners
+* Four 5.0 um trim units a side lower the wide corner so that the corners
 * trim near the middle of the code range (doc/design_failures.md, entry 35).
-xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_ap3    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_ap4    ap vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_an3    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xtrim_an4    an vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+* They are sized with the off th branches in place: the load that those
+* hang on the sources lowers bq2's Q, and with it the wide corner, by about 1.2 %.
+xtrim_ap     ap vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_ap2    ap vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_ap3    ap vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_ap4    ap vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_an     an vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_an2    an vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_an3    an vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xtrim_an4    an vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * ------------------------------------------------------------------------------
 * Node b capacitance, 2.41 pF a side in the wide range
@@ -216,10 +218,10 @@ xpad_b37   outp outn rng vss cpad
 xpad_b38   outp outn rng vss cpad
 xpad_b39   outp outn rng vss cpad
 xpad_b40   outp outn rng vss cpad
-* Two 6.1 um trim units a side, with node a's, lower the wide corner.
-xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+* Two 4.55 um trim units a side, with node a's, lower the wide corner.
+xtrim_bp     outp vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xtrim_bp2    outp vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xtrim_bn     outn vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
+xtrim_bn2    outn vss sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 
 .ends bq2

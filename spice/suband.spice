@@ -12,13 +12,15 @@
 * ------------------------------------------------------------------------------
 xcmref  inp inn vcm vss cmref
 xnodecm vdd vcmi vss nodecm
-xbias   t3 t2 t1 t0 vcm vcmi nbias pbias vdd vss bias
+* The half-step branch th stays off, so t3..t0 alone set the code, and the
+* bias-ready output is left on its own net.
+xbias   t3 t2 t1 t0 vss vcm vcmi nbias pbias ready vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Filter sections, low Q first
 * ------------------------------------------------------------------------------
-xbq1 inp  inn  mid1p mid1n rng t3 t2 t1 t0 vcmi pbias nbias vdd vss bq1
-xbq2 mid1p mid1n mid2p mid2n rng t3 t2 t1 t0 vcmi pbias nbias vdd vss bq2
+xbq1 inp  inn  mid1p mid1n rng t3 t2 t1 t0 vss vcmi pbias nbias vdd vss bq1
+xbq2 mid1p mid1n mid2p mid2n rng t3 t2 t1 t0 vss vcmi pbias nbias vdd vss bq2
 
 * ------------------------------------------------------------------------------
 * Output followers

@@ -163,7 +163,7 @@ def test_instances_of_counts_the_filter_cells():
 
 
 PORTS = {"gm": "inp inn outp outn pcm pbias nbias vdd vss", "cmfb": "outp outn vcm pcm nbias vdd vss",
-         "bias": "t3 t2 t1 t0 vcm vcmi nbias pbias vdd vss", "nodecm": "vdd vcmi vss",
+         "bias": "t3 t2 t1 t0 th vcm vcmi nbias pbias ready vdd vss", "nodecm": "vdd vcmi vss",
          "buffer": "inp inn outp outn nbias vdd vss"}
 
 
