@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS    := gm cmfb capbank cpad bias cmref nodecm buffer
+CELLS    := gm cmfb capbank cpad bias cmref nodecm buffer mctl mdiv comparator
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
@@ -22,7 +22,7 @@ PLOTS    ?= 1
 
 export PDK_ROOT
 
-.PHONY: all deps netlist sch trim mc crossings curves linearity headroom test unit signoff clean layout drc lvs pex png model flow
+.PHONY: all deps netlist sch trim mc crossings curves linearity headroom test unit signoff clean layout drc lvs pex png model flow tune
 
 all: netlist
 
@@ -72,6 +72,14 @@ curves: deps netlist $(EXTRACTED)
 
 linearity: deps netlist $(EXTRACTED)
 	$(PYTHON) benches/linearity.py --out doc/linearity.md
+
+# One tuning run at CORNER through signoff's own bench, and its plot.
+TUNE_RUN := build/signoff/suband.sim.tune/spec/tune/$(CORNER)
+
+tune: deps netlist $(EXTRACTED)
+	signoff sim signoff/suband.toml tune --corner $(CORNER) --samples 0
+	$(PYTHON) benches/tune_plot.py $(TUNE_RUN)/loop.txt --corner $(CORNER) --title "tuning run at $(CORNER)" \
+	  --out doc/tune_run_$(CORNER).png
 
 # Fits every code in both ranges, so it runs well beyond CI's bench.
 model: deps netlist $(EXTRACTED)

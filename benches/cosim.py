@@ -19,6 +19,7 @@ LOGIC_DELAY  = 1e-9           # s, clock to output of the logic
 INPUT_DELAY  = 1e-10          # s, through the input bridges
 OUTPUT_EDGE  = 1e-9           # s, rise and fall of the output bridges
 LOGIC_LEVEL  = 0.1            # of the supply: a bit read back lies this close to a rail
+DRIVE_OHM    = 1000           # output resistance of a small standard cell
 
 
 class CosimError(RuntimeError):
@@ -81,7 +82,8 @@ def subckt(image, supply, logic_delay=LOGIC_DELAY, input_delay=INPUT_DELAY, edge
     sensed = " ".join(f"%vd({pin} vss)" for pin in INPUTS)
     inputs = " ".join(f"{pin}_d" for pin in INPUTS)
     outputs = " ".join(f"{pin}_d" for pin in OUTPUTS)
-    driven = " ".join(f"%vd({pin} vss)" for pin in OUTPUTS)
+    driven = " ".join(f"%vd({pin}_drive vss)" for pin in OUTPUTS)
+    drivers = "\n".join(f"r{pin} {pin}_drive {pin} {DRIVE_OHM}" for pin in OUTPUTS)
     return f"""* ------------------------------------------------------------------------------
 * tuner: {SOURCE.relative_to(ROOT)} in Icarus through d_cosim, built by benches/cosim.py
 * ------------------------------------------------------------------------------
@@ -92,6 +94,7 @@ def subckt(image, supply, logic_delay=LOGIC_DELAY, input_delay=INPUT_DELAY, edge
 ain  [{sensed}] [{inputs}] tuner_in
 alog [{inputs}] [{outputs}] tuner_logic
 aout [{outputs}] [{driven}] tuner_out
+{drivers}
 .ends tuner
 """
 

@@ -528,3 +528,32 @@ def compression_point(a_in, gains, small_signal, drop_db=1.0):
     index = below[0]
     _, crossing = _log_crossing(a_in[index - 1], a_in[index], level[index - 1], level[index], -drop_db)
     return float(crossing)
+
+
+# ------------------------------------------------------------------------------
+# Edges and windows
+# ------------------------------------------------------------------------------
+
+def first_crossing(t, y, level, rising=True):
+    """Time at which y first crosses level in the given direction, interpolated."""
+    t = _increasing("t", t)
+    y = _real_vector("y", y, t.size)
+    level = _finite("level", level)
+    above = y > level if rising else y < level
+    after = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    if after.size == 0:
+        raise MeasureError(f"y never crosses {level:g} {'upwards' if rising else 'downwards'}")
+    index = after[0]
+    t0, t1, y0, y1 = t[index - 1], t[index], y[index - 1], y[index]
+    return float(t0 + (t1 - t0) * (level - y0) / (y1 - y0))
+
+
+def largest_window_mean(t, y, t_start, t_stop, span):
+    """Largest mean of y over any window of length span inside t_start..t_stop, in steps of span/4."""
+    t_start = _finite("t_start", t_start)
+    t_stop = _finite("t_stop", t_stop)
+    span = _positive("span", span)
+    if t_stop - t_start < span:
+        raise MeasureError("the interval is shorter than one window")
+    starts = np.arange(t_start, t_stop - span * (1.0 - WINDOW_TOLERANCE), span / 4.0)
+    return max(window_mean(t, y, start, start + span) for start in starts)

@@ -15,7 +15,7 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "nodecm", "buffer")
+CELLS = ("gm", "cmfb", "capbank", "cpad", "bias", "cmref", "nodecm", "buffer", "mctl", "mdiv", "comparator")
 
 INPUT_CM      = 1.1           # V, mixer output common mode
 SOURCE_OHM    = 150           # mixer load resistor per side

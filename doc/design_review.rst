@@ -468,3 +468,75 @@ start-up was simulated. Its findings and what became of each follow.
      - No fix: the lead is small against the extracted wiring of TR4,
        which the capacitor plan absorbs.
      - range_ratio, bq2_q
+
+8. Review of the tuning mode
+============================
+
+Section 13.1 of the plan (a master integrator timed against the reference
+clock and a 5-bit search) was reviewed before the cells changed, by a reader
+who had only the specification and that section. Each finding was worked to
+a failing case, and each fix below is in the landed circuit or stands as an
+open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TU1
+     - An ss or ff_rc_high die (MIM +11.5 %) with a master node that is
+       nearly all MIM raises the master's Gm/Cr reading by about 10.5 %,
+       while the filter's wide nodes, with much non-MIM capacitance, move
+       about 6.9 %. The tuned corner lands about 3.5 % high there and
+       3.5 % low at ff and ss_rc_low.
+     - serious
+     - The master's node is built from the filter's capbank and cpad
+       units with their range switches off, plain MIM for the bulk, and a
+       share pad of inverted gate capacitance in mctl, so that the MIM
+       corner moves it as it moves the filter: with the MIM capacitance
+       per area raised 11.5 %, the master reads 7.9 % slower and the
+       filter's corner falls 7.7 % (direct runs at tt, code 14).
+     - f3db_auto at every corner
+   * - TU2
+     - Four bits and a threshold half a code-0 step above the target
+       leave an ss die near code 13 up to 3.3 % high, and the listed
+       terms already sum to 5 %.
+     - serious
+     - A fifth branch th of half the t0 conductance in every bridge and
+       in Rb, driven only in auto mode. The static code and its table did
+       not move (`make trim`: the same codes, within 0.08 %). The th step
+       is 2.0 % to 3.9 % and the step after it 0.65 % to 2.5 % at tt, so
+       the largest half step is 1.9 % against 1.7 % (listed as
+       th-half-step).
+     - f3db_auto at every corner, make trim
+   * - TU3
+     - The host releases rst_n at the end of a 1 us ramp, the first
+       trials read a master with too little tail current as slow, and the
+       run can end at code 15 with done high. With rst_n tied high no run
+       starts.
+     - serious
+     - The bias gives ready from its start-up leg (high once nbias is
+       established and su is low), which holds the logic in reset through
+       a two-stage synchroniser; a wait of 100 clocks follows. A tied-high
+       rst_n gets its run when ready rises.
+     - tuner_failures (ready late and falling); the start-up run with the
+       tuner is not built yet (tune-after-ramp in signoff/pending)
+   * - TU4
+     - One gm and cmfb block of bq2 takes 25,900 um^2, so the whole
+       filter drawn that way does not fit 0.40 mm^2.
+     - serious
+     - Not in this change: the block is redrawn before bq1, the bias and
+       the master are drawn.
+     - bq2-area in signoff/pending
+   * - TU5
+     - The master cell alone draws about 100 uA at ss, 85 C, so its cmfb,
+       divider, comparator and logic share the rest of 150 uA.
+     - serious
+     - 250 uA while tuning and 1 uA after done. The master is the
+       filter's own cell, its tails and cmfb are switched off through
+       nbm, and the divider and comparator have enables.
+     - tune_current and idle_current at every corner

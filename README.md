@@ -156,6 +156,7 @@ tt, ss, ff, ss_rc_low or ff_rc_high. The other targets follow.
 | make model | fits both sections at every code in both ranges at CORNER, runs the SystemVerilog model and records its magnitude, group delay and step response (PLOTS=0 leaves out the plots) | doc/model_CORNER.md |
 | make curves | typical curves of the datasheet: responses, group delay, noise density, HD3 against amplitude, -3 dB frequency against code | doc/curves.md |
 | make linearity | two-tone IIP3 at 2 and 2.5 MHz and 1 dB compression of a 3 MHz tone at tt, ss and ff at the trimmed code | doc/linearity.md |
+| make tune | one tuning run at CORNER through signoff's tune bench, and its plot | doc/tune_run_CORNER.png |
 | make flow | OpenROAD's flow on the tuner logic (rtl/config.mk, rtl/tuner.sdc) at its slow and fast corners, then KLayout's DRC of the GDS | build/flow/ |
 
 ## 3. Ports
@@ -169,6 +170,19 @@ The top cell `suband` (spice/suband.spice) has the following ports.
 | rng | input | 0 or vdd, static | 0 selects 14 MHz, 1 selects 3.5 MHz |
 | t3, t2, t1, t0 | input | 0 or vdd, static | trim code, t3 the MSB, a higher code gives a higher corner |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 V | one supply |
+
+The tuned filter `suband_auto` (spice/suband_auto.spice) places the same
+blocks with the master integrator, its comparator and the search logic, and
+adds the following ports to those of `suband`.
+
+| port | direction | level | function |
+|---|---|---|---|
+| clk | input | 0 or vdd, 20 MHz | reference clock, used only while tuning |
+| rst_n | input | 0 or vdd | low holds the tuner in reset; its rising edge starts a run |
+| auto | input | 0 or vdd, static | 1: the tuner's code drives the filter; 0: t3..t0 drive it |
+| done | output | 0 or vdd | high once a run has ended and its code is held |
+| sat | output | 0 or vdd | high when the held code is 0 or 31 |
+| q4..q0 | output | 0 or vdd | the 5-bit code that drives the filter, for the host to read |
 
 The output common mode is one follower VGS below two thirds of the
 supply, so the next stage must accept 0.33 V to 0.76 V over corners, codes
@@ -194,6 +208,10 @@ levels above them hand-written SPICE.
 | bq2 layout | layout/bq2.tcl | Magic script that draws bq2 and both capacitor arrays |
 | model | model/ | real-number SystemVerilog model (biquad.sv, suband_model.sv) and its testbench |
 | tuner | rtl/tuner.sv | synthesisable successive-approximation search of the 5-bit code, with its start synchroniser and clock gate, and its testbench rtl/tuner_tb.sv |
+| mctl | cells/mctl.sch | master reset gate, enable of the master's tails and cmfb, and the share pad that sets the node's non-MIM share |
+| mdiv | cells/mdiv.sch | res_high_po divider for the step dV and the threshold k·dV (k = 2.5), with the switches that hold the pair's gates at the mid tap |
+| comparator | cells/comparator.sch | clocked comparator of (ap - an) against (refp - refn) |
+| master, suband_auto | spice/ | master integrator (one filter cell on a node built as a wide-range filter node) and the tuned top level |
 
 | folder | contents |
 |---|---|

@@ -653,3 +653,88 @@ ff_rc_high 14), with bq2 from its extraction, run in a scratch folder.
   `signoff sim signoff/suband.toml drift` gave f3db_die within its limits at
   every corner, closest at ss_rc_low (12.899 to 15.113 MHz against 12.88 to
   15.12).
+
+## 36. Master reset left the step current in the switch
+
+- **Failed:** the first master had one transmission gate across its two
+  sides (nfet_01v8_lvt W=20 and pfet_01v8 W=40, both L=0.15) and its input
+  step applied all the time. After reset the master started 2.3 mV off at
+  tt and 23.6 mV off at ss (-40 C, 1.62 V), so against the filter it read
+  7.4 % fast at ss and 5.7 % fast at ss_rc_low (direct runs of the master
+  beside the filter's AC at each corner's trimmed code).
+- **Cause:** the cell's step current, Gm·dV of about 19 uA, flows through
+  the reset switch, and at a 1.05 V common mode both halves of the gate are
+  barely on when cold and slow (about 1.2 kOhm).
+- **Fix:** the divider shorts the step (stp to stn) for as long as the
+  master is reset, so the reset switch carries no current, and the reset
+  PMOS is lvt at L=0.35. The divider's units are W=2.85 so that the step
+  settles at the pair's gates in about 1 ns once the short opens. The start
+  fell to 0.15 mV to 0.32 mV, and the master's reading per MHz of the
+  filter's corner agrees within 1.0 % at ss, ff, ss_rc_low and ff_rc_high,
+  2.5 % at ss 85 C and 2.0 % at ff -40 C (direct runs with bq2 extracted
+  before the th branch was added).
+
+## 37. Half-step branch in a row of its own moved the static corner
+
+- **Failed:** with the th branch drawn in a row of its own in bq2, the
+  static mode moved by -1.2 % to -1.45 % at every code (tt trimmed to
+  code 8 instead of 7), and the range ratio at ss_rc_low read 0.2612
+  against 0.26 (`signoff sim signoff/suband.toml ac --corner ss_rc_low`).
+- **Cause:** the off th chain loads the sources and its own chain nodes
+  (31.9 fF to vss and 10.8 fF between its halves, a cell), which lowers
+  bq2's Q by 2.3 % in the wide range only. Runs that removed each part of
+  the added capacitance split the drop: chain wiring -0.67 %, taller blocks
+  -0.39 %, extra source wiring -0.15 %, the chain's own resistor capacitance
+  in bq1 -0.05 %.
+- **Fix:** the branch moved into the second pair row, its spine line beside
+  t0's, and bq2's trim units went from 6.8 to 5.0 um on node a and from
+  6.1 to 4.55 um on node b. `make trim` then gave every corner its former
+  code (7, 13, 2, 2, 14) within 0.08 %, and the ac bench at each corner
+  matched the former range ratio within 0.0002. The attenuation at 28 MHz
+  lost 0.5 dB at every corner (22.43 dB at ss_rc_low).
+
+## 38. Resistor dummy too close to diffusion
+
+- **Failed:** the first layout with th failed rpm.3 at 8 places.
+- **Cause:** a resistor row that follows a transistor in the same row put
+  the resistor's dummy too close to the N+ diffusion.
+- **Fix:** rows keep the resistor gap after a transistor.
+
+## 39. Bias-ready from the start-up node alone read started too early
+
+- **Failed:** su through an inverter gave a ready that was high from 38 us
+  to 47 us of a 100 us ramp at tt (0.72 V to 0.83 V of supply), before the
+  core had started, and at ff, 85 C, su never rose before the core started.
+- **Cause:** below about 0.8 V the weak su pull-up loses to leakage, so su
+  reads low (started) while nothing runs. Variants gated on pbias failed on
+  leakage at ff or were too weak at ss, code 0.
+- **Fix:** an idle node is pulled low only when su is low and nbias is
+  established, a keeper gated by nbias and ready holds it high otherwise,
+  and the output inverter has a low trip point. Ramp runs of the whole
+  filter at tt, ss and ff, codes 0 and 15, 1 us and 100 us ramps, show ready
+  rising 0.33 us to 1.09 us after a 1 us ramp ends and no early high. With
+  nref pulled to vss for 10 us, ready fell within 72 ns and rose again on
+  release. The settled stage draws 0.9 nA to 4.6 nA.
+
+## 40. Tuned corner spread over mismatch and temperature
+
+- **Failed:** the first loop (master at k = 2.5, dV = 120 mV, two clock
+  periods of integration, the threshold calibrated at tt between codes 15
+  and 16) tuned the five corners to 13.32 MHz (ss_rc_low, code 1) up to
+  14.70 MHz (ff, code 7), tt at -40 C to 14.84 MHz, and ten mismatch
+  samples at tt to 13.80 MHz up to 16.16 MHz, 0.72 MHz sigma (`signoff sim
+  signoff/suband.toml tune`, schematic with bq2 extracted). The 3 sigma row
+  misses by far, and the cold and the mismatch rows miss the 5 % limit.
+- **Cause:** the master's own input offset adds to its step: about 2.6 mV
+  sigma for one cell against dV = 120 mV is 2.2 % sigma of the decision,
+  and no part of the filter sees it. A run of the master beside the
+  filter's AC in one deck gave the corner at the threshold 14.29 MHz
+  without mismatch and 14.09, 14.41 and 13.57 MHz for three seeds. Over
+  temperature the master tracks Gm/Cr, but the filter's corner also moves
+  with what lies beyond its resistor (design review RV10), about 2.5 % at
+  each end, so the cold end lands high.
+- **Fix:** not made yet. Chopping the step and the reading at half the
+  integration would cancel the master's offset; the tracking over
+  temperature needs the master's node to carry the filter's frequency
+  dependence beyond Gm/C. Both change the master's architecture and wait
+  for its review. The rows stay in signoff/pending with these figures.
