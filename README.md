@@ -39,6 +39,13 @@ run of the filter.
 
 ## 1. Results
 
+The table below predates the half-step branch th and bq2's smaller trim
+units (5.0 and 4.55 um). `signoff sim signoff/suband.toml ac` on the
+changed circuit gave the same codes, the corner within a few kHz, the range
+ratio within 0.0002 and the attenuation at 28 MHz 0.5 dB lower at every
+corner (22.43 dB at ss_rc_low); the tuning mode is a first cut whose rows
+are listed in signoff/pending.
+
 The figures below come from the run of `.ci/run` on a clean clone of
 commit 434bdb6 with an empty HOME and a fresh Python environment, which took
 18 min 30 s on 8 cores (`signoff run signoff/suband.toml`, read from its

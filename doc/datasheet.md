@@ -348,3 +348,60 @@ The same runs give the narrow range within 0.40 % of the transistors at every co
 `make model` fits every code in both ranges at one corner and records the model's magnitude, group delay and a 20 us step response (doc/model_tt.md, with doc/model_ss.md and doc/model_ff.md for the other process corners). At tt the trimmed code's group delay is 32.2 ns at 100 kHz and varies by 13.1 ns up to the 11.2 MHz channel edge of 22.4 MBd, and by 62.2 ns up to 2.8 MHz in the narrow range. The wide-range step response overshoots by 10.0 % and settles to 0.1 % in 196 ns.
 
 The planted fault tests/faults/bq1_damping_extra.patch places bq1's damping cell a third time, beside its two parallel copies. The planted fault tests/faults/bq1_damping_extra.patch places bq1's damping cell a third time, beside its two parallel copies. With it applied to a copy, `signoff sim signoff/suband.toml model --corner tt` trimmed to code 15 and fitted bq1 with Q 0.381 (0.530 without the fault), and the model's wide-range -3 dB frequency fell to 12.03 MHz, against 12.33 MHz for the transistors (schematic with bq2 extracted). The model follows the slip, and the f3db_die row catches it in CI.
+
+## 9. Tuning mode
+
+The tuned filter `suband_auto` (spice/suband_auto.spice) finds its own code
+at its own temperature and supply. A master integrator, one gm cell of the
+filter's schematic with its own cmfb on a node built as a wide-range filter
+node is built, is timed against the 20 MHz reference, and a 5-bit
+successive-approximation search (rtl/tuner.sv) finds the code that brings
+it to its threshold. The master shares the filter's bias, so a run moves
+the filter through its trial codes, and the filter's output is valid only
+while done is high.
+
+The fifth code bit th is a branch of half the t0 conductance in every
+degeneration bridge and in Rb. It is driven only in auto mode, so in static
+mode (auto low) t3..t0 act exactly as in section 5.
+
+### 9.1 Ports
+
+The ports that `suband_auto` adds to those of section 2 are given below.
+
+| port | direction | level | function |
+|---|---|---|---|
+| clk | input | 0 or vdd, 20 MHz | reference clock, used only while tuning |
+| rst_n | input | 0 or vdd | low holds the tuner in reset; its rising edge starts a run |
+| auto | input | 0 or vdd, static | 1: the tuner's code drives the filter; 0: t3..t0 drive it |
+| done | output | 0 or vdd | high once a run has ended and its code is held |
+| sat | output | 0 or vdd | high when the held code is 0 or 31 |
+| q4..q0 | output | 0 or vdd | the code that drives the filter, q4 the MSB; q4..q1 are t3..t0 and q0 is th |
+
+### 9.2 Sequence
+
+The bias's start-up leg gives ready, high once nbias is established. Ready,
+rst_n and auto together release a two-stage synchroniser, so a run starts
+at power-up with rst_n tied high and again at every rising edge of rst_n.
+After a wait of 100 clocks with the master enabled, each bit from the top
+down is tried: the logic sets the trial code m on the bias and the master,
+holds the master in reset for 60 clocks while the bias settles, opens the
+reset for two clock periods (T = 100 ns), and raises the strobe. From the
+strobe on, the divider holds the pair's gates at its mid tap, so the
+master's reading stays put while the comparator decides, and the logic
+reads the comparator one clock later. The bit is kept where the master is
+slow, that is where
+
+    dV · Gm · T / Cr  <  k · dV,   k = 2.5
+
+with dV = 4/60 and k·dV = 10/60 of the supply, both from one res_high_po
+divider, so neither the supply nor the resistor corner moves the decision.
+The master's node is calibrated so that the threshold lies between codes
+15 and 16 at tt, about half a step above 14 MHz. After the fifth bit the
+code is held, done rises, the logic stops its own clock, and the master,
+its divider and the comparator are switched off. Until then the filter's
+bridges run on t3..t0 with th off. In static mode the tuner is held in
+reset and draws no current beyond leakage.
+
+A host that stores q4..q0 after a run can restore the filter by static
+pins only to the nearest 4-bit code, because th has no static pin. It can
+instead pulse rst_n between bursts, which retunes in about 21 us.
