@@ -11,6 +11,7 @@ import numpy as np
 import cosim
 import measure
 import sim
+from filter_bench import emit
 
 CLOCK_HZ     = 20e6
 EDGE         = 5e-9           # s, rst_n rise
@@ -156,10 +157,6 @@ def bench(point, folder):
     emit("tune_current_ua", tuning * 1e6)
     emit("idle_current_ua", idle * 1e6)
     emit("f3db_mhz", filter_at(point, folder, code) / 1e6)
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def main():
